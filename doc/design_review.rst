@@ -1,0 +1,144 @@
+==============================
+tumble design review table
+==============================
+
+1 Findings of the plan review
+=============================
+
+The plan of the library was reviewed once before any design work, and nine
+faults were found, each with a failing case. The table below gives each fault,
+its fix, and the test or run that covers it. Where the covering part is not
+built yet, the table names the part that will bring it, and that part stands
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Only pins were labelled. Under a layout fault signoff names only nets
+       labelled in the top cell, so an injection deck strikes a node that does
+       not exist and the run is voided.
+     - high
+     - Every inner net carries a plain label with its schematic name (cell
+       frame); a bench fails when a listed node is missing.
+     - tests/extraction.test (extraction-2) on build/extracted/tumble_maj3_1.spice.
+       The storage-node test of tdff_1 and the voter fault's injection row come
+       with tdff_1 and the injection bench.
+   * - DR-2
+     - A generated pMOS at the kit's 0.31 um margin leaves a 0.06 um pSD gap
+       beside sg13g2_inv_1 (pSD.b), and the generators' via pads break M2.d.
+     - high
+     - Outermost diffusion 0.14 um from the side, outermost p node as tall as
+       the kit's pSD band, viasrc, viadrn and viagate at 0, series devices at
+       the 0.51 um contacted pitch.
+     - signoff drc and abutment on tumble_maj3_1 in CI (beside three kit cells,
+       every flip).
+   * - DR-3
+     - Bisections of about 10 steps on 4 by 4 constraint tables need about 61
+       minutes on 2 cores for tt and ss, against a budget of 15.
+     - high
+     - 3 by 3 constraint tables, searches of at most 7 steps bracketed from
+       the neighbouring point, tt and ss only in CI, run counts and times
+       printed.
+     - The characteriser (pending): the timed ``tumble::views`` of tdfr_1 with
+       TUMBLE_JOBS=2, and the stage times that .ci/run prints.
+   * - DR-4
+     - A removal search with no outcome for a Q that never moves either stops
+       the cell or converges on the recovery boundary.
+     - high
+     - Outcome rules per constraint; a missing Q edge is the failing side; only
+       an ngspice failure or bracket ends that agree are errors.
+     - The characteriser (pending): a tcltest fed recorded outcomes, and an
+       ngspice run of extracted tdfr_1 at the written removal and at 70% of it.
+   * - DR-5
+     - Counting only storage-node strikes lets one voter net shared by all
+       three keepers of tdffsc_1 pass while a 30 fC strike flips every copy.
+     - medium-high
+     - No node shared between copies; every inner net and Q struck at 100 fC
+       in every state, with D at the complement of the stored value.
+     - The injection bench (pending): planted faults with a shared clock
+       inverter in tdff_1 and a shared keeper voter in tdffsc_1.
+   * - DR-6
+     - A 12-step charge search on every node and state costs about 63
+       CPU-minutes per corner, near signoff's limit for one run.
+     - high
+     - One 100 fC strike per node and state in CI, at ss with its reason
+       written; the charge search runs in ``make seu`` only.
+     - The injection bench (pending): ``signoff sim`` of each bench timed on 2
+       cores, and the stage times of .ci/run.
+   * - DR-7
+     - The Verilog stage wrote the committed path, so rebuilt compared a file
+       with itself and a stale delay passed.
+     - medium
+     - Every stage writes under build/; rebuilt maps each committed view to
+       its build path.
+     - tumble::cell writes only under its folder (tests/arguments.test); the
+       rebuilt entry for lef/*.lef in CI. The planted Verilog delay fault comes
+       with the characteriser.
+   * - DR-8
+     - Committing Liberty of corners that CI never rebuilds leaves rebuilt
+       without a built file on every landing.
+     - high
+     - Only LEF, tt and ss Liberty and Verilog are committed.
+     - signoff rebuilt in CI on a fresh clone; today it holds lef/*.lef.
+   * - DR-9
+     - The least ABC mapping of a filter is a wire and that of maj3pt_1 ties
+       its required circuit, so two area targets could never be met.
+     - medium
+     - The target is a fixed table of kit constructions; the ABC mapping is
+       shown for information.
+     - The area report (pending): a tcltest that the filter construction
+       exceeds 14.5 um2 and a hand sum of one construction.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan gave five more cases. Each held for the plan as
+it stood. None of the parts they concern is built yet, so each rule is written
+into the datasheet and each case stands in signoff/pending under a review key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Item
+     - Case
+     - Status
+     - Rule
+   * - SR-1
+     - maj3pt_1 passes A until A xnor B has switched, so X dips when one copy
+       toggles while the other two agree, which is the upset a voter must
+       mask.
+     - not built
+     - X moves less than 10% of VDD when one input toggles against two equal
+       ones (datasheet section 4.2).
+   * - SR-2
+     - A constraint search judged at the voted Q passes where one copy has
+       not captured, and the redundancy is gone in the block.
+     - not built
+     - A step passes only when every copy's master and slave settle as
+       expected (datasheet section 5).
+   * - SR-3
+     - tdffsc_1 without any correction still counts 0 at Q, since one struck
+       copy is outvoted.
+     - not built
+     - A second count of strikes that leave any copy wrong, limit 0, and a
+       planted fault with one keeper closed on its own copy (section 4.4).
+   * - SR-4
+     - With CLK high the masters hold the data and only the slave keepers are
+       voted, so a struck master stays wrong until the next edge.
+     - not built
+     - Each master keeper is voted too, and master strikes with CLK high are
+       counted (section 4.4).
+   * - SR-5
+     - The flow's buffer removal and cell swaps can drop a filter or replace
+       tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
+     - not built
+     - dont_touch on every hardened instance before repair, and source and
+       routed cell types compared (section 6).

@@ -1,0 +1,202 @@
+==============================
+tumble library datasheet
+==============================
+
+1 Design
+========
+
+tumble holds triple-redundant standard cells for IHP SG13G2 at 1.2 V. Every
+transistor is placed by the kit's Magic generators for sg13_lv_nmos and
+sg13_lv_pmos, and the package draws the wiring, ties and pins around them. The
+cells sit on CoreSite (0.48 um by 3.78 um), carry their own well and substrate
+ties, and abut sg13g2_stdcell in every flip.
+
+Each cell has a circuit procedure, which writes the SPICE schematic, and a
+layout procedure, which places the devices and draws the wires. The two share
+only the port list and the drive, so a wiring mistake in the layout shows in
+LVS.
+
+2 Cell frame
+============
+
+The frame below is shared by every cell. Its numbers are those of the kit's
+sg13g2_inv_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Row height
+     - 3.78 um
+   * - Width
+     - a whole number of 0.48 um sites
+   * - VSS rail
+     - Metal1, y from -0.22 to 0.22 um
+   * - VDD rail
+     - Metal1, y from 3.56 to 4.00 um
+   * - Substrate tie
+     - Activ, y from -0.15 to 0.15 um, contacts at a 0.48 um pitch
+   * - Well tie
+     - Activ in NWell, y from 3.63 to 3.93 um
+   * - NWell
+     - y from 1.75 to 4.17 um, 0.24 um past each side
+   * - Pins
+     - Metal1 shapes with a Metal1 pin shape and label
+   * - Outermost diffusion
+     - 0.14 um from a side edge
+   * - Outermost p node
+     - Activ from y 2.06 to 3.42 um
+   * - Generators
+     - viasrc, viadrn and viagate at 0; series devices at a 0.51 um pitch
+
+Magic derives pSD from p diffusion grown by 0.18 um, and from each pMOS gate
+grown by 0.30 um. A gate near a side edge then leaves a pSD step that faces the
+neighbour's full-height band less than 0.31 um away (pSD.b). The outermost p
+node is therefore drawn as tall as the kit's band less 0.18 um, and the outer
+pMOS channels keep their 0.30 um growth inside that height, so the derived pSD
+meets the band flush at both sides.
+
+3 tumble_maj3_1
+===============
+
+3.1 Function
+------------
+
+X = MAJ(A, B, C), the tally outputs Z2 + Z3 of Introduction to LSI Systems
+(ch. 3, Combinational Logic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+   * - X
+     - output
+     - Metal1
+   * - A, B, C
+     - input
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+3.2 Circuit
+-----------
+
+A mirror majority gate drives the inner node y = !MAJ(A, B, C), and an output
+inverter sized as the kit's _1 cells drives X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - nMOS
+     - pMOS
+     - Inner nodes
+   * - Mirror gate
+     - five of 0.48 um
+     - five of 0.70 um
+     - y, n_pair, n_stack, p_pair, p_stack
+   * - Output inverter
+     - 0.74 um
+     - 1.12 um
+     - none
+
+All channels are 0.13 um long. Every inner node carries a label with its
+schematic name.
+
+3.3 Layout
+----------
+
+The output inverter sits at the left edge with X on its outer column. The mirror
+gate follows in one diffusion strip per row, gates in the order B A C B A. The
+two A gates are joined in poly above the p row and the two B gates below the n
+row, so the gap between the rows holds only the inner nets and the three input
+pins. The cell is 9 sites wide.
+
+3.4 Figures
+-----------
+
+The figures below come from ``signoff run signoff/tumble.toml`` on this
+release (run of 2026-12-20, tt and ss corners of the locked specification).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 16.33 um2
+   * - Wiring capacitance (pex)
+     - 4.51 fF
+   * - drc, abutment, lvs, pex, lef, original, logic
+     - pass
+
+Delay, slew, pin capacitance, energy and leakage arrive with the characteriser.
+
+4 Cells not built yet
+=====================
+
+The cells below belong to release 1 and stand in signoff/pending. The rules
+given here bind their design.
+
+4.1 tumble_maj3_2 and tumble_maj3i_1
+------------------------------------
+
+maj3_2 is maj3_1 with a double output inverter. maj3i_1 is the mirror gate
+alone, Y = !MAJ(A, B, C).
+
+4.2 tumble_maj3pt_1
+-------------------
+
+X = A when A equals B, else C. X must stay still when one input toggles while
+the other two agree. A selector that passes A until A xnor B has switched
+lets X dip for about one xnor delay, so the A path is not steered by the xnor
+alone: a series stack on A and B drives the output node while they agree and
+floats when they differ, and the inverted C is passed otherwise. The cell
+gets its own bench row: X moves by less than 10% of VDD when one input toggles
+against two equal ones, at every corner.
+
+4.3 tumble_tfilt_d1 and tumble_tfilt_d2
+---------------------------------------
+
+A delay line, a C-element on A and its delayed copy, and an output inverter.
+tfilt_d2 has a delay line twice as long.
+
+4.4 Flip-flops
+--------------
+
+tdff_1 holds three master-slave flip-flops, each with its own clock inverters,
+and a voter to Q. tdfr_1 adds an active-low reset RN to each copy. No node is
+shared between copies.
+
+tdffsc_1 corrects a struck copy. Each copy's slave keeper and each copy's
+master keeper is driven by a voter of its own, so a struck master is restored
+while CLK is high as well as a struck slave while CLK is low. Its injection
+bench counts two figures, each with a limit of 0: strikes that leave Q wrong,
+and strikes after which any copy's stored value is wrong once settled. Master
+strikes with CLK high are part of both counts. A planted fault closes one
+keeper on its own copy and must fail the correction row.
+
+5 Characterisation rules
+========================
+
+Delay at 50%, slew from 20% to 80%, straight-ramp inputs, 7 by 7 tables on the
+kit's index, the slowest side state kept, time step at most 10 ps.
+
+A setup, hold, recovery, removal or pulse-width step passes only when Q meets
+its criterion and, in a flip-flop, every copy's master and slave settle to the
+expected value. A copy that misses its capture while the voter hides it fails
+the step.
+
+6 Block rules
+=============
+
+The OpenROAD flows of the block, the chain and the array set dont_touch on
+every hardened instance (voters, filters and flip-flops) before any repair
+step, because the flow's buffer removal and cell swaps see tfilt cells as
+buffers and tdffsc_1 as an equal of tdff_1. The same commands ship to users as
+a script. After routing, each instance's cell type in the routed netlist is
+compared with the source netlist.

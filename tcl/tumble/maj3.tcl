@@ -1,0 +1,226 @@
+#-----------------------------------------------------------------------
+# maj3.tcl              majority voter, circuit and layout
+#-----------------------------------------------------------------------
+
+namespace eval tumble::maj3 {
+
+    # Output inverter of drive 1, as the kit's _1 cells
+    variable output_n 0.74
+    variable output_p 1.12
+
+    # Mirror gate
+    variable mirror_n 0.48
+    variable mirror_p 0.70
+    variable length   0.13
+}
+
+#-----------------------------------------------------------------------
+# Circuit
+#-----------------------------------------------------------------------
+
+# Mirror majority gate to y = !MAJ(A, B, C), then X = !y.
+proc tumble::maj3::circuit {drive} {
+    variable output_n
+    variable output_p
+    variable mirror_n
+    variable mirror_p
+    variable length
+
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+    return [list \
+        [list n_stack_a y       A n_stack VSS $n $mirror_n $length] \
+        [list n_stack_b n_stack B VSS     VSS $n $mirror_n $length] \
+        [list n_pair_a  n_pair  A VSS     VSS $n $mirror_n $length] \
+        [list n_pair_b  n_pair  B VSS     VSS $n $mirror_n $length] \
+        [list n_pair_c  y       C n_pair  VSS $n $mirror_n $length] \
+        [list n_out     X       y VSS     VSS $n $output_n $length] \
+        [list p_stack_a y       A p_stack VDD $p $mirror_p $length] \
+        [list p_stack_b p_stack B VDD     VDD $p $mirror_p $length] \
+        [list p_pair_a  p_pair  A VDD     VDD $p $mirror_p $length] \
+        [list p_pair_b  p_pair  B VDD     VDD $p $mirror_p $length] \
+        [list p_pair_c  y       C p_pair  VDD $p $mirror_p $length] \
+        [list p_out     X       y VDD     VDD $p $output_p $length] \
+    ]
+}
+
+#-----------------------------------------------------------------------
+# Layout
+#-----------------------------------------------------------------------
+
+# Columns, left to right (um)
+#   output inverter   X 0.29 | gate 0.545 | rails 0.80
+#   mirror gate       rails 1.48 | B | n_stack 1.99 | A | y 2.50 | C |
+#                     n_pair 3.01 | B | rails 3.52 | A | n_pair 4.03
+# A is joined in poly above the p row, B below the n row.
+# Tracks in the gap: y and n_pair at 1.30, pins at 1.64, y and p_pair at 2.10.
+proc tumble::maj3::layout {drive} {
+    variable output_n
+    variable output_p
+    variable mirror_n
+    variable mirror_p
+    variable length
+    namespace upvar ::tumble::layout gate_pitch pitch
+
+    set width [::tumble::layout::sites 9]
+    set half_gate [expr {$length / 2.0}]
+    set half_metal 0.13
+
+    # Rows (um)
+    set out_n   {0.59 1.33}
+    set out_p   {2.18 3.30}
+    set row_n   {0.71 1.19}
+    set row_p   {2.37 3.07}
+    set track_n {1.30 1.46}
+    set track_p {2.10 2.26}
+    set pin_row {1.64 1.92}
+    set bar_b   {0.22 0.35}
+    set bar_a   {3.43 3.56}
+
+    # Columns
+    set x_out    0.29
+    set g_out    0.545
+    set x_rail   0.80
+    set x0       1.48
+    for {set i 0} {$i <= 5} {incr i} {
+        set node($i) [expr {$x0 + $i * $pitch}]
+    }
+    for {set i 1} {$i <= 5} {incr i} {
+        set gate($i) [expr {$x0 + ($i - 0.5) * $pitch}]
+    }
+    set input(1) B
+    set input(2) A
+    set input(3) C
+    set input(4) B
+    set input(5) A
+
+    # Devices
+    set y_n [middle $row_n]
+    set y_p [middle $row_p]
+    ::tumble::layout::device n n_out $g_out [middle $out_n] $output_n $length
+    ::tumble::layout::device p p_out $g_out [middle $out_p] $output_p $length
+    for {set i 1} {$i <= 5} {incr i} {
+        ::tumble::layout::device n n_$i $gate($i) $y_n $mirror_n $length
+        ::tumble::layout::device p p_$i $gate($i) $y_p $mirror_p $length
+    }
+
+    # pSD band at both sides
+    ::tumble::layout::side_band 0.14 [expr {$g_out - $half_gate - 0.07}]
+    ::tumble::layout::side_band [expr {$gate(5) + $half_gate + 0.07}] [expr {$width - 0.14}]
+
+    # Gate columns across the gap
+    ::tumble::layout::paint poly [expr {$g_out - $half_gate}] [lindex $out_n 1] \
+        [expr {$g_out + $half_gate}] [lindex $out_p 0]
+    for {set i 1} {$i <= 5} {incr i} {
+        set left  [expr {$gate($i) - $half_gate}]
+        set right [expr {$gate($i) + $half_gate}]
+        ::tumble::layout::paint poly $left [lindex $row_n 1] $right [lindex $row_p 0]
+        switch -- $input($i) {
+            B {::tumble::layout::paint poly $left [lindex $bar_b 0] $right [lindex $row_n 0]}
+            A {::tumble::layout::paint poly $left [lindex $row_p 1] $right [lindex $bar_a 1]}
+        }
+    }
+
+    # Poly bars joining A and B
+    ::tumble::layout::paint poly [expr {$gate(1) - $half_gate}] [lindex $bar_b 0] \
+        [expr {$gate(4) + $half_gate}] [lindex $bar_b 1]
+    ::tumble::layout::paint poly [expr {$gate(2) - $half_gate}] [lindex $bar_a 0] \
+        [expr {$gate(5) + $half_gate}] [lindex $bar_a 1]
+
+    # Input contacts and pins
+    set contact_y [middle $pin_row]
+    foreach i {2 3 4} {
+        gate_contact $gate($i) $contact_y
+        ::tumble::layout::pin $input($i) input signal \
+            [expr {$gate($i) - 0.165}] [lindex $pin_row 0] \
+            [expr {$gate($i) + 0.165}] [lindex $pin_row 1]
+    }
+
+    # Output inverter input, left of its gate
+    set contact_x 0.92
+    ::tumble::layout::paint poly [expr {$g_out - $half_gate}] [expr {$contact_y - 0.15}] \
+        [expr {$contact_x + 0.15}] [expr {$contact_y + 0.15}]
+    gate_contact $contact_x $contact_y
+
+    # Net y: both rows to the strip beside the inverter
+    set strip {1.11 1.27}
+    set y_right [expr {$node(2) + $half_metal}]
+    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_n 0] $y_right [lindex $track_n 1]
+    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_p 0] $y_right [lindex $track_p 1]
+    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_n 0] \
+        [lindex $strip 1] [lindex $track_p 1]
+    ::tumble::layout::paint metal1 [expr {$contact_x - 0.13}] [expr {$contact_y - 0.08}] \
+        [lindex $strip 1] [expr {$contact_y + 0.08}]
+    stub $node(2) $row_n $track_n
+    stub $node(2) $row_p $track_p
+
+    # Nets n_pair and p_pair
+    set pair_left  [expr {$node(3) - $half_metal}]
+    set pair_right [expr {$node(5) + $half_metal}]
+    ::tumble::layout::paint metal1 $pair_left [lindex $track_n 0] $pair_right [lindex $track_n 1]
+    ::tumble::layout::paint metal1 $pair_left [lindex $track_p 0] $pair_right [lindex $track_p 1]
+    foreach i {3 5} {
+        stub $node($i) $row_n $track_n
+        stub $node($i) $row_p $track_p
+    }
+
+    # n_stack pad, grown to the least Metal1 area
+    ::tumble::layout::paint metal1 [expr {$node(1) - $half_metal}] [expr {[lindex $row_n 0] + 0.03}] \
+        [expr {$node(1) + $half_metal}] [expr {[lindex $row_n 1] - 0.07}]
+
+    # Rail straps
+    foreach {x lower upper} [list \
+            $x_rail $out_n $out_p \
+            $node(0) $row_n $row_p \
+            $node(4) $row_n $row_p] {
+        ::tumble::layout::paint metal1 [expr {$x - $half_metal}] 0 \
+            [expr {$x + $half_metal}] [expr {[lindex $lower 0] + 0.07}]
+        ::tumble::layout::paint metal1 [expr {$x - $half_metal}] [expr {[lindex $upper 1] - 0.07}] \
+            [expr {$x + $half_metal}] 3.78
+    }
+
+    # Output X
+    set x_left  [expr {$x_out - $half_metal}]
+    set x_right [expr {$x_out + $half_metal}]
+    ::tumble::layout::paint metal1 $x_left [expr {[lindex $out_n 1] - 0.07}] \
+        $x_right [expr {[lindex $out_p 0] + 0.07}]
+    ::tumble::layout::pin X output signal $x_left [expr {[lindex $out_n 0] + 0.07}] \
+        $x_right [expr {[lindex $out_p 1] - 0.07}]
+
+    # Inner nets
+    ::tumble::layout::net y       metal1 [middle $strip] $contact_y
+    ::tumble::layout::net n_stack metal1 $node(1) $y_n
+    ::tumble::layout::net p_stack metal1 $node(1) $y_p
+    ::tumble::layout::net n_pair  metal1 $node(4) [middle $track_n]
+    ::tumble::layout::net p_pair  metal1 $node(4) [middle $track_p]
+
+    ::tumble::layout::frame $width
+}
+
+proc tumble::maj3::middle {range} {
+    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+}
+
+# Poly contact with its pad, and Metal1 end caps along x
+proc tumble::maj3::gate_contact {x y} {
+    ::tumble::layout::paint poly [expr {$x - 0.15}] [expr {$y - 0.15}] \
+        [expr {$x + 0.15}] [expr {$y + 0.15}]
+    ::tumble::layout::paint metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] \
+        [expr {$x + 0.13}] [expr {$y + 0.08}]
+    ::tumble::layout::paint pc [expr {$x - 0.08}] [expr {$y - 0.08}] \
+        [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# Metal1 from a diffusion contact to a gap track
+proc tumble::maj3::stub {x row track} {
+    set left  [expr {$x - 0.13}]
+    set right [expr {$x + 0.13}]
+    if {[lindex $track 0] > [lindex $row 1]} {
+        ::tumble::layout::paint metal1 $left [expr {[lindex $row 1] - 0.07}] $right [lindex $track 0]
+    } else {
+        ::tumble::layout::paint metal1 $left [lindex $track 1] $right [expr {[lindex $row 0] + 0.07}]
+    }
+}
+
+::tumble::family maj3 -drives {1} -ports {X A B C VDD VSS} \
+    -circuit ::tumble::maj3::circuit -layout ::tumble::maj3::layout

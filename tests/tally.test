@@ -1,0 +1,37 @@
+#-----------------------------------------------------------------------
+# tally.test            voter models against the tally function
+#-----------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [run_folder tally]
+set bench  [file join $root benches tally.v]
+
+# Compile and run the tally bench; returns its summary line
+proc tally {name model {defines {}}} {
+    set image [file join $::folder $name.vvp]
+    set options [list -g2005 -DCELL=$name]
+    foreach define $defines {
+        lappend options -D$define
+    }
+    exec iverilog {*}$options -o $image $::bench $model 2>@1
+    set output [exec vvp -n $image]
+    if {![regexp -line {^tally: \d+ vectors, \d+ mismatches, \d+ tally faults$} $output summary]} {
+        error "tally: no summary from $name:\n$output"
+    }
+    return $summary
+}
+
+test tally-1 {maj3_1 model equals Z2 + Z3} -body {
+    tally tumble_maj3_1 [file join $root verilog tumble_maj3_1.v]
+} -result {tally: 8 vectors, 0 mismatches, 0 tally faults}
+
+test tally-2 {a wrong model is caught} -body {
+    tally tumble_maj3_1 [file join $root tests cases maj3_wrong.v]
+} -result {tally: 8 vectors, 1 mismatches, 0 tally faults}
+
+test tally-3 {a missing model fails} -body {
+    tally tumble_maj3_1 [file join $root tests cases no_such_model.v]
+} -returnCodes error -match glob -result {*no_such_model.v*}
+
+cleanupTests

@@ -1,0 +1,41 @@
+# tumble
+
+tumble is a library of triple-redundant standard cells for IHP SG13G2 at 1.2 V, with the radiation test structures built from them. A Tcl package for Magic draws every cell around transistors placed by the kit's own device generators (sg13_lv_nmos and sg13_lv_pmos), writes the cell's schematic, layout, GDS and LEF, and checks the result with the machine's sign-off command. The cells sit on the kit's CoreSite grid (0.48 um by 3.78 um) and abut sg13g2_stdcell in every flip.
+
+## 1 Cells
+
+The table below lists the cells that are built. The other cells of release 1 stand in signoff/pending until they are drawn.
+
+| Cell | Function | Ports (SPICE order) | Size |
+| --- | --- | --- | --- |
+| tumble_maj3_1 | X = MAJ(A, B, C) | X A B C VDD VSS | 9 sites, 4.32 um by 3.78 um |
+
+tumble_maj3_1 is a mirror majority gate of ten transistors followed by an output inverter sized as the kit's _1 cells. The datasheet is doc/library.rst and the design review table is doc/design_review.rst.
+
+## 2 Use
+
+The package is loaded in Magic started with the project's rc, which sources the kit's ihp-sg13g2.magicrc under PDK_ROOT:
+
+    magic -dnull -noconsole -rcfile tumble.magicrc
+    % package require tumble
+    % tumble::cell maj3 -drive 1 -dir build/cells
+
+`tumble::cell` writes CELL.mag, CELL.spice (the schematic), CELL.lef and CELL.gds into the folder (default build/cells), and nothing at all when its input is wrong.
+
+## 3 Build and test
+
+The library is built with
+
+    make
+
+and the tests and sign-off are run with
+
+    make ci
+
+`make test` runs the own tests alone (tcltest suites and the Icarus tally bench). `make views` copies the built abstracts over the committed ones in lef/.
+
+## 4 Tools
+
+The project needs these tools on PATH: Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, tclsh 8.6, GNU make, and `signoff`, the machine's sign-off command, which judges the cells with the kit's DRC and LVS decks and fresh simulations. PDK_ROOT must hold ihp-sg13g2.
+
+Only a run of `signoff run signoff/tumble.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make ci` prints.
