@@ -1,11 +1,8 @@
 // ----------------------------------------------------------------------
 // tally.v                tally reference for every voter model
 // ----------------------------------------------------------------------
-//
-// Z0 to Z3 are the equations of the three-input tally function of
-// Introduction to LSI Systems (ch. 3, Combinational Logic). A voter's
-// output must equal Z2 + Z3, or its complement where INVERTED is defined.
-// CELL names the model under test.
+
+// CELL names the model under test; INVERTED selects a Y output.
 
 `timescale 1ns/10ps
 
@@ -19,7 +16,7 @@ module tally_bench;
     integer mismatches;
     integer tally_faults;
 
-    // Tally function
+    // Tally function, Introduction to LSI Systems, ch. 3, Combinational Logic
     assign z0 = ~x1 & ~x2 & ~x3;
     assign z1 = x1 & ~x2 & ~x3 | ~x1 & x2 & ~x3 | ~x1 & ~x2 & x3;
     assign z2 = x1 & x2 & ~x3 | x1 & ~x2 & x3 | ~x1 & x2 & x3;

@@ -99,9 +99,16 @@ in signoff/pending.
 2 Cases of the second review
 ============================
 
-A second reading of the plan gave five more cases. Each held for the plan as
-it stood. None of the parts they concern is built yet, so each rule is written
-into the datasheet and each case stands in signoff/pending under a review key.
+A second reading of the plan gave five more cases, and each held for the plan
+as it stood. SR-1 was shown by an ngspice run of the planned selector built
+from kit cells and transmission gates (tests/cases/maj3pt_plan_glitch.sp, tt,
+1.2 V, 25 C): with B = C = 1, A falling pulled X to -0.05 V for 137 ps. SR-5
+was shown by reading the flow scripts, whose floorplan and global placement
+steps call remove_buffers and whose repair_timing may unbuffer and swap cells.
+SR-2 to SR-4 follow from the plan's circuits and outcome rules as written, and
+were not simulated. None of the parts they concern is built yet, so each rule
+is written into the datasheet and each case stands in signoff/pending under a
+review key.
 
 .. list-table::
    :header-rows: 1

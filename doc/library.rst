@@ -131,10 +131,14 @@ release (run of 2026-12-20, tt and ss corners of the locked specification).
      - 16.33 um2
    * - Wiring capacitance (pex)
      - 4.51 fF
-   * - drc, abutment, lvs, pex, lef, original, logic
+   * - drc, abutment, lvs, pex, lef, original, logic, rebuilt
      - pass
 
 Delay, slew, pin capacitance, energy and leakage arrive with the characteriser.
+
+A planted fault exchanges pins A and C in the layout procedure. The majority
+is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
+check applies it to a copy on every run.
 
 4 Cells not built yet
 =====================
