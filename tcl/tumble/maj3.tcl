@@ -95,10 +95,10 @@ proc tumble::maj3::layout {drive} {
     set input(5) A
 
     # Devices
-    set y_n [middle $row_n]
-    set y_p [middle $row_p]
-    ::tumble::layout::device n n_out $g_out [middle $out_n] $output_n $length
-    ::tumble::layout::device p p_out $g_out [middle $out_p] $output_p $length
+    set y_n [::tumble::layout::middle $row_n]
+    set y_p [::tumble::layout::middle $row_p]
+    ::tumble::layout::device n n_out $g_out [::tumble::layout::middle $out_n] $output_n $length
+    ::tumble::layout::device p p_out $g_out [::tumble::layout::middle $out_p] $output_p $length
     for {set i 1} {$i <= 5} {incr i} {
         ::tumble::layout::device n n_$i $gate($i) $y_n $mirror_n $length
         ::tumble::layout::device p p_$i $gate($i) $y_p $mirror_p $length
@@ -128,9 +128,9 @@ proc tumble::maj3::layout {drive} {
         [expr {$gate(5) + $half_gate}] [lindex $bar_a 1]
 
     # Input contacts and pins
-    set contact_y [middle $pin_row]
+    set contact_y [::tumble::layout::middle $pin_row]
     foreach i {2 3 4} {
-        gate_contact $gate($i) $contact_y
+        ::tumble::layout::gate_contact $gate($i) $contact_y
         ::tumble::layout::pin $input($i) input signal \
             [expr {$gate($i) - 0.165}] [lindex $pin_row 0] \
             [expr {$gate($i) + 0.165}] [lindex $pin_row 1]
@@ -140,7 +140,7 @@ proc tumble::maj3::layout {drive} {
     set contact_x 0.92
     ::tumble::layout::paint poly [expr {$g_out - $half_gate}] [expr {$contact_y - 0.15}] \
         [expr {$contact_x + 0.15}] [expr {$contact_y + 0.15}]
-    gate_contact $contact_x $contact_y
+    ::tumble::layout::gate_contact $contact_x $contact_y
 
     # Net y: both rows to the strip beside the inverter
     set strip {1.11 1.27}
@@ -151,8 +151,8 @@ proc tumble::maj3::layout {drive} {
         [lindex $strip 1] [lindex $track_p 1]
     ::tumble::layout::paint metal1 [expr {$contact_x - 0.13}] [expr {$contact_y - 0.08}] \
         [lindex $strip 1] [expr {$contact_y + 0.08}]
-    stub $node(2) $row_n $track_n
-    stub $node(2) $row_p $track_p
+    ::tumble::layout::stub $node(2) $row_n $track_n
+    ::tumble::layout::stub $node(2) $row_p $track_p
 
     # Nets n_pair and p_pair
     set pair_left  [expr {$node(3) - $half_metal}]
@@ -160,8 +160,8 @@ proc tumble::maj3::layout {drive} {
     ::tumble::layout::paint metal1 $pair_left [lindex $track_n 0] $pair_right [lindex $track_n 1]
     ::tumble::layout::paint metal1 $pair_left [lindex $track_p 0] $pair_right [lindex $track_p 1]
     foreach i {3 5} {
-        stub $node($i) $row_n $track_n
-        stub $node($i) $row_p $track_p
+        ::tumble::layout::stub $node($i) $row_n $track_n
+        ::tumble::layout::stub $node($i) $row_p $track_p
     }
 
     # n_stack pad, grown to the least Metal1 area
@@ -188,38 +188,13 @@ proc tumble::maj3::layout {drive} {
         $x_right [expr {[lindex $out_p 1] - 0.07}]
 
     # Inner nets
-    ::tumble::layout::net y       metal1 [middle $strip] $contact_y
+    ::tumble::layout::net y       metal1 [::tumble::layout::middle $strip] $contact_y
     ::tumble::layout::net n_stack metal1 $node(1) $y_n
     ::tumble::layout::net p_stack metal1 $node(1) $y_p
-    ::tumble::layout::net n_pair  metal1 $node(4) [middle $track_n]
-    ::tumble::layout::net p_pair  metal1 $node(4) [middle $track_p]
+    ::tumble::layout::net n_pair  metal1 $node(4) [::tumble::layout::middle $track_n]
+    ::tumble::layout::net p_pair  metal1 $node(4) [::tumble::layout::middle $track_p]
 
     ::tumble::layout::frame $width
-}
-
-proc tumble::maj3::middle {range} {
-    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
-}
-
-# Poly contact with its pad, and Metal1 end caps along x
-proc tumble::maj3::gate_contact {x y} {
-    ::tumble::layout::paint poly [expr {$x - 0.15}] [expr {$y - 0.15}] \
-        [expr {$x + 0.15}] [expr {$y + 0.15}]
-    ::tumble::layout::paint metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] \
-        [expr {$x + 0.13}] [expr {$y + 0.08}]
-    ::tumble::layout::paint pc [expr {$x - 0.08}] [expr {$y - 0.08}] \
-        [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# Metal1 from a diffusion contact to a gap track
-proc tumble::maj3::stub {x row track} {
-    set left  [expr {$x - 0.13}]
-    set right [expr {$x + 0.13}]
-    if {[lindex $track 0] > [lindex $row 1]} {
-        ::tumble::layout::paint metal1 $left [expr {[lindex $row 1] - 0.07}] $right [lindex $track 0]
-    } else {
-        ::tumble::layout::paint metal1 $left [lindex $track 1] $right [expr {[lindex $row 0] + 0.07}]
-    }
 }
 
 ::tumble::family maj3 -drives {1} -ports {X A B C VDD VSS} \

@@ -80,6 +80,31 @@ proc tumble::layout::side_band {x1 x2} {
     paint pdiff $x1 [lindex $side_band 0] $x2 [lindex $side_band 1]
 }
 
+proc tumble::layout::middle {range} {
+    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+}
+
+# Poly contact with its pad, and Metal1 end caps along x
+proc tumble::layout::gate_contact {x y} {
+    paint poly [expr {$x - 0.15}] [expr {$y - 0.15}] \
+        [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] \
+        [expr {$x + 0.13}] [expr {$y + 0.08}]
+    paint pc [expr {$x - 0.08}] [expr {$y - 0.08}] \
+        [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# Metal1 from a diffusion contact to a gap track
+proc tumble::layout::stub {x row track} {
+    set left  [expr {$x - 0.13}]
+    set right [expr {$x + 0.13}]
+    if {[lindex $track 0] > [lindex $row 1]} {
+        paint metal1 $left [expr {[lindex $row 1] - 0.07}] $right [lindex $track 0]
+    } else {
+        paint metal1 $left [lindex $track 1] $right [expr {[lindex $row 0] + 0.07}]
+    }
+}
+
 #-----------------------------------------------------------------------
 # Generated devices
 #-----------------------------------------------------------------------
