@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------
 
 namespace eval tumble::maj3 {
+    namespace path ::tumble::layout
 
     # Output inverter of drive 1, as the kit's _1 cells
     variable output_n 0.74
@@ -62,7 +63,7 @@ proc tumble::maj3::layout {drive} {
     variable length
     namespace upvar ::tumble::layout gate_pitch pitch
 
-    set width [::tumble::layout::sites 9]
+    set width [sites 9]
     set half_gate [expr {$length / 2.0}]
     set half_metal 0.13
 
@@ -95,77 +96,77 @@ proc tumble::maj3::layout {drive} {
     set input(5) A
 
     # Devices
-    set y_n [::tumble::layout::middle $row_n]
-    set y_p [::tumble::layout::middle $row_p]
-    ::tumble::layout::device n n_out $g_out [::tumble::layout::middle $out_n] $output_n $length
-    ::tumble::layout::device p p_out $g_out [::tumble::layout::middle $out_p] $output_p $length
+    set y_n [middle $row_n]
+    set y_p [middle $row_p]
+    device n n_out $g_out [middle $out_n] $output_n $length
+    device p p_out $g_out [middle $out_p] $output_p $length
     for {set i 1} {$i <= 5} {incr i} {
-        ::tumble::layout::device n n_$i $gate($i) $y_n $mirror_n $length
-        ::tumble::layout::device p p_$i $gate($i) $y_p $mirror_p $length
+        device n n_$i $gate($i) $y_n $mirror_n $length
+        device p p_$i $gate($i) $y_p $mirror_p $length
     }
 
     # pSD band at both sides
-    ::tumble::layout::side_band 0.14 [expr {$g_out - $half_gate - 0.07}]
-    ::tumble::layout::side_band [expr {$gate(5) + $half_gate + 0.07}] [expr {$width - 0.14}]
+    side_band 0.14 [expr {$g_out - $half_gate - 0.07}]
+    side_band [expr {$gate(5) + $half_gate + 0.07}] [expr {$width - 0.14}]
 
     # Gate columns across the gap
-    ::tumble::layout::paint poly [expr {$g_out - $half_gate}] [lindex $out_n 1] \
+    paint poly [expr {$g_out - $half_gate}] [lindex $out_n 1] \
         [expr {$g_out + $half_gate}] [lindex $out_p 0]
     for {set i 1} {$i <= 5} {incr i} {
         set left  [expr {$gate($i) - $half_gate}]
         set right [expr {$gate($i) + $half_gate}]
-        ::tumble::layout::paint poly $left [lindex $row_n 1] $right [lindex $row_p 0]
+        paint poly $left [lindex $row_n 1] $right [lindex $row_p 0]
         switch -- $input($i) {
-            B {::tumble::layout::paint poly $left [lindex $bar_b 0] $right [lindex $row_n 0]}
-            A {::tumble::layout::paint poly $left [lindex $row_p 1] $right [lindex $bar_a 1]}
+            B {paint poly $left [lindex $bar_b 0] $right [lindex $row_n 0]}
+            A {paint poly $left [lindex $row_p 1] $right [lindex $bar_a 1]}
         }
     }
 
     # Poly bars joining A and B
-    ::tumble::layout::paint poly [expr {$gate(1) - $half_gate}] [lindex $bar_b 0] \
+    paint poly [expr {$gate(1) - $half_gate}] [lindex $bar_b 0] \
         [expr {$gate(4) + $half_gate}] [lindex $bar_b 1]
-    ::tumble::layout::paint poly [expr {$gate(2) - $half_gate}] [lindex $bar_a 0] \
+    paint poly [expr {$gate(2) - $half_gate}] [lindex $bar_a 0] \
         [expr {$gate(5) + $half_gate}] [lindex $bar_a 1]
 
     # Input contacts and pins
-    set contact_y [::tumble::layout::middle $pin_row]
+    set contact_y [middle $pin_row]
     foreach i {2 3 4} {
-        ::tumble::layout::gate_contact $gate($i) $contact_y
-        ::tumble::layout::pin $input($i) input signal \
+        gate_contact $gate($i) $contact_y
+        pin $input($i) input signal \
             [expr {$gate($i) - 0.165}] [lindex $pin_row 0] \
             [expr {$gate($i) + 0.165}] [lindex $pin_row 1]
     }
 
     # Output inverter input, left of its gate
     set contact_x 0.92
-    ::tumble::layout::paint poly [expr {$g_out - $half_gate}] [expr {$contact_y - 0.15}] \
+    paint poly [expr {$g_out - $half_gate}] [expr {$contact_y - 0.15}] \
         [expr {$contact_x + 0.15}] [expr {$contact_y + 0.15}]
-    ::tumble::layout::gate_contact $contact_x $contact_y
+    gate_contact $contact_x $contact_y
 
     # Net y: both rows to the strip beside the inverter
     set strip {1.11 1.27}
     set y_right [expr {$node(2) + $half_metal}]
-    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_n 0] $y_right [lindex $track_n 1]
-    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_p 0] $y_right [lindex $track_p 1]
-    ::tumble::layout::paint metal1 [lindex $strip 0] [lindex $track_n 0] \
+    paint metal1 [lindex $strip 0] [lindex $track_n 0] $y_right [lindex $track_n 1]
+    paint metal1 [lindex $strip 0] [lindex $track_p 0] $y_right [lindex $track_p 1]
+    paint metal1 [lindex $strip 0] [lindex $track_n 0] \
         [lindex $strip 1] [lindex $track_p 1]
-    ::tumble::layout::paint metal1 [expr {$contact_x - 0.13}] [expr {$contact_y - 0.08}] \
+    paint metal1 [expr {$contact_x - 0.13}] [expr {$contact_y - 0.08}] \
         [lindex $strip 1] [expr {$contact_y + 0.08}]
-    ::tumble::layout::stub $node(2) $row_n $track_n
-    ::tumble::layout::stub $node(2) $row_p $track_p
+    stub $node(2) $row_n $track_n
+    stub $node(2) $row_p $track_p
 
     # Nets n_pair and p_pair
     set pair_left  [expr {$node(3) - $half_metal}]
     set pair_right [expr {$node(5) + $half_metal}]
-    ::tumble::layout::paint metal1 $pair_left [lindex $track_n 0] $pair_right [lindex $track_n 1]
-    ::tumble::layout::paint metal1 $pair_left [lindex $track_p 0] $pair_right [lindex $track_p 1]
+    paint metal1 $pair_left [lindex $track_n 0] $pair_right [lindex $track_n 1]
+    paint metal1 $pair_left [lindex $track_p 0] $pair_right [lindex $track_p 1]
     foreach i {3 5} {
-        ::tumble::layout::stub $node($i) $row_n $track_n
-        ::tumble::layout::stub $node($i) $row_p $track_p
+        stub $node($i) $row_n $track_n
+        stub $node($i) $row_p $track_p
     }
 
     # n_stack pad, grown to the least Metal1 area
-    ::tumble::layout::paint metal1 [expr {$node(1) - $half_metal}] [expr {[lindex $row_n 0] + 0.03}] \
+    paint metal1 [expr {$node(1) - $half_metal}] [expr {[lindex $row_n 0] + 0.03}] \
         [expr {$node(1) + $half_metal}] [expr {[lindex $row_n 1] - 0.07}]
 
     # Rail straps
@@ -173,28 +174,28 @@ proc tumble::maj3::layout {drive} {
             $x_rail $out_n $out_p \
             $node(0) $row_n $row_p \
             $node(4) $row_n $row_p] {
-        ::tumble::layout::paint metal1 [expr {$x - $half_metal}] 0 \
+        paint metal1 [expr {$x - $half_metal}] 0 \
             [expr {$x + $half_metal}] [expr {[lindex $lower 0] + 0.07}]
-        ::tumble::layout::paint metal1 [expr {$x - $half_metal}] [expr {[lindex $upper 1] - 0.07}] \
+        paint metal1 [expr {$x - $half_metal}] [expr {[lindex $upper 1] - 0.07}] \
             [expr {$x + $half_metal}] 3.78
     }
 
     # Output X
     set x_left  [expr {$x_out - $half_metal}]
     set x_right [expr {$x_out + $half_metal}]
-    ::tumble::layout::paint metal1 $x_left [expr {[lindex $out_n 1] - 0.07}] \
+    paint metal1 $x_left [expr {[lindex $out_n 1] - 0.07}] \
         $x_right [expr {[lindex $out_p 0] + 0.07}]
-    ::tumble::layout::pin X output signal $x_left [expr {[lindex $out_n 0] + 0.07}] \
+    pin X output signal $x_left [expr {[lindex $out_n 0] + 0.07}] \
         $x_right [expr {[lindex $out_p 1] - 0.07}]
 
     # Inner nets
-    ::tumble::layout::net y       metal1 [::tumble::layout::middle $strip] $contact_y
-    ::tumble::layout::net n_stack metal1 $node(1) $y_n
-    ::tumble::layout::net p_stack metal1 $node(1) $y_p
-    ::tumble::layout::net n_pair  metal1 $node(4) [::tumble::layout::middle $track_n]
-    ::tumble::layout::net p_pair  metal1 $node(4) [::tumble::layout::middle $track_p]
+    net y       metal1 [middle $strip] $contact_y
+    net n_stack metal1 $node(1) $y_n
+    net p_stack metal1 $node(1) $y_p
+    net n_pair  metal1 $node(4) [middle $track_n]
+    net p_pair  metal1 $node(4) [middle $track_p]
 
-    ::tumble::layout::frame $width
+    frame $width
 }
 
 ::tumble::family maj3 -drives {1} -ports {X A B C VDD VSS} \

@@ -28,7 +28,6 @@ namespace eval tumble::layout {
     variable contact_metal 0.26
     variable poly_pad      0.30
 
-    variable devices {}
     variable ports   {}
 }
 
@@ -111,7 +110,6 @@ proc tumble::layout::stub {x row track} {
 
 # Place one sg13_lv_nmos or sg13_lv_pmos with its gate centred at (x, y).
 proc tumble::layout::device {kind instance x y width length} {
-    variable devices
     switch -- $kind {
         n       {set model sg13_lv_nmos}
         p       {set model sg13_lv_pmos}
@@ -129,7 +127,6 @@ proc tumble::layout::device {kind instance x y width length} {
         [um [expr {$y - ($y2 - $y1) / 2.0}]]
     magic::select clear
     magic::flatten -doinplace $instance
-    lappend devices $instance
     return $instance
 }
 
@@ -184,9 +181,7 @@ proc tumble::layout::frame {width} {
 #-----------------------------------------------------------------------
 
 proc tumble::layout::build {name procedure drive folder port_list} {
-    variable devices
     variable ports
-    set devices {}
     set ports $port_list
 
     if {[magic::cellname list exists $name] ne "0"} {
