@@ -5,11 +5,12 @@
 MAGIC    := magic -dnull -noconsole -rcfile tumble.magicrc
 CONFIG   := signoff/tumble.toml
 SOURCES  := tumble.magicrc tcl/build.tcl $(wildcard tcl/tumble/*.tcl)
+CHAR     := tcl/views.tcl $(wildcard char/*.tcl)
 LOGS     := build/log
 
-.PHONY: all cells extracted views test ci pending clean
+.PHONY: all cells extracted views area copy-views test ci pending clean
 
-all: cells extracted
+all: cells extracted views area
 
 # Cells and their views
 cells: build/cells/.built
@@ -27,12 +28,27 @@ build/extracted/.built: build/cells/.built $(CONFIG)
 	signoff extract $(CONFIG)
 	@touch $@
 
-# Copy the built abstracts over the committed ones
-views: cells
+# Characterisation, Liberty, Verilog and datasheet pages
+views: build/lib/.built
+
+build/lib/.built: build/extracted/.built $(CHAR) signoff/tumble.limits.toml
+	@mkdir -p $(LOGS)
+	tclsh tcl/views.tcl > $(LOGS)/views.log 2>&1 || { tail -20 $(LOGS)/views.log; exit 1; }
+	@grep '^char: ' $(LOGS)/views.log
+	@touch $@
+
+# Area against the kit's constructions
+area: cells
+	tclsh char/area.tcl
+
+# Copy the built views over the committed ones
+copy-views: views
 	cp build/cells/*.lef lef/
+	cp build/lib/tumble_tt.lib build/lib/tumble_ss.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Own tests
-test: cells extracted
+test: cells extracted views
 	tclsh tests/all.tcl
 
 # Tests, library and sign-off, each stage timed
@@ -40,8 +56,12 @@ STAGES := $(LOGS)/stages
 
 ci:
 	@mkdir -p $(LOGS) && rm -f $(STAGES)
-	@start=$$(date +%s); $(MAKE) --no-print-directory all && \
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells extracted && \
 	    echo "cells, LEF and extraction $$(( $$(date +%s) - start )) s" >> $(STAGES)
+	@start=$$(date +%s); $(MAKE) --no-print-directory views && \
+	    echo "characterisation, tt and ss $$(( $$(date +%s) - start )) s" >> $(STAGES)
+	@start=$$(date +%s); $(MAKE) --no-print-directory area && \
+	    echo "area report $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); $(MAKE) --no-print-directory test && \
 	    echo "own tests $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

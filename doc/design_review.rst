@@ -46,8 +46,10 @@ in signoff/pending.
      - 3 by 3 constraint tables, searches of at most 7 steps bracketed from
        the neighbouring point, tt and ss only in CI, run counts and times
        printed.
-     - The characteriser (pending): the timed ``tumble::views`` of tdfr_1 with
-       TUMBLE_JOBS=2, and the stage times that .ci/run prints.
+     - The characteriser prints its count of ngspice runs and their time for
+       each cell and corner, and .ci/run prints the characterisation stage.
+       The timed ``tumble::views`` of tdfr_1 with TUMBLE_JOBS=2 comes with
+       tdfr_1.
    * - DR-4
      - A removal search with no outcome for a Q that never moves either stops
        the cell or converges on the recovery boundary.
@@ -78,23 +80,26 @@ in signoff/pending.
      - medium
      - Every stage writes under build/; rebuilt maps each committed view to
        its build path.
-     - tumble::cell writes only under its folder (tests/arguments.test); the
-       rebuilt entry for lef/*.lef in CI. The planted Verilog delay fault comes
-       with the characteriser.
+     - tumble::cell and tumble::views write only under build/
+       (tests/arguments.test, tests/char.test); rebuilt entries for lef/*.lef,
+       lib/*.lib and verilog/*.v in CI; the planted fault maj3_verilog_delay,
+       which edits one delay in the committed tumble_maj3_1.v and must fail
+       rebuilt. The same fault on tdff_1 comes with tdff_1.
    * - DR-8
      - Committing Liberty of corners that CI never rebuilds leaves rebuilt
        without a built file on every landing.
      - high
      - Only LEF, tt and ss Liberty and Verilog are committed.
-     - signoff rebuilt in CI on a fresh clone; today it holds lef/*.lef.
+     - signoff rebuilt in CI on a fresh clone, over lef/*.lef,
+       lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v.
    * - DR-9
      - The least ABC mapping of a filter is a wire and that of maj3pt_1 ties
        its required circuit, so two area targets could never be met.
      - medium
      - The target is a fixed table of kit constructions; the ABC mapping is
        shown for information.
-     - The area report (pending): a tcltest that the filter construction
-       exceeds 14.5 um2 and a hand sum of one construction.
+     - The area report: tests/area.test (area-2, the filter construction
+       exceeds 14.5 um2; area-1, a hand sum of the maj3_1 construction).
 
 2 Cases of the second review
 ============================
@@ -148,4 +153,4 @@ review key.
        tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
      - not built
      - dont_touch on every hardened instance before repair, and source and
-       routed cell types compared (section 6).
+       routed cell types compared (section 7).

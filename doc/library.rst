@@ -119,22 +119,44 @@ pins. The cell is 9 sites wide.
 3.4 Figures
 -----------
 
-The figures below come from ``signoff run signoff/tumble.toml`` on this
-release (run of 2026-12-20, tt and ss corners of the locked specification).
+The figures below come from the ``make ci`` run of 2026-12-20 on 2 cores
+(``signoff run signoff/tumble.toml`` and the characteriser, tt at 1.20 V and ss
+at 1.08 V, both at 25 C). Delays are the Liberty tables' values at an input
+slew of 0.0966 ns and a load of 0.0234 pF, the point that the Verilog model's
+specify delays are read at.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+   * - Delay A to X, X rising / falling
+     - 192 / 208 ps
+     - 289 / 318 ps
+   * - Delay B to X, X rising / falling
+     - 191 / 205 ps
+     - 290 / 316 ps
+   * - Delay C to X, X rising / falling
+     - 181 / 195 ps
+     - 273 / 297 ps
+   * - Capacitance of A, B, C
+     - 4.28, 3.91, 2.17 fF
+     - 4.11, 3.73, 2.10 fF
+   * - Leakage, mean of the eight input states
+     - 121.0 pW
+     - 11.1 pW
    * - Area
+     - 16.33 um2
      - 16.33 um2
    * - Wiring capacitance (pex)
      - 4.51 fF
-   * - drc, abutment, lvs, pex, lef, original, logic, rebuilt
-     - pass
+     - 4.51 fF
 
-Delay, slew, pin capacitance, energy and leakage arrive with the characteriser.
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
+in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
+sg13g2_o21ai_1) covers 23.59 um2, so the cell meets the target of least area
+(section 6).
 
 A planted fault exchanges pins A and C in the layout procedure. The majority
 is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
@@ -184,18 +206,103 @@ and strikes after which any copy's stored value is wrong once settled. Master
 strikes with CLK high are part of both counts. A planted fault closes one
 keeper on its own copy and must fail the correction row.
 
-5 Characterisation rules
-========================
+5 Characterisation
+==================
 
-Delay at 50%, slew from 20% to 80%, straight-ramp inputs, 7 by 7 tables on the
-kit's index, the slowest side state kept, time step at most 10 ps.
+Every cell is characterised by ``tumble::views`` on the netlist that
+``signoff extract`` writes, with the kit's models and .spiceinit. One
+single-threaded ngspice process handles one arc of one cell at one corner and
+loops over the grid inside its control block. The method is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Method
+   * - Thresholds
+     - Delay at 50%, slew from 20% to 80%, as in the kit's Liberty
+   * - Input
+     - Straight ramp whose 20 to 80% time is the index slew; the input rises
+       and then falls in one transient run
+   * - Tables
+     - 7 by 7 on the kit's index (slew 0.0186 to 2.5074 ns, load 0.001 to
+       0.3 pF)
+   * - Side states
+     - Every state of the other inputs in which the input moves the output is
+       simulated, and each grid point keeps the slowest, with its slew and
+       energy
+   * - Time step
+     - 10 ps at most
+   * - Settling
+     - Each edge has a window of the ramp, 1 ns and 35 ns/pF of load; the
+       output must lie within 2% of its rails at both ends, or the cell fails
+   * - Pin capacitance
+     - Charge drawn from the input source over the window, divided by VDD, at
+       an input slew of 0.0966 ns and a load of 0.0234 pF, with its range over
+       the grid
+   * - Energy
+     - Energy from VDD over the window, less leakage and, where the output
+       rises, the charge put on the load times VDD
+   * - Leakage
+     - Every input state, from an operating point
+   * - Verilog delays
+     - The tt tables' values at an input slew of 0.0966 ns and a load of
+       0.0234 pF
+
+A missing, failed or unparsed measurement, or an ngspice error, stops the
+cell and writes no table.
+
+The run of 2026-12-20 (``make ci`` under ``taskset -c 0,1``) characterised
+tumble_maj3_1 with 302 ngspice runs at each corner in 4 processes, 116 s of
+simulation at tt and 124 s at ss, 128 s elapsed on 2 cores.
 
 A setup, hold, recovery, removal or pulse-width step passes only when Q meets
 its criterion and, in a flip-flop, every copy's master and slave settle to the
 expected value. A copy that misses its capture while the voter hides it fails
 the step.
 
-6 Block rules
+6 Area against the kit
+======================
+
+``make area`` sets each built cell beside the nearest construction of
+sg13g2_stdcell cells, summed from the kit's LEF sizes, and beside the smallest
+Yosys and ABC mapping of its function onto the kit's typical Liberty, which is
+given for information only. The target is least area, and a cell larger than
+its construction misses it and stands in signoff/pending. The constructions
+are fixed as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nearest construction
+     - Area
+   * - maj3_1
+     - two nand2_1 and o21ai_1
+     - 23.59 um2
+   * - maj3_2
+     - nand2_1, o21ai_1 and nand2_2
+     - 27.22 um2
+   * - maj3i_1
+     - or2_1 and a22oi_1
+     - 19.96 um2
+   * - maj3pt_1
+     - xnor2_1 driving the select of mux2_1
+     - 32.66 um2
+   * - tfilt_d1
+     - dlygate4sd1_1 and the maj3_1 construction as a C-element
+     - 38.10 um2
+   * - tfilt_d2
+     - dlygate4sd3_1 and the same C-element
+     - 39.92 um2
+   * - tdff_1, tdfr_1
+     - three dfrbp_1 and the maj3_1 construction
+     - 181.44 um2
+   * - tdffsc_1
+     - three dfrbp_1 and three maj3_1 constructions
+     - 228.61 um2
+
+7 Block rules
 =============
 
 The OpenROAD flows of the block, the chain and the array set dont_touch on

@@ -198,5 +198,6 @@ proc tumble::maj3::layout {drive} {
     frame $width
 }
 
-::tumble::family maj3 -drives {1} -ports {X A B C VDD VSS} \
+::tumble::family maj3 -title {majority voter} -drives {1} -ports {X A B C VDD VSS} \
+    -function {X {(A&B)|(A&C)|(B&C)}} \
     -circuit ::tumble::maj3::circuit -layout ::tumble::maj3::layout

@@ -13,7 +13,7 @@ namespace eval tumble {
     # Magic's random seed, set before any generator runs
     variable seed     20261
 
-    namespace export cell family families library
+    namespace export cell views family families library
 }
 
 #-----------------------------------------------------------------------
@@ -22,13 +22,15 @@ namespace eval tumble {
 
 proc tumble::family {name args} {
     variable families
-    set entry [dict create drives {} ports {} circuit {} layout {}]
+    set entry [dict create title {} drives {} ports {} circuit {} layout {} function {}]
     foreach {key value} $args {
         switch -- $key {
-            -drives  {dict set entry drives $value}
-            -ports   {dict set entry ports $value}
-            -circuit {dict set entry circuit $value}
-            -layout  {dict set entry layout $value}
+            -title    {dict set entry title $value}
+            -drives   {dict set entry drives $value}
+            -ports    {dict set entry ports $value}
+            -circuit  {dict set entry circuit $value}
+            -layout   {dict set entry layout $value}
+            -function {dict set entry function $value}
             default  {error "tumble::family: unknown option $key"}
         }
     }
@@ -54,6 +56,20 @@ proc tumble::library {} {
 
 proc tumble::cellname {family drive} {
     return tumble_${family}_$drive
+}
+
+proc tumble::cellnames {} {
+    return [lmap pair [library] {cellname {*}$pair}]
+}
+
+# Family and drive of a library cell name
+proc tumble::lookup {name} {
+    foreach pair [library] {
+        if {[cellname {*}$pair] eq $name} {
+            return $pair
+        }
+    }
+    error "tumble: unknown cell '$name'; library cells: [join [cellnames] {, }]"
 }
 
 #-----------------------------------------------------------------------
@@ -180,5 +196,6 @@ proc tumble::cell {family args} {
 
 source [file join $tumble::here template.tcl]
 source [file join $tumble::here maj3.tcl]
+source [file join $tumble::here views.tcl]
 
 package provide tumble $tumble::version

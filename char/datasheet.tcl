@@ -1,0 +1,88 @@
+#-----------------------------------------------------------------------
+# datasheet.tcl         datasheet page of one characterised cell
+#-----------------------------------------------------------------------
+
+proc tumble::char::rst_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+# Page of one cell from its table files at the given corners
+proc tumble::char::datasheet {cell corners} {
+    variable verilog_slew
+    variable verilog_load
+    set first [read_tables $cell [lindex $corners 0]]
+    lassign [::tumble::lookup $cell] family
+    set title [dict get [::tumble::check_family $family] title]
+
+    set heading "$cell, $title"
+    set lines [list [string repeat = [string length $heading]] $heading \
+                   [string repeat = [string length $heading]] ""]
+
+    # Function and area
+    lappend lines "1 Function" "==========" ""
+    dict for {output function} [dict get $first functions] {
+        lappend lines "$output = $function" ""
+    }
+    lappend lines "The cell covers [format %.2f [dict get $first area]] um2."  ""
+
+    # Timing
+    set names [lmap corner $corners {set corner}]
+    lappend lines "2 Timing" "========" "" \
+        "The delays below are read from the tables at an input slew of $verilog_slew ns\
+and a load of $verilog_load pF, in ps." ""
+    set rows {}
+    foreach arc [dict get $first arcs] {
+        set input [dict get $arc input]
+        set output [dict get $arc output]
+        foreach edge {rise fall} {
+            set row [list "$input to $output, $output ${edge}s"]
+            foreach corner $corners {
+                set tables [read_tables $cell $corner]
+                lassign [dict get $tables index] slews loads
+                set i [lsearch -real $slews $verilog_slew]
+                set j [lsearch -real $loads $verilog_load]
+                if {$i < 0 || $j < 0} {
+                    error "char: the index of $cell has no point at $verilog_slew ns, $verilog_load pF"
+                }
+                foreach candidate [dict get $tables arcs] {
+                    if {[dict get $candidate input] eq $input
+                        && [dict get $candidate output] eq $output} {
+                        set values [dict get $candidate tables cell_$edge]
+                        lappend row [format %.1f [expr {1000 * [lindex $values [expr {$i * [llength $loads] + $j}]]}]]
+                    }
+                }
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines [rst_table [list Arc {*}$names] $rows] ""
+
+    # Power
+    lappend lines "3 Leakage" "=========" "" \
+        "The leakage below is the mean over every input state, in pW." ""
+    set row [list "Leakage"]
+    foreach corner $corners {
+        lappend row [format %.1f [mean [dict values [dict get [read_tables $cell $corner] leakage]]]]
+    }
+    lappend lines [rst_table [list Figure {*}$names] [list $row]] ""
+
+    # Runs
+    lappend lines "4 Characterisation runs" "=======================" "" \
+        "The runs below made these figures, one ngspice process for each arc and corner." ""
+    set rows {}
+    foreach corner $corners {
+        set tables [read_tables $cell $corner]
+        lappend rows [list $corner [dict get $tables runs] [dict get $tables processes] \
+                          [format %.1f [dict get $tables seconds]]]
+    }
+    lappend lines [rst_table {Corner Runs Processes Seconds} $rows] ""
+    return [join $lines \n]
+}

@@ -1,0 +1,378 @@
+/* tumble_ss.lib: written by the tumble characteriser (char/liberty.tcl) */
+library (tumble_ss) {
+  comment : "tumble cells at corner ss (process ss, 1.08 V, 25 C)";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.08;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (tumble_ss) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.08;
+  }
+  default_operating_conditions : tumble_ss;
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  cell (tumble_maj3_1) {
+    area : 16.3296;
+    cell_footprint : "tumble_maj3_1";
+    cell_leakage_power : 11.1144;
+    leakage_power () {
+      value : 15.891;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 14.34;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 12.2838;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 9.43831;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 12.2176;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 11.7307;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 7.53405;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 5.47981;
+      when : "A&B&C";
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A&B)|(A&C)|(B&C)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.146251, 0.254973, 0.323161, 0.435081, 0.621825, 0.932579, 1.45011", \
+            "0.180338, 0.288955, 0.357174, 0.469141, 0.655911, 0.966674, 1.4842", \
+            "0.215008, 0.323437, 0.391665, 0.503674, 0.690495, 1.0013, 1.51885", \
+            "0.285334, 0.393858, 0.462066, 0.574097, 0.760978, 1.07184, 1.58944", \
+            "0.400309, 0.514005, 0.582438, 0.694295, 0.881093, 1.19195, 1.70956", \
+            "0.568877, 0.694233, 0.762496, 0.87466, 1.06215, 1.37275, 1.89018", \
+            "0.804901, 0.957396, 1.02612, 1.13731, 1.32368, 1.63462, 2.15289" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0352901, 0.163573, 0.257728, 0.414661, 0.677935, 1.11691, 1.84863", \
+            "0.035269, 0.163569, 0.257734, 0.414666, 0.677928, 1.11692, 1.84864", \
+            "0.035264, 0.163571, 0.25773, 0.414662, 0.677925, 1.11691, 1.84864", \
+            "0.0370706, 0.16362, 0.2577, 0.414625, 0.677912, 1.1169, 1.84863", \
+            "0.0466041, 0.166676, 0.259344, 0.415309, 0.677994, 1.11693, 1.84865", \
+            "0.0651993, 0.173244, 0.263488, 0.418644, 0.680626, 1.11846, 1.84884", \
+            "0.0962426, 0.191844, 0.273707, 0.42318, 0.683725, 1.12199, 1.85218" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.185438, 0.288015, 0.344675, 0.435734, 0.586699, 0.837398, 1.25457", \
+            "0.215704, 0.318135, 0.374805, 0.46588, 0.616858, 0.86756, 1.28473", \
+            "0.247985, 0.350342, 0.407044, 0.498146, 0.649146, 0.899864, 1.31705", \
+            "0.315395, 0.417747, 0.47448, 0.565633, 0.716684, 0.967444, 1.38466", \
+            "0.431249, 0.539668, 0.596949, 0.688149, 0.839171, 1.08993, 1.50714", \
+            "0.596472, 0.717774, 0.776163, 0.868399, 1.0208, 1.27194, 1.68889", \
+            "0.819373, 0.968381, 1.02939, 1.12192, 1.27316, 1.52449, 1.94325" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0398885, 0.136895, 0.205771, 0.322327, 0.520124, 0.851307, 1.40377", \
+            "0.0394424, 0.136969, 0.205758, 0.322314, 0.520099, 0.851299, 1.40377", \
+            "0.039771, 0.136941, 0.205778, 0.322294, 0.520117, 0.851306, 1.40377", \
+            "0.0403721, 0.137012, 0.205822, 0.322326, 0.52012, 0.851305, 1.40377", \
+            "0.0498907, 0.141562, 0.208652, 0.323544, 0.520416, 0.851388, 1.40381", \
+            "0.0689574, 0.151881, 0.216608, 0.33036, 0.52553, 0.854529, 1.40477", \
+            "0.100927, 0.175949, 0.233012, 0.339326, 0.53083, 0.860122, 1.41075" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00330525, 0.00359368, 0.00364724, 0.00368611, 0.00371407, 0.00373672, 0.00375644", \
+            "0.00308022, 0.00335737, 0.00341612, 0.00346147, 0.00349375, 0.0035164, 0.00353504", \
+            "0.0029689, 0.00322032, 0.0032809, 0.00333306, 0.00337278, 0.00340192, 0.00342487", \
+            "0.00282895, 0.00304946, 0.00311134, 0.00317008, 0.0032205, 0.00326043, 0.00328987", \
+            "0.00274677, 0.00293444, 0.00299448, 0.00305603, 0.00311466, 0.00316323, 0.00320347", \
+            "0.00274713, 0.00289392, 0.00294857, 0.00300806, 0.00306928, 0.00312758, 0.00317613", \
+            "0.00290711, 0.00299629, 0.00304164, 0.00309563, 0.00315566, 0.00321719, 0.00327331" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00866785, 0.00899553, 0.00908787, 0.00909056, 0.00912506, 0.00915388, 0.00917859", \
+            "0.0085093, 0.0088296, 0.00887982, 0.00892405, 0.00895839, 0.00899433, 0.009019", \
+            "0.00843071, 0.00871829, 0.00877926, 0.00882888, 0.00886373, 0.00889961, 0.00892628", \
+            "0.00833746, 0.00859607, 0.0086602, 0.00871916, 0.00876787, 0.00880929, 0.00884118", \
+            "0.00828943, 0.00850828, 0.00857653, 0.00864268, 0.00870058, 0.00875074, 0.00879025", \
+            "0.00831647, 0.00848778, 0.00855168, 0.00862028, 0.00868793, 0.00874649, 0.008795", \
+            "0.00849982, 0.00860068, 0.00865571, 0.00872069, 0.00878933, 0.00885576, 0.00891303" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.143881, 0.252478, 0.320642, 0.432576, 0.619341, 0.930114, 1.44766", \
+            "0.181037, 0.289629, 0.357816, 0.469759, 0.65653, 0.967309, 1.48485", \
+            "0.215786, 0.32424, 0.392443, 0.504415, 0.691216, 1.00202, 1.51957", \
+            "0.284225, 0.392315, 0.460482, 0.572502, 0.759352, 1.0702, 1.58779", \
+            "0.399421, 0.512275, 0.580326, 0.69207, 0.878906, 1.18977, 1.70738", \
+            "0.577279, 0.699678, 0.768084, 0.88007, 1.067, 1.37767, 1.89516", \
+            "0.835631, 0.98014, 1.04946, 1.16117, 1.34763, 1.65823, 2.17571" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0350599, 0.163555, 0.257735, 0.414669, 0.677935, 1.11692, 1.84864", \
+            "0.035291, 0.163579, 0.257733, 0.414664, 0.677933, 1.11691, 1.84864", \
+            "0.0345342, 0.163584, 0.257732, 0.414662, 0.677934, 1.11691, 1.84864", \
+            "0.0357974, 0.162891, 0.257762, 0.414674, 0.677927, 1.11692, 1.84864", \
+            "0.0425381, 0.165199, 0.258002, 0.415083, 0.678053, 1.11699, 1.84868", \
+            "0.0563216, 0.171667, 0.262116, 0.417138, 0.679365, 1.11774, 1.84891", \
+            "0.082079, 0.186336, 0.270977, 0.421646, 0.682107, 1.11989, 1.85054" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.179083, 0.281674, 0.338397, 0.429546, 0.580622, 0.831443, 1.24874", \
+            "0.213385, 0.316042, 0.372816, 0.464017, 0.61515, 0.866028, 1.28338", \
+            "0.245405, 0.348568, 0.405433, 0.49663, 0.64772, 0.898573, 1.31593", \
+            "0.308868, 0.412186, 0.469109, 0.560389, 0.711563, 0.962494, 1.37992", \
+            "0.417368, 0.526594, 0.58414, 0.675628, 0.826915, 1.07797, 1.49554", \
+            "0.581649, 0.703932, 0.763276, 0.855843, 1.00777, 1.25908, 1.67667", \
+            "0.813832, 0.96019, 1.0236, 1.11823, 1.27047, 1.52192, 1.94011" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0396933, 0.136949, 0.205768, 0.322305, 0.520111, 0.851303, 1.40376", \
+            "0.039773, 0.136931, 0.205768, 0.322298, 0.520114, 0.851305, 1.40377", \
+            "0.0395351, 0.136709, 0.205319, 0.321579, 0.519225, 0.850406, 1.40293", \
+            "0.0398442, 0.136936, 0.205394, 0.321628, 0.519231, 0.850413, 1.40294", \
+            "0.046681, 0.140692, 0.20777, 0.322758, 0.519636, 0.850577, 1.40302", \
+            "0.0608906, 0.151215, 0.215646, 0.328099, 0.522689, 0.852155, 1.40363", \
+            "0.0851463, 0.174187, 0.233208, 0.339296, 0.52899, 0.856036, 1.40652" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0030797, 0.00335964, 0.00341072, 0.00345035, 0.00348187, 0.00350668, 0.00352856", \
+            "0.00293183, 0.00320358, 0.00325725, 0.00329958, 0.00333175, 0.00335764, 0.00337952", \
+            "0.0024323, 0.0031377, 0.00319385, 0.00324061, 0.00327774, 0.0033058, 0.00332875", \
+            "0.00237036, 0.00260148, 0.00310486, 0.00315831, 0.00320322, 0.00323775, 0.00326611", \
+            "0.00233207, 0.00253678, 0.00259283, 0.00309178, 0.0031449, 0.00318915, 0.00322399", \
+            "0.00274986, 0.00247856, 0.00297265, 0.00303301, 0.00309304, 0.00314702, 0.00319125", \
+            "0.00281762, 0.00293008, 0.00297835, 0.00303461, 0.00309626, 0.00315671, 0.00321067" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00856909, 0.00888461, 0.00897973, 0.0089916, 0.00903329, 0.00907069, 0.00910506", \
+            "0.00851735, 0.00883349, 0.00888566, 0.00893494, 0.00897678, 0.00902083, 0.00905417", \
+            "0.00821542, 0.00850765, 0.00856446, 0.00861156, 0.00864681, 0.00868463, 0.00871467", \
+            "0.00818365, 0.00845967, 0.00851962, 0.00857313, 0.00861793, 0.00865788, 0.00869074", \
+            "0.00815734, 0.00840606, 0.00847302, 0.00853434, 0.00858644, 0.00863209, 0.00866969", \
+            "0.008163, 0.00836015, 0.00842645, 0.00849364, 0.0085566, 0.00860975, 0.00865421", \
+            "0.008498, 0.00836227, 0.00842073, 0.00848674, 0.00855319, 0.00861471, 0.00866647" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.127925, 0.237793, 0.305665, 0.417173, 0.60352, 0.913895, 1.43106", \
+            "0.16326, 0.272797, 0.340722, 0.452281, 0.638665, 0.949052, 1.46622", \
+            "0.19877, 0.308114, 0.376076, 0.487689, 0.674132, 0.984563, 1.50176", \
+            "0.267817, 0.377275, 0.445223, 0.556858, 0.743348, 1.05383, 1.57107", \
+            "0.376516, 0.491937, 0.560197, 0.671625, 0.857943, 1.16835, 1.68557", \
+            "0.534169, 0.664065, 0.732485, 0.843995, 1.03061, 1.34071, 1.85761", \
+            "0.751823, 0.913156, 0.984224, 1.09527, 1.28067, 1.59057, 2.1078" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0344446, 0.163769, 0.257027, 0.413556, 0.676788, 1.11579, 1.84756", \
+            "0.0344714, 0.163788, 0.257029, 0.413555, 0.676791, 1.11579, 1.84756", \
+            "0.0345152, 0.163806, 0.257022, 0.413545, 0.676795, 1.1158, 1.84756", \
+            "0.0373518, 0.164242, 0.257157, 0.41357, 0.676795, 1.1158, 1.84756", \
+            "0.0480065, 0.168879, 0.259552, 0.414534, 0.676883, 1.11581, 1.84757", \
+            "0.0683821, 0.179997, 0.265805, 0.41819, 0.679212, 1.11705, 1.84772", \
+            "0.101146, 0.209618, 0.283547, 0.426205, 0.682939, 1.12009, 1.85027" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.162629, 0.265248, 0.32216, 0.413539, 0.564433, 0.814972, 1.23198", \
+            "0.194774, 0.297305, 0.354092, 0.445478, 0.596381, 0.846925, 1.26394", \
+            "0.228089, 0.330541, 0.387533, 0.478951, 0.629875, 0.880435, 1.29746", \
+            "0.295736, 0.398378, 0.455015, 0.54647, 0.697434, 0.948026, 1.36507", \
+            "0.406353, 0.515343, 0.572701, 0.663641, 0.814261, 1.06465, 1.48154", \
+            "0.562777, 0.685724, 0.743994, 0.835717, 0.987209, 1.23786, 1.65429", \
+            "0.771117, 0.92376, 0.985074, 1.0774, 1.22792, 1.4785, 1.89642" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0391468, 0.136745, 0.207554, 0.322583, 0.519182, 0.849889, 1.40232", \
+            "0.0392028, 0.136753, 0.207603, 0.322562, 0.519174, 0.849898, 1.40231", \
+            "0.0393914, 0.136745, 0.207647, 0.322556, 0.519182, 0.849899, 1.40231", \
+            "0.0404055, 0.13687, 0.205369, 0.322656, 0.51921, 0.849904, 1.40231", \
+            "0.0510214, 0.141875, 0.208469, 0.323054, 0.51945, 0.850333, 1.40286", \
+            "0.0713211, 0.152941, 0.216591, 0.329196, 0.523884, 0.852874, 1.4036", \
+            "0.105066, 0.179073, 0.234844, 0.339577, 0.529615, 0.858227, 1.40786" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00341557, 0.0035885, 0.00362273, 0.00364399, 0.00365683, 0.00366328, 0.00366788", \
+            "0.003309, 0.00344626, 0.0034888, 0.00351806, 0.00353587, 0.00354556, 0.00355016", \
+            "0.00324872, 0.003355, 0.00340337, 0.00344149, 0.00346782, 0.003484, 0.00349291", \
+            "0.00315392, 0.00325704, 0.00330866, 0.00335455, 0.00339114, 0.00341595, 0.00343135", \
+            "0.00313922, 0.00319958, 0.00325152, 0.00330205, 0.00334686, 0.00338139, 0.00340651", \
+            "0.0031796, 0.00320464, 0.00325269, 0.00330323, 0.00335332, 0.0033965, 0.00342993", \
+            "0.00336874, 0.0033475, 0.00338724, 0.00343367, 0.00348398, 0.00353255, 0.00357463" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00672458, 0.007025, 0.00700953, 0.00702252, 0.00704302, 0.00705833, 0.00707004", \
+            "0.00661869, 0.0069129, 0.00687352, 0.00690386, 0.00692539, 0.00694404, 0.0069563", \
+            "0.00656872, 0.00683996, 0.00680797, 0.00684524, 0.00687089, 0.00689225, 0.00690708", \
+            "0.00650962, 0.00675793, 0.00681561, 0.00678481, 0.00682096, 0.0068485, 0.0068679", \
+            "0.00649487, 0.00670153, 0.0067627, 0.0068205, 0.00687007, 0.00691055, 0.00694098", \
+            "0.00654685, 0.00670325, 0.00676116, 0.00682186, 0.00687978, 0.00692883, 0.00696754", \
+            "0.00674671, 0.00683287, 0.00688231, 0.00693977, 0.00699973, 0.00699806, 0.00703985" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00411197;
+      rise_capacitance : 0.00412462;
+      rise_capacitance_range (0.00399849, 0.00418129);
+      fall_capacitance : 0.00409931;
+      fall_capacitance_range (0.00399414, 0.00414276);
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00373223;
+      rise_capacitance : 0.00376312;
+      rise_capacitance_range (0.00365469, 0.00380898);
+      fall_capacitance : 0.00370133;
+      fall_capacitance_range (0.00359125, 0.00374059);
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00209595;
+      rise_capacitance : 0.00209148;
+      rise_capacitance_range (0.00205586, 0.00210168);
+      fall_capacitance : 0.00210043;
+      fall_capacitance_range (0.00205698, 0.00210227);
+    }
+  }
+}

@@ -1,0 +1,11 @@
+#-----------------------------------------------------------------------
+# views.tcl             characterise every drawn library cell
+#-----------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require tumble
+
+if {[catch {tumble::views {*}$argv {*}[tumble::cellnames]} message]} {
+    puts stderr "views: $message"
+    exit 1
+}

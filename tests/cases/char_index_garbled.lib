@@ -1,0 +1,8 @@
+library (garbled) {
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, fast");
+    index_2 ("0.001, 0.0234");
+  }
+}

@@ -1,0 +1,389 @@
+#-----------------------------------------------------------------------
+# char.test             characteriser, Liberty and Verilog writers
+#-----------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+package require tumble
+tumble::load_char
+
+set cases  [file join $root tests cases]
+set folder [run_folder char]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+#-----------------------------------------------------------------------
+# Corners
+#-----------------------------------------------------------------------
+
+test char-corners-1 {corners of the locked specification} -body {
+    tumble::char::read_corners [file join $root signoff tumble.limits.toml]
+} -result {tt {process tt vdd 1.20 temp 25} ss {process ss vdd 1.08 temp 25}}
+
+test char-corners-2 {other tables and comments are skipped} -body {
+    tumble::char::read_corners [case char_corners_good.toml]
+} -result {tt {process tt vdd 1.20 temp 25} ss {process ss vdd 1.08 temp 25}}
+
+test char-corners-3 {a corner without vdd fails} -body {
+    tumble::char::read_corners [case char_corners_no_vdd.toml]
+} -returnCodes error -match glob -result {char: corner at * line 1 has no vdd}
+
+test char-corners-4 {a garbled line fails} -body {
+    tumble::char::read_corners [case char_corners_garbled.toml]
+} -returnCodes error -match glob -result {char: * line 3 is not a key = value line: *}
+
+test char-corners-5 {a vdd that is no number fails} -body {
+    tumble::char::read_corners [case char_corners_vdd_word.toml]
+} -returnCodes error -match glob -result {char: corner at * has a vdd that is no number}
+
+test char-corners-6 {a file without corners fails} -body {
+    tumble::char::read_corners [case char_corners_none.toml]
+} -returnCodes error -match glob -result {char: * has no \[\[corner\]\] table}
+
+test char-corners-7 {a missing file fails} -body {
+    tumble::char::read_corners [case no_such_limits.toml]
+} -returnCodes error -match glob -result {char: cannot read *no_such_limits.toml}
+
+#-----------------------------------------------------------------------
+# Index
+#-----------------------------------------------------------------------
+
+test char-index-1 {the kit's 7 by 7 index} -body {
+    tumble::char::read_template [tumble::char::kit_liberty] TIMING_DELAY_7x7ds1
+} -result {{0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
+
+test char-index-2 {a template the file lacks fails} -body {
+    tumble::char::read_template [tumble::char::kit_liberty] TIMING_DELAY_9x9
+} -returnCodes error -match glob -result {char: * has no template TIMING_DELAY_9x9}
+
+test char-index-3 {a garbled index fails} -body {
+    tumble::char::read_template [case char_index_garbled.lib] TIMING_DELAY_7x7ds1
+} -returnCodes error -match glob -result {char: template TIMING_DELAY_7x7ds1 of * has a garbled index_1}
+
+#-----------------------------------------------------------------------
+# Logic and arcs
+#-----------------------------------------------------------------------
+
+test char-logic-1 {majority over all vectors} -body {
+    lmap vector [tumble::char::vectors {A B C}] {
+        tumble::char::evaluate {(A&B)|(A&C)|(B&C)} $vector
+    }
+} -result {0 0 0 1 0 1 1 1}
+
+test char-logic-2 {the kit's operators and an inversion} -body {
+    lmap vector [tumble::char::vectors {A1 A2 B1}] {
+        tumble::char::evaluate {!((A1*A2)+B1)} $vector
+    }
+} -result {1 0 1 0 1 0 0 0}
+
+test char-logic-3 {an unknown operator fails} -body {
+    tumble::char::evaluate {A^B} {A 1 B 0}
+} -returnCodes error -result {char: function 'A^B' holds an unknown operator}
+
+test char-logic-4 {a pin without a value fails} -body {
+    tumble::char::evaluate {A&D} {A 1 B 0}
+} -returnCodes error -result {char: function 'A&D' reads 'D', which has no value}
+
+test char-logic-5 {an unbalanced function fails} -body {
+    tumble::char::evaluate {(A&B} {A 1 B 0}
+} -returnCodes error -result {char: function '(A&B' cannot be read}
+
+test char-arcs-1 {majority: each input moves X when the others differ} -body {
+    lmap arc [tumble::char::arcs {A B C} X {(A&B)|(A&C)|(B&C)}] {
+        lassign $arc input output sense states
+        list $input $sense [lmap state $states {dict get $state side}]
+    }
+} -result {{A positive_unate {{B 0 C 1} {B 1 C 0}}} {B positive_unate {{A 0 C 1} {A 1 C 0}}} {C positive_unate {{A 0 B 1} {A 1 B 0}}}}
+
+test char-arcs-2 {an exclusive or is non-unate} -body {
+    lmap arc [tumble::char::arcs {A B} Y {(A&!B)|(!A&B)}] {
+        lrange $arc 0 2
+    }
+} -result {{A Y non_unate} {B Y non_unate}}
+
+test char-arcs-3 {an input that never moves the output has no arc} -body {
+    llength [tumble::char::arcs {A B} Y {A}]
+} -result 1
+
+#-----------------------------------------------------------------------
+# Decks
+#-----------------------------------------------------------------------
+
+test char-deck-1 {every transient steps at most 10 ps} -body {
+    set index {{0.0186 2.5074} {0.001 0.3}}
+    set arc [lindex [tumble::char::arcs {A B C} X {(A&B)|(A&C)|(B&C)}] 0]
+    lassign [tumble::char::arc_deck tumble_maj3_1 {X A B C VDD VSS} $arc \
+                 {process tt vdd 1.20 temp 25} netlist.spice $index] deck expected
+    set steps {}
+    foreach line [split $deck \n] {
+        if {[string match "tran *" $line]} {lappend steps [lindex $line end]}
+    }
+    list [llength $steps] [lsort -unique $steps] [llength $expected]
+} -result {8 10p 96}
+
+test char-deck-2 {the ramp's 20 to 80 percent time is the index slew} -body {
+    format %.6g [expr {0.6 * [tumble::char::ramp 0.0966]}]
+} -result 0.0966
+
+#-----------------------------------------------------------------------
+# ngspice output
+#-----------------------------------------------------------------------
+
+test char-parse-1 {named values are read} -body {
+    tumble::char::parse "d_s1_0_0_1          =  1.920407e-10 targ=  3.9e-10 trig=  2.0e-10\nl_0 = 1.0e-10\n" {d_s1_0_0_1 l_0}
+} -result {d_s1_0_0_1 1.920407e-10 l_0 1.0e-10}
+
+test char-parse-2 {a missing measurement fails} -body {
+    tumble::char::parse "l_0 = 1.0e-10\n" {l_0 l_1}
+} -returnCodes error -result {char: ngspice printed no value for 1 measurements (l_1)}
+
+test char-parse-3 {a failed measurement fails} -body {
+    tumble::char::parse " meas tran e_s1_0_2_2 find v(x) at=4.892n failed!\nl_0 = 1\n" {l_0}
+} -returnCodes error -match glob -result {char: ngspice reported: meas tran e_s1_0_2_2 *}
+
+test char-parse-4 {an error line fails} -body {
+    tumble::char::parse "Error: no such vector x\nl_0 = 1\n" {l_0}
+} -returnCodes error -result {char: ngspice reported: Error: no such vector x}
+
+test char-parse-5 {a value that is no number fails} -body {
+    tumble::char::parse "l_0 = nan\n" {l_0}
+} -returnCodes error -result {char: ngspice printed l_0 = nan, which is no number}
+
+test char-parse-6 {a value printed twice fails} -body {
+    tumble::char::parse "l_0 = 1\nl_0 = 2\n" {l_0}
+} -returnCodes error -result {char: ngspice printed l_0 twice}
+
+test char-parse-7 {empty output fails} -body {
+    tumble::char::parse "" {l_0}
+} -returnCodes error -result {char: ngspice printed no value for 1 measurements (l_0)}
+
+#-----------------------------------------------------------------------
+# Tables from measurements
+#-----------------------------------------------------------------------
+
+# Measurements of a positive arc on a 1 by 2 index: the input rises
+# (edge 1, X rises) and falls (edge 2, X falls).
+proc measured {delays {settled 1.2}} {
+    set values [dict create]
+    dict for {key delay} $delays {
+        lassign $key s j edge
+        set name "s${s}_0_${j}_$edge"
+        dict set values d_$name $delay
+        dict set values t_$name [expr {2 * $delay}]
+        dict set values q_$name -3e-15
+        dict set values c_$name [expr {$edge == 1 ? -4e-15 : 4e-15}]
+        dict set values b_$name [expr {$edge == 1 ? 0.0 : 1.2}]
+        dict set values e_$name [expr {$edge == 1 ? $settled : 0.0}]
+    }
+    return $values
+}
+
+set arc [list A X positive_unate [list \
+    [dict create side {B 0 C 1} sense positive] \
+    [dict create side {B 1 C 0} sense positive]]]
+set corner {process tt vdd 1.2 temp 25}
+set index {{0.0186} {0.001 0.0234}}
+set ::tumble::char::capacitance_point {0 1}
+
+# State 2 is slower at the first load and state 1 at the second.
+set delays {
+    {1 0 1} 100e-12 {2 0 1} 120e-12 {1 1 1} 150e-12 {2 1 1} 130e-12
+    {1 0 2} 90e-12  {2 0 2} 80e-12  {1 1 2} 60e-12  {2 1 2} 70e-12
+}
+
+test char-tables-1 {the slowest side state is kept, in both orders} -body {
+    set tables [dict get [tumble::char::arc_tables $arc $corner $index \
+                              [measured $delays] {x 100.0}] tables]
+    list [lmap value [dict get $tables cell_rise] {format %.3f $value}] \
+         [dict get $tables rise_state] \
+         [lmap value [dict get $tables cell_fall] {format %.3f $value}] \
+         [dict get $tables fall_state]
+} -result {{0.120 0.150} {2 1} {0.090 0.070} {1 2}}
+
+test char-tables-2 {the slew comes from the kept state} -body {
+    set tables [dict get [tumble::char::arc_tables $arc $corner $index \
+                              [measured $delays] {x 100.0}] tables]
+    lmap value [dict get $tables rise_transition] {format %.3f $value}
+} -result {0.240 0.300}
+
+# Hand calculation at the first point: 3 fC from 1.2 V is 3.6 fJ, less
+# 100 pW over the 1.066 ns window and 1 fF charged by 1.2 V from 1.2 V.
+test char-tables-3 {rise energy less leakage and the load's charge} -body {
+    set tables [dict get [tumble::char::arc_tables $arc $corner $index \
+                              [measured $delays] {x 100.0}] tables]
+    set expected [expr {(3.6e-15 - 100e-12 * 1.066e-9 - 1e-15 * 1.44) * 1e12}]
+    list [near [lindex [dict get $tables rise_power] 0] $expected 1e-9] \
+         [near [lindex [dict get $tables fall_power] 0] [expr {3.6e-3 - 1.066e-7}] 1e-9]
+} -result {1 1}
+
+test char-tables-4 {pin capacitance is charge over swing} -body {
+    set capacitance [dict get [tumble::char::arc_tables $arc $corner $index \
+                                   [measured $delays] {x 100.0}] capacitance]
+    list [format %.6f [dict get $capacitance rise]] [format %.6f [dict get $capacitance fall]]
+} -result {0.003333 0.003333}
+
+test char-tables-5 {an output just inside the settling band passes} -body {
+    dict size [tumble::char::arc_tables $arc $corner $index \
+                   [measured $delays 1.1761] {x 100.0}]
+} -result 6
+
+test char-tables-6 {an output just past the settling band fails} -body {
+    tumble::char::arc_tables $arc $corner $index [measured $delays 1.1759] {x 100.0}
+} -returnCodes error -match glob -result {char: X did not settle in state 1 *}
+
+test char-tables-7 {a missing measurement fails} -body {
+    set values [measured $delays]
+    dict unset values t_s2_0_1_2
+    tumble::char::arc_tables $arc $corner $index $values {x 100.0}
+} -returnCodes error -match glob -result {*t_s2_0_1_2*}
+
+test char-tables-8 {a negative delay fails} -body {
+    tumble::char::arc_tables $arc $corner $index \
+        [measured [dict replace $delays {1 0 1} -5e-12]] {x 100.0}
+} -returnCodes error -match glob -result {char: negative delay or slew in state 1 *}
+
+set ::tumble::char::capacitance_point {1 1}
+
+#-----------------------------------------------------------------------
+# Job pool
+#-----------------------------------------------------------------------
+
+proc pool_job {name deck} {
+    dict create key $name folder [file join $::folder $name] \
+        deck [read_text [case $deck]] expected {l_0} runs 1
+}
+
+# 1.2 V over 3 kOhm draws 0.4 mA.
+test char-pool-1 {a run is parsed against a hand calculation} -body {
+    set results [tumble::char::run_pool [list [pool_job divider char_ngspice_good.sp]] 1]
+    format %.6g [dict get $results divider values l_0]
+} -result 0.0004
+
+test char-pool-2 {an ngspice error fails the pool} -body {
+    tumble::char::run_pool [list [pool_job divider char_ngspice_good.sp] \
+                                [pool_job broken char_ngspice_error.sp]] 2
+} -returnCodes error -match glob -result {*broken*}
+
+test char-pool-3 {TUMBLE_JOBS of 0 fails} -setup {
+    set ::env(TUMBLE_JOBS) 0
+} -body {
+    tumble::char::job_count
+} -cleanup {
+    unset ::env(TUMBLE_JOBS)
+} -returnCodes error -result {char: TUMBLE_JOBS must be a whole number of at least 1, not '0'}
+
+test char-pool-4 {TUMBLE_JOBS of 1 is taken} -setup {
+    set ::env(TUMBLE_JOBS) 1
+} -body {
+    tumble::char::job_count
+} -cleanup {
+    unset ::env(TUMBLE_JOBS)
+} -result 1
+
+test char-pool-5 {TUMBLE_JOBS that is no number fails} -setup {
+    set ::env(TUMBLE_JOBS) two
+} -body {
+    tumble::char::job_count
+} -cleanup {
+    unset ::env(TUMBLE_JOBS)
+} -returnCodes error -result {char: TUMBLE_JOBS must be a whole number of at least 1, not 'two'}
+
+#-----------------------------------------------------------------------
+# Liberty and Verilog writers
+#-----------------------------------------------------------------------
+
+test char-liberty-1 {a table of the wrong size fails} -body {
+    tumble::char::table cell_rise TIMING_DELAY_7x7ds1 {{1 2} {1 2}} {1 2 3} 8
+} -returnCodes error -result {char: table cell_rise has 3 values for a 2 by 2 index}
+
+test char-liberty-2 {a garbled table file fails} -setup {
+    file mkdir [file join $folder build char tumble_maj3_1 tt]
+    file copy -force [case char_tables_garbled.dict] \
+        [file join $folder build char tumble_maj3_1 tt tables.dict]
+} -body {
+    cd $folder
+    tumble::char::read_tables tumble_maj3_1 tt
+} -cleanup {
+    cd $root
+} -returnCodes error -match glob -result {char: * is not a table file}
+
+test char-verilog-1 {rise and fall are read at the stated point} -body {
+    set model [tumble::char::verilog tumble_maj3_1 [case char_rise_fall.lib]]
+    string trim [lindex [regexp -inline -line {^\s*\(A => X\).*$} $model] 0]
+} -result {(A => X) = (0.111, 0.222);}
+
+test char-verilog-2 {a point off the grid fails} -setup {
+    set ::tumble::char::verilog_slew 0.05
+} -body {
+    tumble::char::verilog tumble_maj3_1 [case char_rise_fall.lib]
+} -cleanup {
+    set ::tumble::char::verilog_slew 0.0966
+} -returnCodes error -result {char: table cell_rise has no grid point at 0.05 ns, 0.0234 pF}
+
+test char-verilog-3 {an unclosed library fails} -body {
+    tumble::char::verilog tumble_maj3_1 [case char_unclosed.lib]
+} -returnCodes error -match glob -result {char: * ends inside group *}
+
+test char-verilog-4 {a cell the library lacks fails} -body {
+    tumble::char::verilog tumble_maj3_1 [case pin_on_metal2.lef]
+} -returnCodes error -match glob -result {char: *}
+
+# Second reading of the built views: the row of slew 0.0966 ns (second)
+# and the column of load 0.0234 pF (second) of arc A's tables, taken
+# with a pattern rather than the reader.
+test char-verilog-5 {built model against the built tt Liberty} -body {
+    set liberty [read_text [file join $root build lib tumble_tt.lib]]
+    regexp {related_pin : "A";.*?cell_rise.*?values \( \\\s*"[^"]*",\s*\\\s*"([^"]*)"} \
+        $liberty -> rise_row
+    regexp {related_pin : "A";.*?cell_fall.*?values \( \\\s*"[^"]*",\s*\\\s*"([^"]*)"} \
+        $liberty -> fall_row
+    set rise [format %.3f [lindex [split $rise_row ,] 1]]
+    set fall [format %.3f [lindex [split $fall_row ,] 1]]
+    set model [read_text [file join $root build verilog tumble_maj3_1.v]]
+    expr {[string first "(A => X) = ($rise, $fall);" $model] >= 0}
+} -result 1
+
+#-----------------------------------------------------------------------
+# Views command
+#-----------------------------------------------------------------------
+
+proc views_folder {name} {
+    set path [file join $::folder $name]
+    file mkdir [file join $path signoff]
+    foreach file {tumble.toml tumble.limits.toml} {
+        file copy -force [file join $::root signoff $file] [file join $path signoff]
+    }
+    return $path
+}
+
+proc try_views {name args} {
+    set here [pwd]
+    cd [views_folder $name]
+    set status [catch {tumble::views {*}$args} message]
+    cd $here
+    list $status $message [files_under [file join $::folder $name]]
+}
+
+test char-views-1 {an unknown cell lists the library} -body {
+    try_views unknown tumble_maj4_1
+} -result {1 {tumble: unknown cell 'tumble_maj4_1'; library cells: tumble_maj3_1} {signoff/tumble.limits.toml signoff/tumble.toml}}
+
+test char-views-2 {an unknown corner lists the specification's} -body {
+    try_views corner -corners {tt ff} tumble_maj3_1
+} -result {1 {tumble::views: unknown corner 'ff'; corners of the specification: tt, ss} {signoff/tumble.limits.toml signoff/tumble.toml}}
+
+test char-views-3 {a cell that is not drawn} -body {
+    try_views undrawn tumble_maj3_1
+} -result {1 {tumble::views: tumble_maj3_1 is not drawn (no build/cells/tumble_maj3_1.spice)} {signoff/tumble.limits.toml signoff/tumble.toml}}
+
+test char-views-4 {no cell given} -body {
+    try_views empty
+} -result {1 {tumble::views: no cell given; library cells: tumble_maj3_1} {signoff/tumble.limits.toml signoff/tumble.toml}}
+
+cleanupTests

@@ -22,6 +22,15 @@ The package is loaded in Magic started with the project's rc, which sources the 
 
 `tumble::cell` writes CELL.mag, CELL.spice (the schematic), CELL.lef and CELL.gds into the folder (default build/cells), and nothing at all when its input is wrong.
 
+A drawn cell becomes a library cell through `tumble::views`, which runs in tclsh or Magic from the project's root:
+
+    tclsh
+    % lappend auto_path tcl
+    % package require tumble
+    % tumble::views tumble_maj3_1
+
+It extracts the cell with `signoff extract`, characterises it with ngspice at the corners of the specification (tt and ss, or those given with `-corners`), and writes build/lib/tumble_tt.lib and build/lib/tumble_ss.lib, the Verilog model build/verilog/CELL.v with delays from the tt Liberty, and a datasheet page build/doc/CELL.rst. The characteriser runs one single-threaded ngspice process for each arc of each cell and corner, as many at once as `nproc` gives or TUMBLE_JOBS sets, and prints its count of runs and their time.
+
 ## 3 Build and test
 
 The library is built with
@@ -32,10 +41,10 @@ and the tests and sign-off are run with
 
     make ci
 
-`make test` runs the own tests alone (tcltest suites and the Icarus tally bench). `make views` copies the built abstracts over the committed ones in lef/.
+`make` draws every cell, extracts it, characterises it (`make views`) and writes the area report build/doc/area.rst (`make area`), which sets each cell beside its nearest construction of kit cells. `make test` runs the own tests (tcltest suites and the Icarus tally bench). The committed views are lef/*.lef, lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v, and signoff holds each equal to the one just built. `make copy-views` copies the built views over them.
 
 ## 4 Tools
 
-The project needs these tools on PATH: Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, tclsh 8.6, GNU make, and `signoff`, the machine's sign-off command, which judges the cells with the kit's DRC and LVS decks and fresh simulations. PDK_ROOT must hold ihp-sg13g2.
+The project needs these tools on PATH: Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, tclsh 8.6, GNU make, and `signoff`, the machine's sign-off command, which judges the cells with the kit's DRC and LVS decks and fresh simulations. PDK_ROOT must hold ihp-sg13g2.
 
 Only a run of `signoff run signoff/tumble.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make ci` prints.
