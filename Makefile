@@ -4,11 +4,12 @@
 
 MAGIC    := magic -dnull -noconsole -rcfile tumble.magicrc
 CONFIG   := signoff/tumble.toml
-SOURCES  := tumble.magicrc tcl/build.tcl $(wildcard tcl/tumble/*.tcl)
+SOURCES  := tumble.magicrc tcl/build.tcl \
+            $(filter-out %/views.tcl %/block.tcl,$(wildcard tcl/tumble/*.tcl))
 CHAR     := tcl/views.tcl $(wildcard char/*.tcl)
 LOGS     := build/log
 
-.PHONY: all cells extracted views area copy-views test ci pending clean
+.PHONY: all cells extracted views area copy-views test block ci pending clean
 
 all: cells extracted views area
 
@@ -51,6 +52,19 @@ copy-views: views
 test: cells extracted views
 	tclsh tests/all.tcl
 
+# Placed and routed block of every row cell
+BLOCK  := build/block
+ROUTED := $(BLOCK)/results/ihp-sg13g2/tumble_block/base
+
+block: views
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK)
+	tclsh tcl/block.tcl
+	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	    > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
+	cp $(ROUTED)/6_final.odb $(ROUTED)/6_final.gds $(BLOCK)/
+	tclsh flow/compare_cells.tcl $(BLOCK)/tumble_block.v $(ROUTED)/6_final.v
+
 # Tests, library and sign-off, each stage timed
 STAGES := $(LOGS)/stages
 
@@ -64,6 +78,8 @@ ci:
 	    echo "area report $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); $(MAKE) --no-print-directory test && \
 	    echo "own tests $$(( $$(date +%s) - start )) s" >> $(STAGES)
+	@start=$$(date +%s); $(MAKE) --no-print-directory block && \
+	    echo "block $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	    echo "signoff run $$(( $$(date +%s) - start )) s" >> $(STAGES); \
 	    $(MAKE) --no-print-directory pending; \

@@ -111,9 +111,9 @@ from kit cells and transmission gates (tests/cases/maj3pt_plan_glitch.sp, tt,
 was shown by reading the flow scripts, whose floorplan and global placement
 steps call remove_buffers and whose repair_timing may unbuffer and swap cells.
 SR-2 to SR-4 follow from the plan's circuits and outcome rules as written, and
-were not simulated. None of the parts they concern is built yet, so each rule
-is written into the datasheet and each case stands in signoff/pending under a
-review key.
+were not simulated. Where the part a case concerns is not built yet, its rule
+is written into the datasheet and the case stands in signoff/pending under a
+review key. SR-5 is handled by the routed block's flow.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,10 @@ review key.
    * - SR-5
      - The flow's buffer removal and cell swaps can drop a filter or replace
        tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
-     - not built
-     - dont_touch on every hardened instance before repair, and source and
-       routed cell types compared (section 7).
+     - handled
+     - dont_touch on every tumble instance before the first repair step
+       (flow/dont_touch.tcl as POST_SYNTH_TCL), and each instance's cell type
+       in the routed netlist compared with the source by ``make block``
+       (flow/compare_cells.tcl, tests/block.test). The flow has not been seen
+       swapping a cell on the present block without dont_touch, so the
+       compare step is proven on case netlists only (section 7).

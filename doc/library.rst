@@ -305,9 +305,19 @@ are fixed as below.
 7 Block rules
 =============
 
-The OpenROAD flows of the block, the chain and the array set dont_touch on
-every hardened instance (voters, filters and flip-flops) before any repair
-step, because the flow's buffer removal and cell swaps see tfilt cells as
-buffers and tdffsc_1 as an equal of tdff_1. The same commands ship to users as
-a script. After routing, each instance's cell type in the routed netlist is
-compared with the source netlist.
+The routed block that signoff's routed check reads is written by
+``tumble::block`` in the register to register transfer pattern of Introduction
+to LSI Systems (ch. 3, Register to Register Transfer). Its inputs are
+registered in kit flip-flops (sg13g2_dfrbp_1), each library cell forms a stage
+of four instances between banks of registers, and the last bank drives the
+outputs. Adding a cell to the library adds it to the block. OpenROAD flow
+scripts place and route it on the ihp-sg13g2 platform with the cells' LEF, GDS
+and tt Liberty added (flow/block/config.mk).
+
+The flows of the block, the chain and the array set dont_touch on every
+hardened instance (voters, filters and flip-flops) before any repair step,
+because the flow's buffer removal and cell swaps see tfilt cells as buffers and
+tdffsc_1 as an equal of tdff_1. flow/dont_touch.tcl does this and is the script
+that user flows can source after linking. After routing, each instance's cell
+type in the routed netlist is compared with the source netlist
+(flow/compare_cells.tcl).

@@ -1,0 +1,13 @@
+#-----------------------------------------------------------------------
+# block.sdc             relaxed clock of the routed block
+#-----------------------------------------------------------------------
+
+current_design tumble_block
+
+set clk_period 20.0
+set io_delay   [expr {$clk_period * 0.2}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay  $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]

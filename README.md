@@ -41,10 +41,10 @@ and the tests and sign-off are run with
 
     make ci
 
-`make` draws every cell, extracts it, characterises it (`make views`) and writes the area report build/doc/area.rst (`make area`), which sets each cell beside its nearest construction of kit cells. `make test` runs the own tests (tcltest suites and the Icarus tally bench). The committed views are lef/*.lef, lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v, and signoff holds each equal to the one just built. `make copy-views` copies the built views over them.
+`make` draws every cell, extracts it, characterises it (`make views`) and writes the area report build/doc/area.rst (`make area`), which sets each cell beside its nearest construction of kit cells. `make test` runs the own tests (tcltest suites and the Icarus tally bench). `make block` writes a register to register block of every row cell (`tumble::block`, build/block/tumble_block.v) and places and routes it with OpenROAD flow scripts on the ihp-sg13g2 platform (flow/block/config.mk), for signoff's routed check. The tumble cells in it are dont_touch from the first repair step on (flow/dont_touch.tcl, which user flows can source as well), and after routing each instance's cell type is compared with the source netlist. The committed views are lef/*.lef, lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v, and signoff holds each equal to the one just built. `make copy-views` copies the built views over them.
 
 ## 4 Tools
 
-The project needs these tools on PATH: Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, tclsh 8.6, GNU make, and `signoff`, the machine's sign-off command, which judges the cells with the kit's DRC and LVS decks and fresh simulations. PDK_ROOT must hold ihp-sg13g2.
+The project needs these tools on PATH: Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD flow scripts in FLOW_HOME, tclsh 8.6, GNU make, and `signoff`, the machine's sign-off command, which judges the cells with the kit's DRC and LVS decks and fresh simulations. PDK_ROOT must hold ihp-sg13g2.
 
 Only a run of `signoff run signoff/tumble.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make ci` prints.
