@@ -234,10 +234,20 @@ proc area::chip_area {text cell} {
             set found $value
         }
     }
-    if {$found eq "" || ![string is double -strict $found]} {
-        error "area: no chip area line for $cell in the yosys stat output"
+    if {$found ne "" && [string is double -strict $found]} {
+        return $found
     }
-    return $found
+
+    # A mapping without cells is a wire, and yosys prints no area for it
+    if {$last >= 0} {
+        set section [string range $text $last end]
+        if {[regexp -line "^=== \\\\?[string map {. \\.} $cell] ===\$" $section]
+            && [regexp -line {^\s+\d+\s+ports\s*$} $section]
+            && ![regexp -line {^\s+\d+\s+(?:\S+\s+)?cells\s*$} $section]} {
+            return 0.0
+        }
+    }
+    error "area: no chip area line for $cell in the yosys stat output"
 }
 
 # Smallest mapping of the cell's model onto the kit Liberty, in um2

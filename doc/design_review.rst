@@ -129,25 +129,25 @@ review key. SR-5 is handled by the routed block's flow.
        mask.
      - not built
      - X moves less than 10% of VDD when one input toggles against two equal
-       ones (datasheet section 4.2).
+       ones (datasheet section 5.2).
    * - SR-2
      - A constraint search judged at the voted Q passes where one copy has
        not captured, and the redundancy is gone in the block.
      - not built
      - A step passes only when every copy's master and slave settle as
-       expected (datasheet section 5).
+       expected (datasheet section 6).
    * - SR-3
      - tdffsc_1 without any correction still counts 0 at Q, since one struck
        copy is outvoted.
      - not built
      - A second count of strikes that leave any copy wrong, limit 0, and a
-       planted fault with one keeper closed on its own copy (section 4.4).
+       planted fault with one keeper closed on its own copy (section 5.4).
    * - SR-4
      - With CLK high the masters hold the data and only the slave keepers are
        voted, so a struck master stays wrong until the next edge.
      - not built
      - Each master keeper is voted too, and master strikes with CLK high are
-       counted (section 4.4).
+       counted (section 5.4).
    * - SR-5
      - The flow's buffer removal and cell swaps can drop a filter or replace
        tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
@@ -157,4 +157,4 @@ review key. SR-5 is handled by the routed block's flow.
        in the routed netlist compared with the source by ``make block``
        (flow/compare_cells.tcl, tests/block.test). The flow has not been seen
        swapping a cell on the present block without dont_touch, so the
-       compare step is proven on case netlists only (section 7).
+       compare step is proven on case netlists only (section 8).

@@ -156,25 +156,164 @@ specify delays are read at.
 drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
 in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
 sg13g2_o21ai_1) covers 23.59 um2, so the cell meets the target of least area
-(section 6).
+(section 7).
 
 A planted fault exchanges pins A and C in the layout procedure. The majority
 is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
 check applies it to a copy on every run.
 
-4 Cells not built yet
+4 tumble_tfilt_d1
+=================
+
+4.1 Function
+------------
+
+X follows A once A has held its new value for one filter delay, so a pulse on
+A shorter than the filter delay never reaches X. The logic function is X = A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+   * - X
+     - output
+     - Metal1
+   * - A
+     - input
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+4.2 Circuit
+-----------
+
+A delay line of two inverters makes the net delayed from A. A C-element on A
+and delayed drives the inner node y low when both are high and high when both
+are low, through series stacks, and a weak keeper driven from X holds y while
+they differ. An output inverter sized as the kit's _1 cells drives X. The
+stacks were sized so that positive and negative pulses are filtered alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - nMOS (W / L)
+     - pMOS (W / L)
+     - Inner nodes
+   * - Delay line, two inverters
+     - 0.30 / 0.25 um
+     - 0.60 / 0.25 um
+     - delay_1, delayed
+   * - C-element stacks, A nearest y
+     - two of 0.48 / 0.13 um
+     - two of 1.00 / 0.13 um
+     - y, n_stack, p_stack
+   * - Keeper, gate X
+     - 0.15 / 1.00 um
+     - 0.15 / 1.00 um
+     - y
+   * - Output inverter
+     - 0.74 / 0.13 um
+     - 1.12 / 0.13 um
+     - none
+
+4.3 Layout
+----------
+
+The output inverter sits at the left edge with X on its outer column, then the
+keeper, the stacks in the order y, A, n_stack, delayed, rail, and the delay
+line from its last inverter to its first. A joins the stack and the first
+delay gate in poly above the p rows. Every inner node carries a label with its
+schematic name. The cell is 15 sites wide.
+
+4.4 Filter limits
+-----------------
+
+A pulse on A has straight 20 ps edges and its width is taken between the 50%
+points, with 5 fF on X. A pulse is rejected when X stays within 10% of VDD of
+its rail, and passed when X comes within 10% of VDD of the other rail. The
+filter bench finds the longest rejected and the shortest passed width of each
+sense by bisection from 10 to 1000 ps in 10 steps, on the extracted netlist.
+The limits of the specification and the values of the ``make ci`` run of
+2026-12-20 (``signoff run``, spec rows) are given below, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+   * - Longest rejected positive pulse
+     - at least 120
+     - 166.6
+     - 253.6
+   * - Shortest passed positive pulse
+     - at most 400
+     - 200.5
+     - 305.8
+   * - Longest rejected negative pulse
+     - at least 120
+     - 176.3
+     - 272.0
+   * - Shortest passed negative pulse
+     - at most 400
+     - 216.9
+     - 333.9
+
+The limits are compared in tests/filter.test with a second ngspice run of the
+extracted cell at tt, which sweeps pulses 2 ps inside and 3 ps outside each
+limit that the search reports.
+
+4.5 Figures
+-----------
+
+The figures below come from the same run. Delays are at an input slew of
+0.0966 ns and a load of 0.0234 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Delay A to X, X rising / falling
+     - 310 / 318 ps
+     - 466 / 480 ps
+   * - Capacitance of A
+     - 5.43 fF
+     - 5.15 fF
+   * - Leakage, mean of the two input states
+     - 271.3 pW
+     - 29.3 pW
+   * - Area
+     - 27.22 um2
+     - 27.22 um2
+
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt
+pass in that run, and the cell routes in the block. The nearest construction
+of kit cells (sg13g2_dlygate4sd1_1 and a C-element built from two
+sg13g2_nand2_1 and an sg13g2_o21ai_1 with its output fed back) covers
+38.10 um2, so the cell meets the target of least area. A planted fault
+exchanges pin A and the label of the delayed node in the layout procedure,
+and lvs must catch it.
+
+5 Cells not built yet
 =====================
 
 The cells below belong to release 1 and stand in signoff/pending. The rules
 given here bind their design.
 
-4.1 tumble_maj3_2 and tumble_maj3i_1
+5.1 tumble_maj3_2 and tumble_maj3i_1
 ------------------------------------
 
 maj3_2 is maj3_1 with a double output inverter. maj3i_1 is the mirror gate
 alone, Y = !MAJ(A, B, C).
 
-4.2 tumble_maj3pt_1
+5.2 tumble_maj3pt_1
 -------------------
 
 X = A when A equals B, else C. X must stay still when one input toggles while
@@ -185,13 +324,13 @@ floats when they differ, and the inverted C is passed otherwise. The cell
 gets its own bench row: X moves by less than 10% of VDD when one input toggles
 against two equal ones, at every corner.
 
-4.3 tumble_tfilt_d1 and tumble_tfilt_d2
----------------------------------------
+5.3 tumble_tfilt_d2
+-------------------
 
-A delay line, a C-element on A and its delayed copy, and an output inverter.
-tfilt_d2 has a delay line twice as long.
+tfilt_d2 is tfilt_d1 (section 4) with a delay line of four inverters, twice
+as long.
 
-4.4 Flip-flops
+5.4 Flip-flops
 --------------
 
 tdff_1 holds three master-slave flip-flops, each with its own clock inverters,
@@ -206,7 +345,7 @@ and strikes after which any copy's stored value is wrong once settled. Master
 strikes with CLK high are part of both counts. A planted fault closes one
 keeper on its own copy and must fail the correction row.
 
-5 Characterisation
+6 Characterisation
 ==================
 
 Every cell is characterised by ``tumble::views`` on the netlist that
@@ -252,16 +391,34 @@ loops over the grid inside its control block. The method is given below.
 A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
-The run of 2026-12-20 (``make ci`` under ``taskset -c 0,1``) characterised
-tumble_maj3_1 with 302 ngspice runs at each corner in 4 processes, 116 s of
-simulation at tt and 124 s at ss, 128 s elapsed on 2 cores.
+The run of 2026-12-20 (``make`` under ``taskset -c 0,1``, 2 cores)
+characterised the library in 125 s elapsed, with the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs at each corner
+     - Processes
+     - Simulation at tt
+     - Simulation at ss
+   * - tumble_maj3_1
+     - 302
+     - 4
+     - 105.4 s
+     - 104.9 s
+   * - tumble_tfilt_d1
+     - 51
+     - 2
+     - 17.9 s
+     - 14.9 s
 
 A setup, hold, recovery, removal or pulse-width step passes only when Q meets
 its criterion and, in a flip-flop, every copy's master and slave settle to the
 expected value. A copy that misses its capture while the voter hides it fails
 the step.
 
-6 Area against the kit
+7 Area against the kit
 ======================
 
 ``make area`` sets each built cell beside the nearest construction of
@@ -302,7 +459,7 @@ are fixed as below.
      - three dfrbp_1 and three maj3_1 constructions
      - 228.61 um2
 
-7 Block rules
+8 Block rules
 =============
 
 The routed block that signoff's routed check reads is written by

@@ -375,4 +375,118 @@ library (tumble_ss) {
       fall_capacitance_range (0.00205698, 0.00210227);
     }
   }
+  cell (tumble_tfilt_d1) {
+    area : 27.2160;
+    cell_footprint : "tumble_tfilt_d1";
+    cell_leakage_power : 29.2977;
+    leakage_power () {
+      value : 27.3141;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 31.2814;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.328344, 0.436835, 0.506795, 0.621006, 0.810995, 1.12677, 1.65261", \
+            "0.357851, 0.466142, 0.536041, 0.650236, 0.840239, 1.15606, 1.68196", \
+            "0.388705, 0.496966, 0.566833, 0.680988, 0.870993, 1.18684, 1.71277", \
+            "0.441257, 0.54948, 0.619326, 0.733466, 0.923454, 1.23931, 1.76526", \
+            "0.54351, 0.651477, 0.721331, 0.835512, 1.02557, 1.34152, 1.86755", \
+            "0.738668, 0.849259, 0.919254, 1.03367, 1.22358, 1.53933, 2.0653", \
+            "1.04466, 1.16756, 1.23763, 1.35202, 1.54273, 1.85977, 2.38663" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0629122, 0.194711, 0.289444, 0.44694, 0.711168, 1.15179, 1.88629", \
+            "0.0630532, 0.194684, 0.289421, 0.446975, 0.711204, 1.15183, 1.88628", \
+            "0.0629685, 0.194718, 0.289441, 0.446949, 0.711211, 1.15181, 1.88631", \
+            "0.0630588, 0.194699, 0.289409, 0.446976, 0.711202, 1.15183, 1.8863", \
+            "0.0645279, 0.194772, 0.289477, 0.446984, 0.711218, 1.15183, 1.88631", \
+            "0.0824696, 0.201372, 0.293996, 0.449677, 0.712597, 1.15212, 1.88631", \
+            "0.119494, 0.218666, 0.305311, 0.457627, 0.719136, 1.1574, 1.88937" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.344389, 0.446016, 0.50849, 0.609706, 0.777523, 1.05609, 1.51965", \
+            "0.377983, 0.479464, 0.54194, 0.643168, 0.811035, 1.08965, 1.55323", \
+            "0.413764, 0.515215, 0.577679, 0.678915, 0.846799, 1.12542, 1.58901", \
+            "0.482212, 0.583671, 0.64611, 0.74732, 0.915195, 1.19383, 1.65744", \
+            "0.601524, 0.703192, 0.765678, 0.866919, 1.03482, 1.31349, 1.77713", \
+            "0.837444, 0.944358, 1.008, 1.1101, 1.27815, 1.55692, 2.02063", \
+            "1.22741, 1.35231, 1.41965, 1.52569, 1.69891, 1.9834, 2.4513" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0618628, 0.165717, 0.23894, 0.36094, 0.565988, 0.908301, 1.4791", \
+            "0.0618163, 0.16572, 0.238904, 0.360937, 0.565981, 0.908303, 1.47911", \
+            "0.0618646, 0.165715, 0.238936, 0.360935, 0.56599, 0.908296, 1.4791", \
+            "0.0618292, 0.165716, 0.23891, 0.360937, 0.565991, 0.908315, 1.47912", \
+            "0.0619362, 0.165739, 0.23892, 0.360939, 0.565993, 0.908315, 1.47912", \
+            "0.0736566, 0.171962, 0.24357, 0.363641, 0.567086, 0.908357, 1.47913", \
+            "0.0995686, 0.187529, 0.256304, 0.374729, 0.577392, 0.916706, 1.48335" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00979535, 0.0104618, 0.0106806, 0.0109358, 0.0112643, 0.0117428, 0.012515", \
+            "0.00933236, 0.00998001, 0.0101899, 0.0104407, 0.0107707, 0.0112579, 0.0120366", \
+            "0.00914561, 0.00978852, 0.00999457, 0.0102422, 0.0105731, 0.0110624, 0.0118454", \
+            "0.00902349, 0.00966161, 0.00986366, 0.0101066, 0.0104348, 0.0109274, 0.0117137", \
+            "0.00902662, 0.00964432, 0.00985533, 0.0101103, 0.0104521, 0.0109574, 0.0117579", \
+            "0.00932939, 0.00992411, 0.0101572, 0.0104438, 0.0108192, 0.0113538, 0.012178", \
+            "0.0102161, 0.0107839, 0.0110293, 0.0113441, 0.0117609, 0.0123387, 0.0131993" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0171335, 0.0183716, 0.0189514, 0.0196562, 0.0208676, 0.0228334, 0.0260807", \
+            "0.0169297, 0.01815, 0.0186598, 0.0194297, 0.0206428, 0.0226261, 0.0258801", \
+            "0.0168134, 0.0180264, 0.0185445, 0.0193153, 0.0205236, 0.0225017, 0.0257566", \
+            "0.0167196, 0.0179298, 0.0184422, 0.0192091, 0.0204235, 0.0224003, 0.0256569", \
+            "0.0168155, 0.0180408, 0.0185629, 0.0193376, 0.0205557, 0.022536, 0.0257973", \
+            "0.0175731, 0.0189267, 0.0195062, 0.0203306, 0.021592, 0.0235998, 0.0268783", \
+            "0.019426, 0.0209853, 0.0216657, 0.0226003, 0.023972, 0.0260907, 0.0294747" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00514889;
+      rise_capacitance : 0.00515738;
+      rise_capacitance_range (0.00505983, 0.00517964);
+      fall_capacitance : 0.0051404;
+      fall_capacitance_range (0.00503362, 0.00514614);
+    }
+  }
 }

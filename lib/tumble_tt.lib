@@ -375,4 +375,118 @@ library (tumble_tt) {
       fall_capacitance_range (0.00212998, 0.00217606);
     }
   }
+  cell (tumble_tfilt_d1) {
+    area : 27.2160;
+    cell_footprint : "tumble_tfilt_d1";
+    cell_leakage_power : 271.278;
+    leakage_power () {
+      value : 270.79;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 271.765;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.215131, 0.28559, 0.330449, 0.403562, 0.525001, 0.726753, 1.06265", \
+            "0.240034, 0.310339, 0.355143, 0.428219, 0.54967, 0.751464, 1.08741", \
+            "0.261474, 0.331773, 0.376593, 0.449617, 0.571067, 0.772876, 1.10884", \
+            "0.299125, 0.369278, 0.414124, 0.487175, 0.608651, 0.810504, 1.14652", \
+            "0.376213, 0.447669, 0.492644, 0.565898, 0.68726, 0.889051, 1.22507", \
+            "0.486465, 0.562915, 0.607871, 0.681077, 0.802934, 1.0054, 1.34156", \
+            "0.622444, 0.713399, 0.759633, 0.832959, 0.954963, 1.15802, 1.49585" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0438744, 0.129395, 0.191286, 0.294415, 0.467623, 0.756531, 1.23813", \
+            "0.0439056, 0.129412, 0.191295, 0.294422, 0.467632, 0.756547, 1.23815", \
+            "0.0440155, 0.129432, 0.191314, 0.294459, 0.467662, 0.756541, 1.23815", \
+            "0.0442973, 0.129421, 0.191302, 0.294472, 0.467657, 0.75653, 1.23815", \
+            "0.0533195, 0.132647, 0.193467, 0.295709, 0.468226, 0.756555, 1.23815", \
+            "0.0715478, 0.141108, 0.199023, 0.299632, 0.471549, 0.759179, 1.23952", \
+            "0.0991511, 0.161903, 0.213119, 0.308053, 0.476936, 0.764016, 1.24435" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.221982, 0.287486, 0.327143, 0.391029, 0.496679, 0.671786, 0.962998", \
+            "0.25286, 0.318288, 0.357938, 0.421839, 0.527503, 0.702639, 0.993866", \
+            "0.284196, 0.349605, 0.389249, 0.453148, 0.558809, 0.733948, 1.02519", \
+            "0.336719, 0.402165, 0.441806, 0.505703, 0.611372, 0.786522, 1.07778", \
+            "0.440859, 0.50828, 0.548472, 0.612538, 0.718243, 0.893424, 1.1847", \
+            "0.60492, 0.677771, 0.719204, 0.784964, 0.892711, 1.07001, 1.36212", \
+            "0.856519, 0.942398, 0.986937, 1.05565, 1.16676, 1.34854, 1.64758" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0421823, 0.109039, 0.156143, 0.23493, 0.367448, 0.588903, 0.958167", \
+            "0.0422061, 0.108894, 0.1562, 0.234897, 0.367492, 0.588894, 0.958179", \
+            "0.0423089, 0.109024, 0.156162, 0.234937, 0.367528, 0.588963, 0.958231", \
+            "0.0422273, 0.1089, 0.156203, 0.234895, 0.36753, 0.588947, 0.958235", \
+            "0.047571, 0.111757, 0.158008, 0.235913, 0.36774, 0.588974, 0.958243", \
+            "0.0592608, 0.119181, 0.164337, 0.241584, 0.373019, 0.592694, 0.959834", \
+            "0.0782404, 0.133302, 0.175784, 0.250599, 0.380756, 0.601188, 0.969489" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0123543, 0.0132725, 0.0135776, 0.0139304, 0.0143831, 0.0150448, 0.0161093", \
+            "0.011695, 0.0125583, 0.0128492, 0.0131939, 0.0136511, 0.014326, 0.0154025", \
+            "0.0115812, 0.0124691, 0.0127542, 0.0130936, 0.013549, 0.0142264, 0.0153076", \
+            "0.011735, 0.0125721, 0.0128602, 0.0132076, 0.013675, 0.0143667, 0.0154624", \
+            "0.0125103, 0.0132651, 0.0135758, 0.0139582, 0.0144608, 0.0151813, 0.016301", \
+            "0.0143849, 0.0149719, 0.015287, 0.015695, 0.0162365, 0.0169955, 0.0181475", \
+            "0.0182321, 0.0185383, 0.0188269, 0.0192379, 0.0198084, 0.0206105, 0.0218034" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0215409, 0.0232535, 0.0240132, 0.0249512, 0.0265524, 0.0291143, 0.0333253", \
+            "0.0212471, 0.0229174, 0.0236085, 0.0246264, 0.0262164, 0.0287991, 0.0330235", \
+            "0.0212206, 0.0228778, 0.0235758, 0.0245926, 0.0261735, 0.0287484, 0.032974", \
+            "0.021493, 0.0231262, 0.0238203, 0.0248378, 0.0264281, 0.0290016, 0.0332282", \
+            "0.0223895, 0.0240897, 0.0248251, 0.0258984, 0.0275216, 0.0301189, 0.0343645", \
+            "0.0244943, 0.0262027, 0.0270153, 0.028154, 0.029857, 0.0325279, 0.0368368", \
+            "0.0288055, 0.0305105, 0.0314107, 0.0326557, 0.0344793, 0.0372815, 0.0417416" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00542883;
+      rise_capacitance : 0.00544264;
+      rise_capacitance_range (0.00533478, 0.00548889);
+      fall_capacitance : 0.00541503;
+      fall_capacitance_range (0.00529808, 0.00547444);
+    }
+  }
 }

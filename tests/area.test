@@ -207,6 +207,14 @@ test area-24 {stat output with no chip area fails} -body {
     area::chip_area [read_text [file join $cases area_stat_no_chip.txt]] tumble_maj3_1
 } -returnCodes error -result {area: no chip area line for tumble_maj3_1 in the yosys stat output}
 
+test area-24a {a mapping without cells is a wire of no area} -body {
+    area::chip_area [read_text [file join $cases area_stat_wire.txt]] tumble_tfilt_d1
+} -result 0.0
+
+test area-24b {a wire section of another module fails} -body {
+    area::chip_area [read_text [file join $cases area_stat_wire.txt]] tumble_tfilt_d2
+} -returnCodes error -result {area: no chip area line for tumble_tfilt_d2 in the yosys stat output}
+
 test area-25 {stat output with an unmapped cell fails} -body {
     area::chip_area [read_text [file join $cases area_stat_unmapped.txt]] tumble_maj3_1
 } -returnCodes error -result {area: yosys left tumble_maj3_1 with unmapped cells: $_DFF_P_}

@@ -4,6 +4,8 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+package require tumble
+
 set folder [run_folder arguments]
 
 # Try one call of tumble::cell in Magic; returns "error: ..." or "ok: ..."
@@ -23,7 +25,7 @@ proc try_cell {name arguments {before ""}} {
 
 test arguments-1 {unknown cell lists the known ones} -body {
     list [try_cell unknown {maj4 -dir out}] [files_under [file join $folder unknown]]
-} -result {{error: tumble: unknown cell 'maj4'; known cells: maj3} script.tcl}
+} -result [list "error: tumble: unknown cell 'maj4'; known cells: [join [tumble::families] {, }]" script.tcl]
 
 test arguments-2 {drive just past the offered ones} -body {
     list [try_cell drive {maj3 -drive 2 -dir out}] [files_under [file join $folder drive]]

@@ -260,12 +260,13 @@ test block-10 {a Liberty group of a longer name does not serve the cell} -setup 
 } -match glob -result {error: tumble::block: tumble_maj3_1 has no Liberty (*/tumble_tt.lib holds no cell (tumble_maj3_1) group); run make views}
 
 test block-11 {the case views with every part serve} -setup {
-    case_views whole tumble_maj3_1
+    case_views whole [tumble::cellnames]
 } -body {
     try_block whole
 } -cleanup {
     real_views
-} -result {{ok: tumble_block.v} {out/tumble_block.v views/cells/tumble_maj3_1.gds views/cells/tumble_maj3_1.lef views/lib/tumble_tt.lib}}
+} -result [list {ok: tumble_block.v} [lsort [list out/tumble_block.v views/lib/tumble_tt.lib \
+    {*}[concat {*}[lmap cell [tumble::cellnames] {list views/cells/$cell.gds views/cells/$cell.lef}]]]]]
 
 #-----------------------------------------------------------------------
 # Bad calls

@@ -372,7 +372,7 @@ proc try_views {name args} {
 
 test char-views-1 {an unknown cell lists the library} -body {
     try_views unknown tumble_maj4_1
-} -result {1 {tumble: unknown cell 'tumble_maj4_1'; library cells: tumble_maj3_1} {signoff/tumble.limits.toml signoff/tumble.toml}}
+} -result [list 1 "tumble: unknown cell 'tumble_maj4_1'; library cells: [join [tumble::cellnames] {, }]" {signoff/tumble.limits.toml signoff/tumble.toml}]
 
 test char-views-2 {an unknown corner lists the specification's} -body {
     try_views corner -corners {tt ff} tumble_maj3_1
@@ -384,6 +384,6 @@ test char-views-3 {a cell that is not drawn} -body {
 
 test char-views-4 {no cell given} -body {
     try_views empty
-} -result {1 {tumble::views: no cell given; library cells: tumble_maj3_1} {signoff/tumble.limits.toml signoff/tumble.toml}}
+} -result [list 1 "tumble::views: no cell given; library cells: [join [tumble::cellnames] {, }]" {signoff/tumble.limits.toml signoff/tumble.toml}]
 
 cleanupTests

@@ -105,7 +105,7 @@ foreach cell $cells {
             }
         }
         list [lsort -unique $layers] [llength $layers]
-    } -result [list metal1 6]
+    } -result [list metal1 [llength [dict get [tumble::check_family [lindex [tumble::lookup $cell] 0]] ports]]]
 }
 
 test template-reader-1 {a pin on another layer is seen} -body {
