@@ -366,8 +366,7 @@ proc tumble::char::parse {text expected} {
             continue
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+        if {![finite $value]} {
             error "char: ngspice printed $name = $value, which is no number"
         }
         dict set result $name $value
@@ -471,6 +470,10 @@ proc tumble::char::arc_tables {arc corner index measured leakage} {
                 tables $tables capacitance $pin states [llength $states]]
 }
 
+proc tumble::char::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc tumble::char::mean {values} {
     if {$values eq ""} {
         error "char: mean of no values"
@@ -539,11 +542,17 @@ proc tumble::char::start_next {} {
     file delete -force $folder
     file mkdir $folder
     file copy -force $pool(spiceinit) [file join $folder .spiceinit]
-    write_file [file join $folder deck.sp] [dict get $job deck]
+    if {[dict exists $job command]} {
+        write_file [file join $folder job.dict] "[dict get $job input]\n"
+        set command [dict get $job command]
+    } else {
+        write_file [file join $folder deck.sp] [dict get $job deck]
+        set command {ngspice -b deck.sp}
+    }
 
     set here [pwd]
     cd $folder
-    set channel [open |[list ngspice -b deck.sp 2>@1] r]
+    set channel [open |[list {*}$command 2>@1] r]
     cd $here
     fconfigure $channel -blocking 0
     set key [dict get $job key]
@@ -572,8 +581,11 @@ proc tumble::char::collect {channel job} {
     } elseif {[catch {parse $text [dict get $job expected]} values]} {
         lappend pool(failed) "$key: $values"
     } else {
-        dict set pool(results) $key [dict create values $values seconds $seconds \
-                                         runs [dict get $job runs]]
+        set runs [dict get $job runs]
+        if {[dict exists $values runs]} {
+            set runs [dict get $values runs]
+        }
+        dict set pool(results) $key [dict create values $values seconds $seconds runs $runs]
     }
     if {[llength $pool(queue)] && $pool(failed) eq ""} {
         start_next
@@ -618,6 +630,16 @@ proc tumble::char::describe {cell} {
     set entry [::tumble::check_family $family]
     set ports [dict get $entry ports]
     set functions [dict get $entry function]
+    set sequential [dict get $entry sequential]
+    lassign [lef_size [file join build cells $cell.lef]] width height
+    set area [expr {$width * $height}]
+    if {$sequential ne ""} {
+        set outputs [list [dict get $sequential output]]
+        set inputs [list [dict get $sequential clock] [dict get $sequential data]]
+        return [dict create cell $cell family $family drive $drive ports $ports \
+                    inputs $inputs outputs $outputs functions {} arcs {} \
+                    sequential $sequential area $area]
+    }
     if {$functions eq ""} {
         error "char: $cell has no logic function"
     }
@@ -630,10 +652,9 @@ proc tumble::char::describe {cell} {
     dict for {output function} $functions {
         lappend arcs {*}[arcs $inputs $output $function]
     }
-    lassign [lef_size [file join build cells $cell.lef]] width height
     return [dict create cell $cell family $family drive $drive ports $ports \
                 inputs $inputs outputs $outputs functions $functions arcs $arcs \
-                area [expr {$width * $height}]]
+                sequential {} area $area]
 }
 
 #-----------------------------------------------------------------------
@@ -662,10 +683,16 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
             error "char: no extracted netlist $netlist; run signoff extract first"
         }
         set ports [dict get $description($cell) ports]
+        set sequential [dict get $description($cell) sequential]
         foreach name $corner_names {
             set corner [dict get $corners $name]
             set base [file join build char $cell $name]
             file delete -force $base
+            if {$sequential ne ""} {
+                lappend jobs {*}[sequential_jobs $cell $ports $sequential \
+                    [dict merge [list name $name] $corner] $netlist $index $base]
+                continue
+            }
             foreach arc [dict get $description($cell) arcs] {
                 lassign $arc input output
                 lassign [arc_deck $cell $ports $arc $corner $netlist $index] deck expected
@@ -695,6 +722,22 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
             set runs 0
             set seconds 0.0
             set processes 0
+            foreach key [dict keys $results $cell/$name/*] {
+                incr runs [dict get $results $key runs]
+                incr processes
+                set seconds [expr {$seconds + [dict get $results $key seconds]}]
+            }
+            if {[dict get $description($cell) sequential] ne ""} {
+                set tables [sequential_tables $description($cell) \
+                    [dict merge [list name $name] $corner] $index $results $cell/$name]
+                dict set tables runs $runs
+                dict set tables processes $processes
+                dict set tables seconds $seconds
+                write_file [file join build char $cell $name tables.dict] "$tables\n"
+                puts [format "char: %s %s: %d ngspice runs in %d processes, %.1f s of simulation" \
+                          $cell $name $runs $processes $seconds]
+                continue
+            }
             set leakage [dict create]
             set key "$cell/$name/leakage"
             set values [dict get $results $key values]
@@ -709,11 +752,6 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
                 set key "$cell/$name/arc_${input}_$output"
                 lappend arcs [arc_tables $arc $corner $index \
                                   [dict get $results $key values] $leakage]
-            }
-            foreach key [dict keys $results $cell/$name/*] {
-                incr runs [dict get $results $key runs]
-                incr processes
-                set seconds [expr {$seconds + [dict get $results $key seconds]}]
             }
             set tables [dict merge [dict filter $description($cell) key \
                     cell ports inputs outputs functions area] \

@@ -14,6 +14,40 @@ proc tumble::char::rst_table {header rows} {
     return [join $lines \n]
 }
 
+# Clock-to-Q at the stated point, constraints at their first point
+proc tumble::char::flop_rows {cell corners} {
+    variable verilog_slew
+    variable verilog_load
+    set rows {}
+    foreach {label key position} {
+        "CLK to Q, Q rises"      {clock cell_rise}       delay
+        "CLK to Q, Q falls"      {clock cell_fall}       delay
+        "Setup, D rising"        {constraints setup rise} constraint
+        "Setup, D falling"       {constraints setup fall} constraint
+        "Hold, D rising"         {constraints hold rise}  constraint
+        "Hold, D falling"        {constraints hold fall}  constraint
+        "Pulse width, CLK high"  {constraints high}       constraint
+        "Pulse width, CLK low"   {constraints low}        constraint
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            set tables [read_tables $cell $corner]
+            set values [dict get $tables {*}$key]
+            if {$position eq "delay"} {
+                lassign [dict get $tables index] slews loads
+                set i [lsearch -real $slews $verilog_slew]
+                set j [lsearch -real $loads $verilog_load]
+                set value [lindex $values [expr {$i * [llength $loads] + $j}]]
+            } else {
+                set value [lindex $values 0]
+            }
+            lappend row [format %.1f [expr {1000 * $value}]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Page of one cell from its table files at the given corners
 proc tumble::char::datasheet {cell corners} {
     variable verilog_slew
@@ -37,8 +71,11 @@ proc tumble::char::datasheet {cell corners} {
     set names [lmap corner $corners {set corner}]
     lappend lines "2 Timing" "========" "" \
         "The delays below are read from the tables at an input slew of $verilog_slew ns\
-and a load of $verilog_load pF, in ps." ""
+and a load of $verilog_load pF, and constraints at their first point, in ps." ""
     set rows {}
+    if {[dict exists $first sequential] && [dict get $first sequential] ne ""} {
+        set rows [flop_rows $cell $corners]
+    }
     foreach arc [dict get $first arcs] {
         set input [dict get $arc input]
         set output [dict get $arc output]

@@ -99,15 +99,142 @@ proc tumble::char::liberty_header {library corner index} {
     variable_2 : total_output_net_capacitance;
     index_1 ("%8$s");
     index_2 ("%9$s");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("%8$s");
+  }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("%10$s");
+    index_2 ("%10$s");
+  }
+  lu_table_template (mpw_CONSTRAINT_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("%10$s");
   }} $library [dict get $corner name] [dict get $corner process] $vdd $temp \
-        $max_capacitance $max_transition [values $slews] [values $loads]]"
+        $max_capacitance $max_transition [values $slews] [values $loads] \
+        [values [constraint_slews]]]"
 }
 
 #-----------------------------------------------------------------------
 # Cell
 #-----------------------------------------------------------------------
 
+# One-dimensional table
+proc tumble::char::row_table {name template index values indent} {
+    if {[llength $values] != [llength $index]} {
+        error "char: table $name has [llength $values] values for [llength $index] points"
+    }
+    set pad [string repeat " " $indent]
+    return [join [list "$pad$name ($template) \{" \
+                      "$pad  index_1 (\"[values $index]\");" \
+                      "$pad  values (\"[values $values]\");" "$pad\}"] \n]
+}
+
+proc tumble::char::input_pin {name capacitance {clock 0}} {
+    variable max_transition
+    set rise [dict get $capacitance rise]
+    set fall [dict get $capacitance fall]
+    set lines [list "    pin ($name) \{"]
+    if {$clock} {
+        lappend lines "      clock : true;"
+    }
+    lappend lines "      direction : \"input\";" \
+        "      max_transition : $max_transition;" \
+        "      capacitance : [format %.6g [expr {($rise + $fall) / 2}]];" \
+        "      rise_capacitance : [format %.6g $rise];" \
+        "      rise_capacitance_range ([values [dict get $capacitance rise_range]]);" \
+        "      fall_capacitance : [format %.6g $fall];" \
+        "      fall_capacitance_range ([values [dict get $capacitance fall_range]]);"
+    return $lines
+}
+
+# A flip-flop: rising-edge arc to Q, setup, hold and pulse widths
+proc tumble::char::liberty_flop {tables} {
+    variable min_capacitance
+    variable max_capacitance
+    set cell  [dict get $tables cell]
+    set index [dict get $tables index]
+    set sequential [dict get $tables sequential]
+    set clock  [dict get $sequential clock]
+    set data   [dict get $sequential data]
+    set output [dict get $sequential output]
+    set leakage [dict get $tables leakage]
+    set slews [dict get $tables constraint_index]
+    set constraints [dict get $tables constraints]
+    set clock_tables [dict get $tables clock]
+
+    set lines [list "  cell ($cell) \{" \
+                   "    area : [format %.4f [dict get $tables area]];" \
+                   "    cell_footprint : \"$cell\";" \
+                   "    cell_leakage_power : [format %.6g [mean [dict values $leakage]]];"]
+    dict for {vector value} $leakage {
+        lappend lines "    leakage_power () \{" \
+                      "      value : [format %.6g $value];" \
+                      "      when : \"[condition $vector]\";" \
+                      "    \}"
+    }
+    lappend lines "    ff (IQ, IQN) \{" \
+                  "      clocked_on : \"$clock\";" \
+                  "      next_state : \"$data\";" \
+                  "    \}"
+
+    # Output
+    lappend lines "    pin ($output) \{" \
+                  "      direction : \"output\";" \
+                  "      function : \"IQ\";" \
+                  "      min_capacitance : $min_capacitance;" \
+                  "      max_capacitance : $max_capacitance;" \
+                  "      timing () \{" \
+                  "        related_pin : \"$clock\";" \
+                  "        timing_sense : non_unate;" \
+                  "        timing_type : rising_edge;"
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines [table $name TIMING_DELAY_7x7ds1 $index [dict get $clock_tables $name] 8]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+    foreach name {rise_power fall_power} {
+        lappend lines [table $name POWER_7x7ds1 $index [dict get $clock_tables $name] 8]
+    }
+    lappend lines "      \}" "    \}"
+
+    # Clock
+    lappend lines {*}[input_pin $clock [dict get $tables capacitance $clock] 1]
+    lappend lines "      timing () \{" \
+                  "        related_pin : \"$clock\";" \
+                  "        timing_type : min_pulse_width;" \
+                  [row_table rise_constraint mpw_CONSTRAINT_3 $slews [dict get $constraints high] 8] \
+                  [row_table fall_constraint mpw_CONSTRAINT_3 $slews [dict get $constraints low] 8] \
+                  "      \}" \
+                  "      internal_power () \{" \
+                  [row_table rise_power passive_POWER_7x1ds1 [lindex $index 0] \
+                       [dict get $clock_tables passive_rise] 8] \
+                  [row_table fall_power passive_POWER_7x1ds1 [lindex $index 0] \
+                       [dict get $clock_tables passive_fall] 8] \
+                  "      \}" "    \}"
+
+    # Data
+    lappend lines {*}[input_pin $data [dict get $tables capacitance $data]]
+    foreach kind {hold setup} {
+        lappend lines "      timing () \{" \
+                      "        related_pin : \"$clock\";" \
+                      "        timing_type : ${kind}_rising;" \
+                      [table rise_constraint CONSTRAINT_3x3 [list $slews $slews] \
+                           [dict get $constraints $kind rise] 8] \
+                      [table fall_constraint CONSTRAINT_3x3 [list $slews $slews] \
+                           [dict get $constraints $kind fall] 8] \
+                      "      \}"
+    }
+    lappend lines "    \}" "  \}"
+    return [join $lines \n]
+}
+
 proc tumble::char::liberty_cell {tables} {
+    if {[dict exists $tables sequential] && [dict get $tables sequential] ne ""} {
+        return [liberty_flop $tables]
+    }
     variable max_transition
     variable min_capacitance
     variable max_capacitance

@@ -168,6 +168,10 @@ proc tumble::char::verilog {cell liberty} {
     set ports [lrange [dict get [::tumble::check_family $family] ports] 0 end-2]
     set title [dict get [::tumble::check_family $family] title]
 
+    if {[children $group ff] ne ""} {
+        return [verilog_flop $cell $group $ports $title $liberty]
+    }
+
     set outputs {}
     set inputs {}
     set assigns {}
@@ -224,5 +228,119 @@ proc tumble::char::verilog {cell liberty} {
     lappend lines "    input  [join $inputs {, }];" ""
     lappend lines {*}$assigns "" "    specify" {*}$paths "    endspecify" "" \
         "endmodule" "`endcelldefine" ""
+    return [join $lines \n]
+}
+
+#-----------------------------------------------------------------------
+# Flip-flop model
+#-----------------------------------------------------------------------
+
+# Value of a 1 by N or N by N constraint table at its first point
+proc tumble::char::first_value {timing type} {
+    set table [children $timing $type]
+    if {[llength $table] != 1} {
+        error "char: [attribute $timing timing_type] has no single $type table"
+    }
+    set rows [attribute [lindex $table 0] values]
+    return [lindex [numbers [lindex $rows 0]] 0]
+}
+
+# Three copies stored on the rising clock and a voter to the output.
+# Delays at the stated point; constraints at the first point of their
+# tables, the greater of the two D edges.
+proc tumble::char::verilog_flop {cell group ports title liberty} {
+    variable verilog_slew
+    variable verilog_load
+    lassign [::tumble::lookup $cell] family
+    set sequential [dict get [::tumble::check_family $family] sequential]
+    set clock  [dict get $sequential clock]
+    set data   [dict get $sequential data]
+    set output [dict get $sequential output]
+    set copies [dict get $sequential copies]
+
+    set found {}
+    foreach pin [children $group pin] {
+        set name [dict get $pin name]
+        lappend found $name
+        foreach timing [children $pin timing] {
+            set type [attribute $timing timing_type]
+            switch -- $type {
+                rising_edge {
+                    foreach edge {rise fall} {
+                        set table [children $timing cell_$edge]
+                        if {[llength $table] != 1} {
+                            error "char: the clock arc of $cell has no single cell_$edge table"
+                        }
+                        set delay($edge) [format %.3f [table_value [lindex $table 0] \
+                                                           $verilog_slew $verilog_load]]
+                    }
+                }
+                setup_rising - hold_rising {
+                    set limit([lindex [split $type _] 0]) [format %.3f \
+                        [max [list [first_value $timing rise_constraint] \
+                                   [first_value $timing fall_constraint]]]]
+                }
+                min_pulse_width {
+                    set limit(high) [format %.3f [first_value $timing rise_constraint]]
+                    set limit(low)  [format %.3f [first_value $timing fall_constraint]]
+                }
+            }
+        }
+    }
+    foreach port $ports {
+        if {$port ni $found} {
+            error "char: $liberty has no pin $port of $cell"
+        }
+    }
+    foreach key {rise fall} {
+        if {![info exists delay($key)]} {
+            error "char: $liberty has no clock arc for $cell"
+        }
+    }
+    foreach key {setup hold high low} {
+        if {![info exists limit($key)]} {
+            error "char: $liberty has no $key limit for $cell"
+        }
+    }
+
+    set registers [lmap copy $copies {set copy copy_$copy}]
+    set pairs {}
+    for {set i 0} {$i < [llength $registers]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $registers]} {incr j} {
+            lappend pairs "([lindex $registers $i] & [lindex $registers $j])"
+        }
+    }
+    set banner [string repeat - 70]
+    set lines [list "// $banner" \
+        [format "// %-22s %s, model with delays" $cell.v $title] \
+        "// $banner" \
+        "" \
+        "// Written by the tumble characteriser (char/verilog.tcl) from the" \
+        "// [file rootname [file tail $liberty]] Liberty. The clock-to-Q delay is its table's value at a" \
+        "// CLK slew of $verilog_slew ns and a load of $verilog_load pF, rise first. Setup," \
+        "// hold and pulse widths are the first point of their tables, the" \
+        "// greater of the two D edges." \
+        "" \
+        "`timescale 1ns/1ps" \
+        "`celldefine" \
+        "module $cell ([join $ports {, }]);" \
+        "" \
+        "    output $output;" \
+        "    input  $clock, $data;" \
+        "" \
+        "    reg    [join $registers {, }];" \
+        "" \
+        "    always @(posedge $clock) begin"]
+    foreach register $registers {
+        lappend lines "        $register <= $data;"
+    }
+    lappend lines "    end" "" \
+        "    assign $output = [join $pairs { | }];" "" \
+        "    specify" \
+        "        (posedge $clock => ($output +: $data)) = ($delay(rise), $delay(fall));" \
+        "        \$setuphold(posedge $clock, $data, $limit(setup), $limit(hold));" \
+        "        \$width(posedge $clock, $limit(high));" \
+        "        \$width(negedge $clock, $limit(low));" \
+        "    endspecify" "" "endmodule" "`endcelldefine" ""
     return [join $lines \n]
 }

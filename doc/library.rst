@@ -413,10 +413,40 @@ characterised the library in 125 s elapsed, with the runs below.
      - 17.9 s
      - 14.9 s
 
-A setup, hold, recovery, removal or pulse-width step passes only when Q meets
-its criterion and, in a flip-flop, every copy's master and slave settle to the
-expected value. A copy that misses its capture while the voter hides it fails
-the step.
+A flip-flop is characterised by five ngspice processes at each corner, as
+given below. Every run starts from a stored value held by ``.nodeset`` on the
+masters and slaves of all copies, with CLK and D at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Runs
+   * - Clock to Q
+     - One run for each point of the 7 by 7 grid of CLK slew and load: a
+       rising edge that keeps Q at 0 (the clock pin's charge and passive
+       energy, rise and fall), then edges that take D = 1 and D = 0
+   * - States
+     - An operating point of every stored value with CLK and D at either
+       level (eight states), and a D edge with CLK low for the D pin's charge
+   * - Setup, hold
+     - A bounded bisection for each D edge on a 3 by 3 grid of D and CLK slew
+       (0.0186, 0.51636 and 2.5074 ns, the first, a middle and the last
+       point of the kit's CONSTRAINT_4x4 index)
+   * - Pulse width
+     - A bounded bisection of the CLK high and low pulse at each CLK slew,
+       for either stored value, and the greater kept
+
+Each bisection takes 10 steps from -1 to 2 ns (pulse widths 0.02 to 3 ns) at
+the first grid point, and 7 steps from a bracket seeded by the neighbouring
+point's result, 0.2 ns plus 0.6 times the change of the ramps on either side
+of it. A step passes when Q crosses 50% within 110% of the reference
+clock-to-Q of that CLK slew, measured in the same process at the bracket's
+generous end, and every copy's master and slave have settled to the
+expected value 0.8 ns after the last edge. A copy that misses its capture
+while the voter hides it therefore fails the step. A missing Q edge counts as
+the failing side, and only an ngspice failure or a bracket whose ends agree
+is an error. The same step rule will serve recovery and removal.
 
 7 Area against the kit
 ======================

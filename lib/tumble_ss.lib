@@ -47,6 +47,20 @@ library (tumble_ss) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
   cell (tumble_maj3_1) {
     area : 16.3296;
     cell_footprint : "tumble_maj3_1";

@@ -21,6 +21,31 @@ test extraction-2 {maj3_1 inner nets reach the extracted netlist} -body {
         [file join $root build extracted tumble_maj3_1.spice]
 } -result {}
 
+package require tumble
+
+# Every cell of the library, and the storage nodes of each flip-flop
+foreach cell [tumble::cellnames] {
+    test extraction-$cell "$cell inner nets reach the extracted netlist" -body {
+        unnamed_inner_nets [file join $root build cells $cell.spice] \
+            [file join $root build extracted $cell.spice]
+    } -result {}
+}
+
+foreach cell [tumble::cellnames] {
+    set sequential [dict get [tumble::check_family [lindex [tumble::lookup $cell] 0]] sequential]
+    if {$sequential eq ""} continue
+    test extraction-$cell-storage "$cell storage nodes of every copy are named" -body {
+        set nets [dict get [read_subckt [file join $root build extracted $cell.spice]] nets]
+        set missing {}
+        foreach copy [dict get $sequential copies] {
+            foreach node [list m_$copy mb_$copy s_$copy sb_$copy] {
+                if {$node ni $nets} {lappend missing $node}
+            }
+        }
+        set missing
+    } -result {}
+}
+
 test extraction-3 {an unlabelled net is reported} -body {
     unnamed_inner_nets [file join $root build cells tumble_maj3_1.spice] \
         [file join $cases extracted_unlabelled.spice]

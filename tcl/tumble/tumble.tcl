@@ -22,7 +22,8 @@ namespace eval tumble {
 
 proc tumble::family {name args} {
     variable families
-    set entry [dict create title {} drives {} ports {} circuit {} layout {} function {}]
+    set entry [dict create title {} drives {} ports {} circuit {} layout {} function {} \
+                   sequential {}]
     foreach {key value} $args {
         switch -- $key {
             -title    {dict set entry title $value}
@@ -31,6 +32,7 @@ proc tumble::family {name args} {
             -circuit  {dict set entry circuit $value}
             -layout   {dict set entry layout $value}
             -function {dict set entry function $value}
+            -sequential {dict set entry sequential $value}
             default  {error "tumble::family: unknown option $key"}
         }
     }
