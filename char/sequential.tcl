@@ -629,8 +629,12 @@ proc tumble::char::constraint_job {job} {
     foreach search $searches {
         foreach new {1 0} {
             lassign [session_start $search $new] stored clock_level data_level
+            # A narrow clock pulse can leave the copies near their switching
+            # point, where the default charge tolerance has been seen to stop
+            # a run with "timestep too small"; the tighter one runs through.
             set deck [header "$cell $search, D to $new" $netlist $corner]
-            lappend deck "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
+            lappend deck ".option chgtol=1e-16" \
+                "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
                 "V$data $data 0 PWL(0 [expr {$data_level ? $vdd : 0}])" \
                 "CLOAD $out 0 [number $constraint_load]p" "XDUT [string tolower $ports] $cell" \
                 [nodeset $sequential $stored $clock_level $data_level $vdd $out] ".end" ""
@@ -742,6 +746,16 @@ proc tumble::char::constraint_names {kind count} {
     return $names
 }
 
+# The D edge that a search constrains: a setup search moves D to the
+# new value before the edge, a hold search moves it away after the edge.
+proc tumble::char::constraint_edge {kind new} {
+    switch -- $kind {
+        setup   {return [expr {$new ? "rise" : "fall"}]}
+        hold    {return [expr {$new ? "fall" : "rise"}]}
+        default {error "char: unknown constraint '$kind'"}
+    }
+}
+
 # Pool jobs of one flip-flop at one corner
 proc tumble::char::sequential_jobs {cell ports sequential corner netlist index base} {
     variable here
@@ -786,7 +800,8 @@ proc tumble::char::sequential_tables {description corner index results prefix} {
     set constraints [dict create]
     foreach kind {setup hold} {
         set values [dict get $results $prefix/$kind values]
-        foreach new {1 0} direction {rise fall} {
+        foreach new {1 0} {
+            set direction [constraint_edge $kind $new]
             set table {}
             for {set i 0} {$i < $count} {incr i} {
                 for {set j 0} {$j < $count} {incr j} {

@@ -56,8 +56,10 @@ in signoff/pending.
      - high
      - Outcome rules per constraint; a missing Q edge is the failing side; only
        an ngspice failure or bracket ends that agree are errors.
-     - The characteriser (pending): a tcltest fed recorded outcomes, and an
-       ngspice run of extracted tdfr_1 at the written removal and at 70% of it.
+     - tests/sequential.test feeds the constraint search recorded outcomes
+       (a missing Q edge on either side of the bracket, ends that agree,
+       garbled output). The ngspice run of extracted tdfr_1 at the written
+       removal and at 70% of it comes with tdfr_1.
    * - DR-5
      - Counting only storage-node strikes lets one voter net shared by all
        three keepers of tdffsc_1 pass while a 30 fC strike flips every copy.
@@ -113,7 +115,8 @@ steps call remove_buffers and whose repair_timing may unbuffer and swap cells.
 SR-2 to SR-4 follow from the plan's circuits and outcome rules as written, and
 were not simulated. Where the part a case concerns is not built yet, its rule
 is written into the datasheet and the case stands in signoff/pending under a
-review key. SR-5 is handled by the routed block's flow.
+review key. SR-2 is handled by the characteriser's step rule and SR-5 by the
+routed block's flow.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +136,10 @@ review key. SR-5 is handled by the routed block's flow.
    * - SR-2
      - A constraint search judged at the voted Q passes where one copy has
        not captured, and the redundancy is gone in the block.
-     - not built
+     - handled
      - A step passes only when every copy's master and slave settle as
-       expected (datasheet section 6).
+       expected (datasheet section 6; char/sequential.tcl, tests/sequential.test
+       sequential-outcome-5 and -6). No flip-flop is in the library yet.
    * - SR-3
      - tdffsc_1 without any correction still counts 0 at Q, since one struck
        copy is outvoted.

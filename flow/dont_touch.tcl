@@ -7,6 +7,32 @@
 # cell swaps would otherwise replace or drop a hardened cell, and the
 # routed block would still pass DRC and LVS.
 
+# Clock tree synthesis must reconnect the clock pins of the library's
+# flip-flops, which dont_touch forbids (ODB-0370). The flow lifts it from
+# them just before the tree is built (tumble_clock_release, PRE_CTS_TCL),
+# skips the repair within that step, and sets it again after (POST_CTS_TCL).
+proc tumble_clock_release {} {
+    set block [ord::get_db_block]
+    if {$block eq "NULL"} {
+        error "dont_touch: no design is loaded"
+    }
+    set count 0
+    foreach instance [$block getInsts] {
+        set master [$instance getMaster]
+        if {![string match tumble_* [$master getName]]} {
+            continue
+        }
+        foreach mterm [$master getMTerms] {
+            if {[$mterm getSigType] eq "CLOCK" || [$mterm getName] eq "CLK"} {
+                $instance setDoNotTouch 0
+                incr count
+                break
+            }
+        }
+    }
+    puts "dont_touch: lifted from $count tumble flip-flops for clock tree synthesis"
+}
+
 proc tumble_dont_touch {} {
     set block [ord::get_db_block]
     if {$block eq "NULL"} {
@@ -47,4 +73,8 @@ proc tumble_dont_touch {} {
     puts "dont_touch: $count tumble instances"
 }
 
-tumble_dont_touch
+if {[info exists ::env(TUMBLE_CLOCK_RELEASE)]} {
+    tumble_clock_release
+} else {
+    tumble_dont_touch
+}

@@ -16,7 +16,12 @@ cd $root
 set outputs [dict create sg13g2_dfrbp_1 {Q Q_N}]
 foreach cell [tumble::cellnames] {
     set family [lindex [tumble::lookup $cell] 0]
-    dict set outputs $cell [dict keys [dict get [tumble::check_family $family] function]]
+    set entry [tumble::check_family $family]
+    if {[dict get $entry sequential] ne ""} {
+        dict set outputs $cell [list [dict get $entry sequential output]]
+    } else {
+        dict set outputs $cell [dict keys [dict get $entry function]]
+    }
 }
 
 #-----------------------------------------------------------------------
@@ -181,11 +186,13 @@ test block-2 {every gate input is driven and every gate output is read} -body {
 } -result {}
 
 test block-3 {each library cell reads registers and feeds registers} -body {
+    # Kit flip-flops and the library's own flip-flops are registers
     set registers {}
     foreach instance [instances $library_block] {
-        if {[lindex $instance 0] eq "sg13g2_dfrbp_1"} {
-            dict set registers [dict get [lindex $instance 2] Q] D
-            dict set registers [dict get [lindex $instance 2] D] Q
+        lassign $instance cell name pins
+        if {$cell eq "sg13g2_dfrbp_1" || [dict exists $pins CLK]} {
+            dict set registers [dict get $pins Q] D
+            dict set registers [dict get $pins D] Q
         }
     }
     set others {}
@@ -195,7 +202,7 @@ test block-3 {each library cell reads registers and feeds registers} -body {
             continue
         }
         foreach {pin net} $pins {
-            if {![dict exists $registers $net]} {
+            if {$pin ne "CLK" && ![dict exists $registers $net]} {
                 lappend others $name/$pin
             }
         }

@@ -142,6 +142,18 @@ test sequential-bracket-1 {a seeded bracket widens with the change of ramps} -bo
     lmap value [tumble::char::seeded_bracket 0.1 1.0] {format %.3f $value}
 } -result {-0.700 0.900}
 
+# Liberty's rise_constraint is the rising D edge: a hold search that
+# stores 1 moves D down after the clock edge.
+test sequential-edge-1 {setup and hold searches land on their D edges} -body {
+    lmap {kind new} {setup 1 setup 0 hold 1 hold 0} {
+        tumble::char::constraint_edge $kind $new
+    }
+} -result {rise fall fall rise}
+
+test sequential-edge-2 {an unknown constraint fails} -body {
+    tumble::char::constraint_edge recovery 1
+} -returnCodes error -result {char: unknown constraint 'recovery'}
+
 #-----------------------------------------------------------------------
 # Stimulus
 #-----------------------------------------------------------------------

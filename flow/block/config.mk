@@ -46,8 +46,13 @@ export CTS_CLUSTER_SIZE     = 8
 export CTS_BUF_DISTANCE     = 100
 
 # Hardened cells are dont_touch before the floorplan's buffer removal,
-# the first repair step of the flow.
-export POST_SYNTH_TCL       = $(TUMBLE_ROOT)/flow/dont_touch.tcl
+# the first repair step of the flow. The clock tree must reach the
+# library's flip-flops, so it is built with their dont_touch lifted and
+# without the repair of that step, and dont_touch is set again after it.
+export POST_SYNTH_TCL         = $(TUMBLE_ROOT)/flow/dont_touch.tcl
+export PRE_CTS_TCL            = $(TUMBLE_ROOT)/flow/clock_release.tcl
+export POST_CTS_TCL           = $(TUMBLE_ROOT)/flow/dont_touch.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
 
 # Decap cells break M1.b, so the rows are filled with filler cells alone.
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
