@@ -141,17 +141,51 @@ proc loose_nets {path} {
 }
 
 # Exit status and output of the compare script on two case netlists
+# A routed netlist made from the kept one by one edit, in the run folder
+proc routed_variant {name edit} {
+    set text [read_text [file join $::cases block_routed.v]]
+    set changed [string map $edit $text]
+    if {$changed eq $text} {
+        error "routed_variant: the edit '$edit' changes nothing"
+    }
+    file mkdir [file join $::folder variants]
+    write_text [file join $::folder variants $name] $changed
+}
+
+proc case_path {name} {
+    set variant [file join $::folder variants $name]
+    if {[file exists $variant]} {
+        return $variant
+    }
+    return [file join $::cases $name]
+}
+
+routed_variant block_swapped.v {{tumble_maj3_1 maj3_1_0} {tumble_maj3_2 maj3_1_0}}
+routed_variant block_swapped_kit.v {{tumble_maj3_1 maj3_1_0} {sg13g2_a21o_1 maj3_1_0}}
+routed_variant block_exchanged.v {{tumble_maj3_1 maj3_1_0} {tumble_maj3i_1 maj3_1_0}
+    {tumble_maj3i_1 maj3i_1_0} {tumble_maj3_1 maj3i_1_0}}
+routed_variant block_missing.v {" tumble_maj3i_1 maj3i_1_0 (.Y(maj3i_1_0_Y),
+    .A(bank0_1),
+    .B(bank0_0),
+    .C(bank0_1));
+" ""}
+routed_variant block_extra.v {" sg13g2_dfrbp_1 bank1_reg1 " " tumble_maj3_1 maj3_1_0_clone (.X(maj3_1_0_X),
+    .A(bank0_0),
+    .B(bank0_1),
+    .C(bank0_0));
+ sg13g2_dfrbp_1 bank1_reg1 "}
+
 proc compare_cells {source routed} {
     set status 0
-    if {[catch {exec [info nameofexecutable] $::compare [file join $::cases $source] \
-                    [file join $::cases $routed] 2>@1} output options]} {
+    if {[catch {exec [info nameofexecutable] $::compare [case_path $source] \
+                    [case_path $routed] 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
             error $output
         }
         regsub {\nchild process exited abnormally$} $output {} output
     }
-    return [list $status [string map [list $::cases/ {}] $output]]
+    return [list $status [string map [list $::cases/ {} $::folder/variants/ {}] $output]]
 }
 
 # Run an OpenROAD script; its lines that start with RESULT are returned
