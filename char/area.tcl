@@ -266,6 +266,12 @@ proc area::abc_area {cell model liberty folder} {
     set log    [file join $folder yosys.out]
     set handle [open $script w]
     puts $handle "read_verilog [file normalize $model]"
+
+    # Keep every register, as opt_merge would fold the identical copies
+    # of a triple flip-flop into one
+    puts $handle "hierarchy -top $cell"
+    puts $handle "proc"
+    puts $handle "setattr -set keep 1 t:\$dff t:\$adff"
     puts $handle "synth -top $cell"
     puts $handle "dfflibmap -liberty [file normalize $liberty]"
     puts $handle "abc -liberty [file normalize $liberty]"

@@ -629,11 +629,12 @@ proc tumble::char::constraint_job {job} {
     foreach search $searches {
         foreach new {1 0} {
             lassign [session_start $search $new] stored clock_level data_level
-            # A narrow clock pulse can leave the copies near their switching
-            # point, where the default charge tolerance has been seen to stop
-            # a run with "timestep too small"; the tighter one runs through.
+            # Gear integration and a tight charge tolerance. With the
+            # trapezoidal rule the D source's branch current rings at the
+            # sharp end of a narrow clock pulse at the slowest CLK slew, and
+            # ngspice stops with "timestep too small".
             set deck [header "$cell $search, D to $new" $netlist $corner]
-            lappend deck ".option chgtol=1e-16" \
+            lappend deck ".option method=gear chgtol=1e-16" \
                 "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
                 "V$data $data 0 PWL(0 [expr {$data_level ? $vdd : 0}])" \
                 "CLOAD $out 0 [number $constraint_load]p" "XDUT [string tolower $ports] $cell" \

@@ -27,7 +27,9 @@ in signoff/pending.
      - high
      - Every inner net carries a plain label with its schematic name (cell
        frame); a bench fails when a listed node is missing.
-     - tests/extraction.test (extraction-2) on build/extracted/tumble_maj3_1.spice.
+     - tests/extraction.test: extraction-2 on build/extracted/tumble_maj3_1.spice,
+       and for every library cell its inner nets and, for tumble_tdff_1, the
+       storage nodes of every copy.
        The storage-node test of tdff_1 and the voter fault's injection row come
        with tdff_1 and the injection bench.
    * - DR-2
@@ -132,26 +134,27 @@ routed block's flow.
        mask.
      - not built
      - X moves less than 10% of VDD when one input toggles against two equal
-       ones (datasheet section 5.2).
+       ones (datasheet section 6.2).
    * - SR-2
      - A constraint search judged at the voted Q passes where one copy has
        not captured, and the redundancy is gone in the block.
      - handled
      - A step passes only when every copy's master and slave settle as
-       expected (datasheet section 6; char/sequential.tcl, tests/sequential.test
-       sequential-outcome-5 and -6). No flip-flop is in the library yet.
+       expected (datasheet section 7; char/sequential.tcl, tests/sequential.test
+       sequential-outcome-5 and -6). tdff_1's constraint tables are found
+       this way.
    * - SR-3
      - tdffsc_1 without any correction still counts 0 at Q, since one struck
        copy is outvoted.
      - not built
      - A second count of strikes that leave any copy wrong, limit 0, and a
-       planted fault with one keeper closed on its own copy (section 5.4).
+       planted fault with one keeper closed on its own copy (section 6.4).
    * - SR-4
      - With CLK high the masters hold the data and only the slave keepers are
        voted, so a struck master stays wrong until the next edge.
      - not built
      - Each master keeper is voted too, and master strikes with CLK high are
-       counted (section 5.4).
+       counted (section 6.4).
    * - SR-5
      - The flow's buffer removal and cell swaps can drop a filter or replace
        tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
@@ -161,4 +164,12 @@ routed block's flow.
        in the routed netlist compared with the source by ``make block``
        (flow/compare_cells.tcl, tests/block.test). The flow has not been seen
        swapping a cell on the present block without dont_touch, so the
-       compare step is proven on case netlists only (section 8).
+       compare step is proven on case netlists only (section 9).
+   * - SR-6
+     - tdff_1 ran CLK on a Metal2 lane over its VDD rail. In the routed block
+       the power grid's rail via stacks put Metal2 pads there, so CLK shorted
+       to VDD (found by signoff's routed check).
+     - handled
+     - Cell Metal2 stays between y = 0.355 and 3.425 um, and CLK crosses on
+       Metal3 (datasheet section 5.3). The routed block with tdff_1 passes
+       signoff's routed check.

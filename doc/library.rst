@@ -156,7 +156,7 @@ specify delays are read at.
 drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
 in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
 sg13g2_o21ai_1) covers 23.59 um2, so the cell meets the target of least area
-(section 7).
+(section 8).
 
 A planted fault exchanges pins A and C in the layout procedure. The majority
 is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
@@ -301,19 +301,161 @@ sg13g2_nand2_1 and an sg13g2_o21ai_1 with its output fed back) covers
 exchanges pin A and the label of the delayed node in the layout procedure,
 and lvs must catch it.
 
-5 Cells not built yet
+5 tumble_tdff_1
+===============
+
+5.1 Function
+------------
+
+Q takes the value of D at the rising edge of CLK. Three master-slave
+flip-flops capture D side by side, and a majority voter of their slave nodes
+drives Q, so an upset of any one copy never reaches Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+   * - Q
+     - output
+     - Metal1
+   * - CLK
+     - input, clock
+     - Metal1
+   * - D
+     - input
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+5.2 Circuit
+-----------
+
+Each copy (a, b and c) has its own pair of clock inverters, which make clkn
+and clkp from CLK, so no node is shared between copies. The master is a
+clocked inverter from D to m, transparent while CLK is low, with an inverter
+from m to mb and a clocked keeper from mb back to m. The slave is a clocked
+inverter from m to s, transparent while CLK is high, with an inverter to sb
+and a clocked keeper back to s. The voter is the mirror gate of tumble_maj3_1
+on s_a, s_b and s_c to vote_y, and the output inverter drives Q. The cell has
+84 transistors, all of length 0.13 um, with the widths below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - nMOS W
+     - pMOS W
+   * - Clock inverters, master and slave inputs
+     - 0.42 um
+     - 0.63 um
+   * - Storage inverters and keepers
+     - 0.30 um
+     - 0.45 um
+   * - Mirror gate
+     - 0.48 um
+     - 0.70 um
+   * - Output inverter
+     - 0.74 um
+     - 1.12 um
+
+5.3 Layout
+----------
+
+The cell is 56 sites wide (26.88 um). From the left it holds copy c mirrored,
+copy b, the mirror gate, copy a mirrored, and the output inverter with Q on
+its outer column. Copies c and b meet at their clock ends and share the D and
+CLK pins there. Inside a copy every output node runs from its n contact to
+its p contact on a Metal2 column, so only two Metal2 lanes can cross a copy:
+one over the n row, which carries s_c to the voter and vote_y to the output
+inverter, and one over the p row, which carries D to copy a.
+
+Cell Metal2 stays between y = 0.355 and 3.425 um. The platform's power grid
+places Metal2 pads of its rail via stacks at each rail centre +-0.145 um
+wherever a TopMetal1 stripe crosses a row, and a cell lane nearer than
+0.21 um to them shorts in a routed block. CLK therefore crosses copy b and
+the voter to copy a on Metal3, at the height of the clock track. This departs
+from the plan's inner wiring of GatPoly, Metal1 and Metal2. Metal2 and Metal3
+are covered by OBS in the LEF. Every inner node carries a label with its
+schematic name.
+
+5.4 Figures
+-----------
+
+The figures below come from the ``make views`` run of 2026-12-20 (2 cores,
+TUMBLE_JOBS=2), on the extracted netlist. Delays are at a CLK slew of
+0.0966 ns and a load of 0.0234 pF, constraints at the first point of their
+tables (D and CLK slew 0.0186 ns). The kit's sg13g2_dfrbp_1 is given beside
+them from its typical Liberty, at the same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - sg13g2_dfrbp_1, typical
+   * - CLK to Q, Q rising / falling
+     - 352 / 400 ps
+     - 558 / 633 ps
+     - 287 / 262 ps
+   * - Setup, D rising / falling
+     - 86.9 / 57.6 ps
+     - 151.4 / 101.6 ps
+     - 112.5 ps (D rising)
+   * - Hold, D rising / falling
+     - -56.6 / 10.7 ps
+     - -91.8 / 31.2 ps
+     -
+   * - Least CLK pulse, high / low
+     - 153.9 / 183.0 ps
+     - 261.5 / 313.9 ps
+     -
+   * - Capacitance of CLK / D
+     - 8.71 / 9.88 fF
+     - 8.51 / 9.57 fF
+     - 2.80 / 1.55 fF
+   * - Leakage, mean of the eight states
+     - 721.9 pW
+     - 63.4 pW
+     - 567.0 pW
+   * - Area
+     - 101.61 um2
+     - 101.61 um2
+     - 48.99 um2
+
+Q is about 70 ps (rising) and 140 ps (falling) later than the kit's
+flip-flop, which is the delay of the mirror gate and the output inverter
+after the slave. Each input drives three copies, so CLK and D load their
+drivers about three and six times as much.
+
+In the ``signoff run`` of 2026-12-20 drc, abutment, lvs, pex, lef, original,
+logic, liberty, arcs and rebuilt pass for the cell at tt and ss, and the
+block routes with it. The nearest construction of kit cells, three
+sg13g2_dfrbp_1 and a voter of two sg13g2_nand2_1 and an sg13g2_o21ai_1,
+covers 181.44 um2, so the cell meets
+the target of least area (section 8). Two planted faults guard it in
+signoff's faults check: the voter reads copy a twice in the layout procedure
+(lvs must fail, while every functional simulation passes because the copies
+agree), and the clock arc's fall delay is edited in the committed Verilog
+model (rebuilt must fail). The tally bench forces each combination of the
+three copies of the Verilog model and checks Q against the majority.
+
+6 Cells not built yet
 =====================
 
 The cells below belong to release 1 and stand in signoff/pending. The rules
 given here bind their design.
 
-5.1 tumble_maj3_2 and tumble_maj3i_1
+6.1 tumble_maj3_2 and tumble_maj3i_1
 ------------------------------------
 
 maj3_2 is maj3_1 with a double output inverter. maj3i_1 is the mirror gate
 alone, Y = !MAJ(A, B, C).
 
-5.2 tumble_maj3pt_1
+6.2 tumble_maj3pt_1
 -------------------
 
 X = A when A equals B, else C. X must stay still when one input toggles while
@@ -324,18 +466,17 @@ floats when they differ, and the inverted C is passed otherwise. The cell
 gets its own bench row: X moves by less than 10% of VDD when one input toggles
 against two equal ones, at every corner.
 
-5.3 tumble_tfilt_d2
+6.3 tumble_tfilt_d2
 -------------------
 
 tfilt_d2 is tfilt_d1 (section 4) with a delay line of four inverters, twice
 as long.
 
-5.4 Flip-flops
+6.4 Flip-flops
 --------------
 
-tdff_1 holds three master-slave flip-flops, each with its own clock inverters,
-and a voter to Q. tdfr_1 adds an active-low reset RN to each copy. No node is
-shared between copies.
+tdfr_1 is tdff_1 (section 5) with an active-low asynchronous reset RN in each
+copy. No node is shared between copies.
 
 tdffsc_1 corrects a struck copy. Each copy's slave keeper and each copy's
 master keeper is driven by a voter of its own, so a struck master is restored
@@ -345,7 +486,7 @@ and strikes after which any copy's stored value is wrong once settled. Master
 strikes with CLK high are part of both counts. A planted fault closes one
 keeper on its own copy and must fail the correction row.
 
-6 Characterisation
+7 Characterisation
 ==================
 
 Every cell is characterised by ``tumble::views`` on the netlist that
@@ -391,8 +532,9 @@ loops over the grid inside its control block. The method is given below.
 A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
-The run of 2026-12-20 (``make`` under ``taskset -c 0,1``, 2 cores)
-characterised the library in 125 s elapsed, with the runs below.
+The ``make views`` run of 2026-12-20 (under ``taskset -c 0,1``, 2 cores,
+TUMBLE_JOBS=2) characterised the library in 943.8 s elapsed, with the runs
+below.
 
 .. list-table::
    :header-rows: 1
@@ -405,13 +547,23 @@ characterised the library in 125 s elapsed, with the runs below.
    * - tumble_maj3_1
      - 302
      - 4
-     - 105.4 s
-     - 104.9 s
+     - 127.8 s
+     - 136.2 s
+   * - tumble_tdff_1
+     - 538
+     - 5
+     - 796.5 s
+     - 785.7 s
    * - tumble_tfilt_d1
      - 51
      - 2
-     - 17.9 s
-     - 14.9 s
+     - 18.2 s
+     - 18.3 s
+
+tdff_1 alone takes about 13 minutes of the 2 cores, against 17 minutes for
+all nine cells in the budget of the plan ("tumble: triple-redundant cells for
+IHP SG13G2", section 12). This stage is over its budget, and the flip-flop
+runs are to be shortened before more flip-flops are added.
 
 A flip-flop is characterised by five ngspice processes at each corner, as
 given below. Every run starts from a stored value held by ``.nodeset`` on the
@@ -446,9 +598,12 @@ generous end, and every copy's master and slave have settled to the
 expected value 0.8 ns after the last edge. A copy that misses its capture
 while the voter hides it therefore fails the step. A missing Q edge counts as
 the failing side, and only an ngspice failure or a bracket whose ends agree
-is an error. The same step rule will serve recovery and removal.
+is an error. The same step rule will serve recovery and removal. The
+constraint sessions integrate with the Gear method, because the trapezoidal
+rule was seen to stop a narrow clock pulse at the slowest slew with
+"timestep too small".
 
-7 Area against the kit
+8 Area against the kit
 ======================
 
 ``make area`` sets each built cell beside the nearest construction of
@@ -489,7 +644,7 @@ are fixed as below.
      - three dfrbp_1 and three maj3_1 constructions
      - 228.61 um2
 
-8 Block rules
+9 Block rules
 =============
 
 The routed block that signoff's routed check reads is written by

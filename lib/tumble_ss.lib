@@ -389,6 +389,224 @@ library (tumble_ss) {
       fall_capacitance_range (0.00205698, 0.00210227);
     }
   }
+  cell (tumble_tdff_1) {
+    area : 101.6064;
+    cell_footprint : "tumble_tdff_1";
+    cell_leakage_power : 63.4182;
+    leakage_power () {
+      value : 67.5706;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 66.5039;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 63.9907;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 59.2287;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 65.9549;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 60.9844;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 65.8917;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 57.2207;
+      when : "CLK&D&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.411169, 0.517071, 0.584983, 0.696543, 0.882846, 1.19315, 1.71024", \
+            "0.451562, 0.557534, 0.625438, 0.73701, 0.923328, 1.23362, 1.75072", \
+            "0.492198, 0.598106, 0.666034, 0.777585, 0.963903, 1.2742, 1.79129", \
+            "0.570004, 0.67591, 0.743828, 0.855383, 1.0417, 1.352, 1.86909", \
+            "0.700081, 0.805989, 0.873908, 0.985459, 1.17177, 1.48208, 1.99917", \
+            "0.901845, 1.00782, 1.07572, 1.18728, 1.37361, 1.68392, 2.20102", \
+            "1.20521, 1.3112, 1.37909, 1.49067, 1.67701, 1.98737, 2.50451" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0330456, 0.159884, 0.25395, 0.41062, 0.673561, 1.11253, 1.84432", \
+            "0.0327351, 0.159798, 0.253938, 0.41061, 0.673676, 1.11258, 1.84431", \
+            "0.0329182, 0.159867, 0.253941, 0.410613, 0.673668, 1.11258, 1.84431", \
+            "0.0330619, 0.159889, 0.253964, 0.410625, 0.673654, 1.11259, 1.84435", \
+            "0.0330456, 0.159895, 0.253965, 0.410625, 0.673661, 1.11259, 1.84435", \
+            "0.033126, 0.159864, 0.253929, 0.410607, 0.673681, 1.11258, 1.84434", \
+            "0.033292, 0.15998, 0.253984, 0.410538, 0.673632, 1.11264, 1.84439" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.500523, 0.593335, 0.6484, 0.738311, 0.888374, 1.13832, 1.55486", \
+            "0.540087, 0.632999, 0.688068, 0.777977, 0.92804, 1.17798, 1.59452", \
+            "0.579982, 0.672794, 0.727859, 0.81777, 0.967834, 1.21778, 1.63431", \
+            "0.657628, 0.750514, 0.805591, 0.895501, 1.04556, 1.2955, 1.71203", \
+            "0.788336, 0.881178, 0.936248, 1.02616, 1.17623, 1.42616, 1.84269", \
+            "0.988032, 1.08092, 1.13598, 1.2259, 1.37597, 1.62591, 2.04243", \
+            "1.28178, 1.37467, 1.42974, 1.51963, 1.66967, 1.91956, 2.33603" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0309616, 0.126174, 0.195918, 0.31341, 0.511753, 0.843111, 1.39571", \
+            "0.0304212, 0.126243, 0.195918, 0.313373, 0.511769, 0.843174, 1.39572", \
+            "0.0309588, 0.126174, 0.195918, 0.31341, 0.511769, 0.84316, 1.39572", \
+            "0.0308013, 0.126198, 0.195877, 0.313408, 0.511756, 0.843163, 1.39572", \
+            "0.0309229, 0.126187, 0.195908, 0.313412, 0.511769, 0.843162, 1.39574", \
+            "0.0301421, 0.126134, 0.195916, 0.313411, 0.511775, 0.843171, 1.39575", \
+            "0.030275, 0.12621, 0.195873, 0.313337, 0.511579, 0.843049, 1.39565" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0461247, 0.0465625, 0.0466533, 0.046726, 0.0466859, 0.0467338, 0.046878", \
+            "0.0457068, 0.0460624, 0.0461226, 0.0462173, 0.0462582, 0.0463256, 0.0463703", \
+            "0.0453834, 0.0457027, 0.0457809, 0.0458566, 0.0459169, 0.0459745, 0.0460181", \
+            "0.0449851, 0.0453123, 0.0453983, 0.0454785, 0.0455324, 0.0455856, 0.045629", \
+            "0.0446798, 0.0449943, 0.0450792, 0.0451491, 0.0452073, 0.045257, 0.0453012", \
+            "0.044497, 0.0448067, 0.0448891, 0.0449601, 0.0450172, 0.0450624, 0.045104", \
+            "0.0446523, 0.0449387, 0.0450097, 0.0450744, 0.0451326, 0.0451757, 0.0452166" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0504758, 0.0508537, 0.0510221, 0.051075, 0.0511187, 0.0510576, 0.0511963", \
+            "0.0500352, 0.050421, 0.0504885, 0.0505413, 0.050584, 0.0506041, 0.0506622", \
+            "0.0497871, 0.0501585, 0.0502246, 0.0502769, 0.0503197, 0.0503581, 0.0503967", \
+            "0.0495883, 0.049952, 0.0500241, 0.0500759, 0.0501174, 0.0501511, 0.0501946", \
+            "0.049471, 0.0498237, 0.0498884, 0.0499359, 0.0499768, 0.0500148, 0.0500545", \
+            "0.0494279, 0.0497879, 0.0498494, 0.0498967, 0.0499357, 0.0499721, 0.0500079", \
+            "0.049678, 0.0500032, 0.0500599, 0.0501011, 0.0501348, 0.050168, 0.0502024" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00851392;
+      rise_capacitance : 0.00849472;
+      rise_capacitance_range (0.00833193, 0.00853977);
+      fall_capacitance : 0.00853312;
+      fall_capacitance_range (0.00833037, 0.00854143);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.261543, 0.577081, 1.49219");
+        }
+        fall_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.313926, 0.539455, 1.21592");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0231233, 0.0226091, 0.0223345, 0.0220709, 0.0219183, 0.0219385, 0.02231");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0299787, 0.0296226, 0.0293903, 0.0291474, 0.02899, 0.0289781, 0.0292944");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00956782;
+      rise_capacitance : 0.00963287;
+      rise_capacitance_range (0.00963287, 0.00963287);
+      fall_capacitance : 0.00950278;
+      fall_capacitance_range (0.00950278, 0.00950278);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.0917969, 0.0390331, 0.278678", \
+            "-0.298944, -0.168114, 0.0715306", \
+            "-0.778234, -0.625599, -0.385954" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.03125, 0.260203, 0.705258", \
+            "-0.132288, 0.0639575, 0.509012", \
+            "-0.440402, -0.276865, 0.16819" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.151367, 0.0205372, -0.219108", \
+            "0.369417, 0.238587, -0.00105781", \
+            "0.951412, 0.755167, 0.447052" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.101562, -0.12739, -0.60668", \
+            "0.30871, 0.068855, -0.410435", \
+            "0.85647, 0.59481, 0.04705" \
+          );
+        }
+      }
+    }
+  }
   cell (tumble_tfilt_d1) {
     area : 27.2160;
     cell_footprint : "tumble_tfilt_d1";

@@ -389,6 +389,224 @@ library (tumble_tt) {
       fall_capacitance_range (0.00212998, 0.00217606);
     }
   }
+  cell (tumble_tdff_1) {
+    area : 101.6064;
+    cell_footprint : "tumble_tdff_1";
+    cell_leakage_power : 721.94;
+    leakage_power () {
+      value : 729.473;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 795.285;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 709.143;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 701.263;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 729.312;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 699.707;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 757.329;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 654.005;
+      when : "CLK&D&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.246924, 0.316368, 0.359818, 0.431123, 0.55014, 0.748361, 1.07864", \
+            "0.282626, 0.352074, 0.39552, 0.466855, 0.585877, 0.784084, 1.11435", \
+            "0.315396, 0.384822, 0.42828, 0.499588, 0.618622, 0.816833, 1.14709", \
+            "0.367816, 0.437241, 0.480712, 0.552039, 0.67106, 0.869249, 1.19953", \
+            "0.444257, 0.513627, 0.557101, 0.628407, 0.74745, 0.945666, 1.27594", \
+            "0.551198, 0.620709, 0.664198, 0.735502, 0.854558, 1.0528, 1.38311", \
+            "0.697726, 0.767475, 0.810985, 0.882326, 1.00136, 1.1996, 1.52991" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0237911, 0.105108, 0.166504, 0.268982, 0.441102, 0.728723, 1.20825", \
+            "0.0237041, 0.105114, 0.166509, 0.269001, 0.441249, 0.728806, 1.20829", \
+            "0.0238843, 0.105132, 0.166493, 0.268992, 0.441231, 0.728807, 1.20826", \
+            "0.0235006, 0.105115, 0.166511, 0.269004, 0.441256, 0.728786, 1.20825", \
+            "0.0238848, 0.105191, 0.166515, 0.269, 0.441232, 0.728809, 1.20831", \
+            "0.0236473, 0.105186, 0.166561, 0.268975, 0.441172, 0.728823, 1.20833", \
+            "0.0244599, 0.105326, 0.166551, 0.269021, 0.441158, 0.72875, 1.20833" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.303743, 0.364406, 0.399394, 0.456272, 0.551025, 0.708815, 0.971746", \
+            "0.33897, 0.399644, 0.43463, 0.491509, 0.586263, 0.744051, 1.00698", \
+            "0.371901, 0.432495, 0.467497, 0.524366, 0.61912, 0.776909, 1.03983", \
+            "0.424277, 0.485007, 0.519992, 0.576872, 0.671634, 0.829418, 1.09234", \
+            "0.499246, 0.559922, 0.594951, 0.651815, 0.746577, 0.904367, 1.16728", \
+            "0.601743, 0.662352, 0.697379, 0.754223, 0.848968, 1.00672, 1.26962", \
+            "0.737665, 0.798264, 0.833266, 0.890134, 0.984877, 1.14264, 1.40552" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02184, 0.0822491, 0.126678, 0.202026, 0.329578, 0.543083, 0.89922", \
+            "0.0218818, 0.0822407, 0.126675, 0.202026, 0.329582, 0.543077, 0.899168", \
+            "0.021432, 0.0822745, 0.12671, 0.202024, 0.329593, 0.543084, 0.899161", \
+            "0.0219946, 0.0821712, 0.12665, 0.202015, 0.329602, 0.543115, 0.899225", \
+            "0.0214985, 0.0821929, 0.126706, 0.202014, 0.329612, 0.543106, 0.899221", \
+            "0.0212013, 0.0822045, 0.1267, 0.201946, 0.329526, 0.543045, 0.899183", \
+            "0.0215191, 0.0822894, 0.126713, 0.202016, 0.329494, 0.542954, 0.899057" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0572709, 0.0577269, 0.0578703, 0.0579252, 0.0578785, 0.0579476, 0.0581388", \
+            "0.0564303, 0.0567807, 0.0568627, 0.0569795, 0.0570348, 0.0571267, 0.057193", \
+            "0.0562144, 0.0564986, 0.0566333, 0.056725, 0.0568043, 0.0568854, 0.0569516", \
+            "0.0563572, 0.0567344, 0.0568382, 0.0569373, 0.057007, 0.0570832, 0.057148", \
+            "0.0574534, 0.0577765, 0.0578787, 0.0579653, 0.0580422, 0.0581136, 0.0581854", \
+            "0.0606364, 0.0609443, 0.0610627, 0.0611517, 0.0612274, 0.0612952, 0.0613572", \
+            "0.068433, 0.0687011, 0.0687937, 0.0688866, 0.0689527, 0.0690193, 0.0690848" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0627321, 0.0631286, 0.0633416, 0.063415, 0.063481, 0.06342, 0.063615", \
+            "0.0619931, 0.0624105, 0.0624977, 0.0625707, 0.0626358, 0.0626761, 0.0627696", \
+            "0.0619291, 0.0623374, 0.0624294, 0.0625021, 0.0625661, 0.062632, 0.0627008", \
+            "0.0622109, 0.0626245, 0.0627176, 0.0627895, 0.0628541, 0.0629095, 0.0629859", \
+            "0.0633749, 0.0637884, 0.0638722, 0.0639384, 0.0640011, 0.0640632, 0.0641091", \
+            "0.0664122, 0.0668378, 0.0669171, 0.066983, 0.0670419, 0.0671012, 0.0671658", \
+            "0.0738139, 0.0742262, 0.0743007, 0.0743593, 0.0744124, 0.0744665, 0.0745266" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00870804;
+      rise_capacitance : 0.008687;
+      rise_capacitance_range (0.0085235, 0.00873758);
+      fall_capacitance : 0.00872908;
+      fall_capacitance_range (0.00852583, 0.00873967);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.153867, 0.37924, 0.803213");
+        }
+        fall_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.182969, 0.333523, 0.611418");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0287545, 0.0278971, 0.0277907, 0.0280911, 0.029279, 0.0324778, 0.0399668");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0371349, 0.0365813, 0.036495, 0.0368318, 0.0380519, 0.0412736, 0.0487625");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00987967;
+      rise_capacitance : 0.00992458;
+      rise_capacitance_range (0.00992458, 0.00992458);
+      fall_capacitance : 0.00983475;
+      fall_capacitance_range (0.00983475, 0.00983475);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.0566406, 0.0196769, 0.122382", \
+            "-0.187471, -0.111153, -0.00844812", \
+            "-0.427116, -0.328993, -0.226288" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0107422, 0.163377, 0.368787", \
+            "-0.0873803, 0.0652547, 0.3049", \
+            "-0.190085, -0.0701578, 0.169487" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0869141, 0.0105966, -0.0921084", \
+            "0.239549, 0.141427, 0.0387216", \
+            "0.547664, 0.395029, 0.258089" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0576172, -0.0950178, -0.300428", \
+            "0.19935, 0.0249097, -0.214735", \
+            "0.438995, 0.253652, -0.0202278" \
+          );
+        }
+      }
+    }
+  }
   cell (tumble_tfilt_d1) {
     area : 27.2160;
     cell_footprint : "tumble_tfilt_d1";

@@ -193,6 +193,13 @@ test area-21 {maj3_1 maps to 23.59 um2} -body {
         $liberty [file join $folder abc maj3_1]]
 } -result 23.59
 
+# Three sg13g2_dfrbpq_1 (48.9888 um2 each), two sg13g2_nand2_1 (7.2576)
+# and an sg13g2_o21ai_1 (9.072) make 170.5536 um2.
+test area-21b {tdff_1 keeps its three registers in the mapping} -body {
+    format %.2f [area::abc_area tumble_tdff_1 [file join $root verilog tumble_tdff_1.v] \
+        $liberty [file join $folder abc tdff_1]]
+} -result 170.55
+
 test area-22 {a missing model fails} -body {
     area::abc_area tumble_maj3_1 [file join $cases area_no_such.v] \
         $liberty [file join $folder abc missing]

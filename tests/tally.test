@@ -34,4 +34,12 @@ test tally-3 {a missing model fails} -body {
     tally tumble_maj3_1 [file join $root tests cases no_such_model.v]
 } -returnCodes error -match glob -result {*no_such_model.v*}
 
+test tally-4 {tdff_1 model votes its three copies} -body {
+    tally tumble_tdff_1 [file join $root verilog tumble_tdff_1.v] FLOP
+} -result {tally: 8 vectors, 0 mismatches, 0 tally faults}
+
+test tally-5 {a flip-flop voter that reads copy A twice is caught} -body {
+    tally tumble_tdff_1 [file join $root tests cases tdff_voter_a_twice.v] FLOP
+} -result {tally: 8 vectors, 2 mismatches, 0 tally faults}
+
 cleanupTests

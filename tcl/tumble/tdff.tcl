@@ -116,10 +116,12 @@ namespace eval tumble::tdff {
     # Via1 over the p contact of an output node
     variable via_p    2.70
 
-    # Metal2 lanes: over the n row, D over the p row, CLK over VDD
+    # Metal2 lanes, over the n row and D over the p row. Cell Metal2
+    # stays within y 0.355 to 3.425 um, clear of the Metal2 pads that the
+    # platform's rail via stacks place at rail centre +-0.145 um, so CLK
+    # crosses copy b and the voter on Metal3 at the level of its track.
     variable lane     {0.515 0.715}
     variable lane_d   {3.055 3.255}
-    variable lane_clk {3.475 3.675}
 
     # Poly crossing of a clock pair, and the voter's pin row
     variable crossing 1.60
@@ -144,6 +146,14 @@ proc tumble::tdff::via {x y {pad flat}} {
         [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# Via2 onto a Metal2 pad, with its Metal3 pad along x
+proc tumble::tdff::via2 {x y} {
+    paint metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] \
+        [expr {$x + 0.145}] [expr {$y + 0.10}]
+    paint via2 [expr {$x - 0.10}] [expr {$y - 0.10}] \
+        [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
 proc tumble::tdff::track {x1 x2 y} {
     paint metal1 [expr {min($x1, $x2)}] [expr {$y - 0.08}] \
         [expr {max($x1, $x2)}] [expr {$y + 0.08}]
@@ -157,6 +167,14 @@ proc tumble::tdff::riser {x y1 y2} {
 proc tumble::tdff::metal2 {x y1 y2} {
     paint metal2 [expr {$x - 0.10}] [expr {min($y1, $y2)}] \
         [expr {$x + 0.10}] [expr {max($y1, $y2)}]
+}
+
+# Via1 and Via2 stacked on the CLK track. The Metal2 pad is grown
+# down the rail strap column to the least Metal2 area (M2.d).
+proc tumble::tdff::clock_drop {x y} {
+    via $x $y
+    metal2 $x [expr {$y - 0.575}] [expr {$y + 0.145}]
+    via2 $x $y
 }
 
 proc tumble::tdff::lane_wire {x1 x2 range} {
@@ -450,7 +468,7 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
 # The clock gates beside m and s are split in the gap and crossed in
 # poly. Gap levels: 1 mb, sb and the clkp jumpers, 2 clkn, 3 m, s and
 # D, 4 clkp and CLK. Metal2 lanes: s_c and vote_y over the n row, D over
-# the p row, CLK over VDD.
+# the p row. CLK crosses on Metal3.
 proc tumble::tdff::layout {drive} {
     variable output_n
     variable output_p
@@ -458,7 +476,6 @@ proc tumble::tdff::layout {drive} {
     variable levels
     variable lane
     variable lane_d
-    variable lane_clk
     variable pin_row
     variable half
 
@@ -496,24 +513,21 @@ proc tumble::tdff::layout {drive} {
     metal2 $column(c,s) [lindex $lane 0] $level1
     lane_wire $column(c,s) [expr {$origin_v + 2.5 * 0.51}] $lane
 
-    # D and CLK come down from above, as s_c and vote_y hold the lane
-    # over the n row. Copies c and b share them where they meet. In copy
-    # a the CLK drop lies past the end of the D lane, so the two never
-    # cross.
+    # D comes down from the lane over the p row, as s_c and vote_y hold
+    # the lane over the n row, and CLK from Metal3. Copies c and b share
+    # both where they meet.
     track $column(c,4) $column(b,4) $level3
     via $column(b,4) $level3
     metal2 $column(b,4) $level3 [lindex $lane_d 1]
     track $column(c,2) $column(b,2) $level4
-    via $column(c,2) $level4
-    metal2 $column(c,2) $level4 [lindex $lane_clk 1]
+    clock_drop $column(c,2) $level4
     track $column(a,3) $column(a,4) $level3
     via $column(a,4) $level3
     metal2 $column(a,4) $level3 [lindex $lane_d 1]
     track $column(a,1) $column(a,2) $level4
-    via $column(a,2) $level4
-    metal2 $column(a,2) $level4 [lindex $lane_clk 1]
+    clock_drop $column(a,2) $level4
     lane_wire $column(b,4) $column(a,4) $lane_d
-    lane_wire $column(c,2) $column(a,2) $lane_clk
+    paint metal3 $column(c,2) [expr {$level4 - 0.10}] $column(a,2) [expr {$level4 + 0.10}]
 
     # Output inverter
     set x_out [expr {$width - 0.29}]

@@ -199,6 +199,7 @@ proc tumble::cell {family args} {
 source [file join $tumble::here template.tcl]
 source [file join $tumble::here maj3.tcl]
 source [file join $tumble::here tfilt.tcl]
+source [file join $tumble::here tdff.tcl]
 source [file join $tumble::here views.tcl]
 source [file join $tumble::here block.tcl]
 
