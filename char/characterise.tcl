@@ -16,7 +16,7 @@ namespace eval tumble::char {
     variable step_ps         10
     variable start_ns        0.1
     variable settle_ns       1.0
-    variable settle_ns_per_pf 35.0
+    variable settle_ns_per_pf 25.0
 
     # An output counts as settled within this share of VDD.
     variable settled_share   0.02
@@ -221,11 +221,14 @@ proc tumble::char::window {slew load} {
     return [expr {[ramp $slew] + $settle_ns + $settle_ns_per_pf * $load}]
 }
 
+# The KLU solver gives the same results as Sparse 1.3 on the extracted
+# netlists, in less time.
 proc tumble::char::header {title netlist corner} {
     return [list "* $title" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".include $netlist" \
         ".temp [dict get $corner temp]" \
+        ".option klu" \
         "" \
         "VDD vdd 0 [dict get $corner vdd]" \
         "VSS vss 0 0"]
@@ -504,7 +507,7 @@ proc tumble::char::max {values} {
 proc tumble::char::run_pool {jobs count} {
     variable pool
     array unset pool
-    set pool(queue) $jobs
+    set pool(queue) [lsort -command ::tumble::char::heavier $jobs]
     set pool(running) 0
     set pool(results) [dict create]
     set pool(failed) {}
@@ -532,6 +535,22 @@ proc tumble::char::run_pool {jobs count} {
         error [join $pool(failed) \n]
     }
     return $pool(results)
+}
+
+# Jobs start heaviest first, so that the last ones leave no core idle.
+# The weights are CPU seconds of tumble_tdff_1 at tt, rounded.
+proc tumble::char::job_weight {job} {
+    set weights {clock 200 hold 190 setup 170 pulse 150 reset_0 100 reset_1 100
+                 recovery 90 removal 90 reset_pulse 80 states 5 leakage 2}
+    set kind [lindex [split [dict get $job key] /] end]
+    if {[dict exists $weights $kind]} {
+        return [dict get $weights $kind]
+    }
+    return 30
+}
+
+proc tumble::char::heavier {first second} {
+    return [expr {[job_weight $second] - [job_weight $first]}]
 }
 
 proc tumble::char::start_next {} {
@@ -636,6 +655,9 @@ proc tumble::char::describe {cell} {
     if {$sequential ne ""} {
         set outputs [list [dict get $sequential output]]
         set inputs [list [dict get $sequential clock] [dict get $sequential data]]
+        if {[dict exists $sequential reset]} {
+            lappend inputs [dict get $sequential reset]
+        }
         return [dict create cell $cell family $family drive $drive ports $ports \
                     inputs $inputs outputs $outputs functions {} arcs {} \
                     sequential $sequential area $area]

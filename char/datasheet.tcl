@@ -19,7 +19,7 @@ proc tumble::char::flop_rows {cell corners} {
     variable verilog_slew
     variable verilog_load
     set rows {}
-    foreach {label key position} {
+    set items {
         "CLK to Q, Q rises"      {clock cell_rise}       delay
         "CLK to Q, Q falls"      {clock cell_fall}       delay
         "Setup, D rising"        {constraints setup rise} constraint
@@ -28,7 +28,15 @@ proc tumble::char::flop_rows {cell corners} {
         "Hold, D falling"        {constraints hold fall}  constraint
         "Pulse width, CLK high"  {constraints high}       constraint
         "Pulse width, CLK low"   {constraints low}        constraint
-    } {
+    }
+    if {[dict exists [read_tables $cell [lindex $corners 0]] reset]} {
+        lappend items \
+            "RN to Q, Q falls"       {reset cell_fall}        delay \
+            "Recovery, RN rising"    {constraints recovery}   constraint \
+            "Removal, RN rising"     {constraints removal}    constraint \
+            "Pulse width, RN low"    {constraints reset_low}  constraint
+    }
+    foreach {label key position} $items {
         set row [list $label]
         foreach corner $corners {
             set tables [read_tables $cell $corner]

@@ -176,8 +176,15 @@ proc tumble::char::liberty_flop {tables} {
                       "      when : \"[condition $vector]\";" \
                       "    \}"
     }
-    lappend lines "    ff (IQ, IQN) \{" \
-                  "      clocked_on : \"$clock\";" \
+    set reset ""
+    if {[dict exists $sequential reset]} {
+        set reset [dict get $sequential reset]
+    }
+    lappend lines "    ff (IQ, IQN) \{"
+    if {$reset ne ""} {
+        lappend lines "      clear : \"!$reset\";"
+    }
+    lappend lines "      clocked_on : \"$clock\";" \
                   "      next_state : \"$data\";" \
                   "    \}"
 
@@ -198,7 +205,21 @@ proc tumble::char::liberty_flop {tables} {
     foreach name {rise_power fall_power} {
         lappend lines [table $name POWER_7x7ds1 $index [dict get $clock_tables $name] 8]
     }
-    lappend lines "      \}" "    \}"
+    lappend lines "      \}"
+    if {$reset ne ""} {
+        set reset_tables [dict get $tables reset]
+        lappend lines "      timing () \{" \
+                      "        related_pin : \"$reset\";" \
+                      "        timing_sense : positive_unate;" \
+                      "        timing_type : clear;"
+        foreach name {cell_fall fall_transition} {
+            lappend lines [table $name TIMING_DELAY_7x7ds1 $index [dict get $reset_tables $name] 8]
+        }
+        lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$reset\";" \
+                      [table fall_power POWER_7x7ds1 $index [dict get $reset_tables fall_power] 8] \
+                      "      \}"
+    }
+    lappend lines "    \}"
 
     # Clock
     lappend lines {*}[input_pin $clock [dict get $tables capacitance $clock] 1]
@@ -227,7 +248,28 @@ proc tumble::char::liberty_flop {tables} {
                            [dict get $constraints $kind fall] 8] \
                       "      \}"
     }
-    lappend lines "    \}" "  \}"
+    lappend lines "    \}"
+
+    # Reset: recovery and removal of its release against CLK, and its
+    # least low pulse
+    if {$reset ne ""} {
+        lappend lines {*}[input_pin $reset [dict get $tables capacitance $reset]]
+        foreach kind {recovery removal} {
+            lappend lines "      timing () \{" \
+                          "        related_pin : \"$clock\";" \
+                          "        timing_type : ${kind}_rising;" \
+                          [table rise_constraint CONSTRAINT_3x3 [list $slews $slews] \
+                               [dict get $constraints $kind] 8] \
+                          "      \}"
+        }
+        lappend lines "      timing () \{" \
+                      "        related_pin : \"$reset\";" \
+                      "        timing_type : min_pulse_width;" \
+                      [row_table fall_constraint mpw_CONSTRAINT_3 $slews \
+                           [dict get $constraints reset_low] 8] \
+                      "      \}" "    \}"
+    }
+    lappend lines "  \}"
     return [join $lines \n]
 }
 

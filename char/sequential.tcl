@@ -12,12 +12,12 @@ namespace eval tumble::char {
 
     # Bounded bisection: steps from a seeded bracket, and from the wide
     # bracket of the first grid point
-    variable search_steps       7
-    variable first_steps        10
-    variable first_bracket      {-1.0 2.0}
+    variable search_steps       6
+    variable first_steps        9
+    variable first_bracket      {-0.5 1.0}
     variable pulse_bracket      {0.02 3.0}
-    variable seed_span          0.2
-    variable seed_span_per_ramp 0.6
+    variable seed_span          0.15
+    variable seed_span_per_ramp 0.45
 
     # A step passes when Q reaches its value within this share of the
     # reference clock-to-Q, and every copy has settled
@@ -27,8 +27,13 @@ namespace eval tumble::char {
     variable data_ramp          0.05
     variable constraint_load    0.0234
 
-    # Copies are read this long after the last edge of a step
+    # First edge of a step, and the time after its last edge at which
+    # the copies are read
+    variable lead               0.1
     variable settle_after_edge  0.8
+
+    # A removal step fails once Q rises above this share of VDD
+    variable removal_share      0.10
 }
 
 #-----------------------------------------------------------------------
@@ -44,15 +49,27 @@ proc tumble::char::storage_nodes {copies} {
     return $nodes
 }
 
+# Source of the reset pin at a level (1 inactive), or nothing for a
+# flip-flop without reset. A PWL source can be altered in a session.
+proc tumble::char::reset_source {sequential vdd {level 1}} {
+    if {![dict exists $sequential reset]} {
+        return ""
+    }
+    set reset [string tolower [dict get $sequential reset]]
+    return "V$reset $reset 0 PWL(0 [expr {$level ? $vdd : 0}])"
+}
+
 #-----------------------------------------------------------------------
 # Clock-to-Q deck
 #-----------------------------------------------------------------------
 
-# Three rising CLK edges per grid point from a stored 0 (set by
-# .nodeset): edge 0 keeps Q at 0 (passive clock energy, rise and fall),
-# edge 1 takes D = 1 (Q rises), edge 2 takes D = 0 (Q falls). Each edge
-# owns a window W from its start; CLK then falls for a low phase L in
-# which D moves once the falling edge has settled.
+# Rising CLK edges from a stored 0 (set by .nodeset): edge 0 keeps Q at
+# 0 (the clock pin's charge and passive energy, rise and fall), edge 1
+# takes D = 1 (Q rises), edge 2 takes D = 0 (Q falls). Each edge owns a
+# window W from its start; CLK then falls for a low phase L in which D
+# moves once the falling edge has settled. Q does not move on edge 0,
+# so it runs only in the first load column and in that of the quoted
+# capacitance; elsewhere D rises before edge 1.
 proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
     variable step_ps
     variable start_ns
@@ -71,6 +88,7 @@ proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
 
     set lines [header "$cell clock to [dict get $sequential output]" $netlist $corner]
     lappend lines "V$clock $clock 0 0" "V$data $data 0 0" "CLOAD $out 0 1f" \
+        [reset_source $sequential $vdd] \
         "XDUT [string tolower $ports] $cell" [nodeset $sequential 0 0 0 $vdd $out]
     lappend lines "" ".control" "set num_threads=1"
     set expected {}
@@ -79,20 +97,28 @@ proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
             set slew [lindex $slews $i]
             set load [lindex $loads $j]
             lassign [clock_timing $slew $load] ramp window phase period
-            set edge0 $start_ns
-            set data_rise [expr {$edge0 + $window + $ramp + 0.5}]
-            set stop [expr {$edge0 + 2 * $period + $window + $start_ns}]
+            set passive [passive_column $j]
+            if {$passive} {
+                set edge0 $start_ns
+                set edge1 [expr {$edge0 + $period}]
+                set data_rise [expr {$edge0 + $window + $ramp + 0.5}]
+            } else {
+                set data_rise $start_ns
+                set edge1 [expr {$data_rise + $data_ramp + 0.5}]
+            }
+            set data_fall [expr {$edge1 + $window + $ramp + 0.5}]
+            set stop [expr {$edge1 + $period + $window + $start_ns}]
             set tag "${i}_$j"
             lappend lines "" "* slew $slew ns, load $load pF" \
                 "alter cload = [number $load]p" \
-                "alter @v$clock\[pulse\] = \[ 0 $vdd [number $edge0]n [number $ramp]n [number $ramp]n [number [expr {$window - $ramp}]]n [number $period]n \]" \
-                "alter @v$data\[pulse\] = \[ 0 $vdd [number $data_rise]n [number $data_ramp]n [number $data_ramp]n [number [expr {$period - $data_ramp}]]n [number [expr {10 * $period}]]n \]" \
+                "alter @v$clock\[pulse\] = \[ 0 $vdd [number [expr {$passive ? $edge0 : $edge1}]]n [number $ramp]n [number $ramp]n [number [expr {$window - $ramp}]]n [number $period]n \]" \
+                "alter @v$data\[pulse\] = \[ 0 $vdd [number $data_rise]n [number $data_ramp]n [number $data_ramp]n [number [expr {$data_fall - $data_rise - $data_ramp}]]n [number [expr {10 * $period}]]n \]" \
                 "tran ${step_ps}p [number $stop]n 0 ${step_ps}p"
             foreach edge {1 2} direction {rise fall} {
-                set from [expr {$edge0 + $edge * $period}]
+                set from [expr {$edge1 + ($edge - 1) * $period}]
                 set to [expr {$from + $window}]
                 set name "${tag}_$edge"
-                set edge_count [expr {$edge + 1}]
+                set edge_count [expr {$passive ? $edge + 1 : $edge}]
                 lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] slew_from slew_to
                 lappend lines \
                     "meas tran d_$name trig v($clock) val=[number $middle] rise=$edge_count targ v($out) val=[number $middle] $direction=1" \
@@ -106,20 +132,146 @@ proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
             }
 
             # Clock pin charge and passive energy on edge 0
-            set fall [expr {$edge0 + $window}]
-            set settled [expr {$fall + $ramp + 0.5}]
-            lappend lines \
-                "meas tran c_${tag}_rise integ i(v$clock) from=[number $edge0]n to=[number $fall]n" \
-                "meas tran c_${tag}_fall integ i(v$clock) from=[number $fall]n to=[number $settled]n" \
-                "meas tran p_${tag}_rise integ i(vdd) from=[number $edge0]n to=[number $fall]n" \
-                "meas tran p_${tag}_fall integ i(vdd) from=[number $fall]n to=[number $settled]n" \
-                "meas tran e_${tag}_0 find v($out) at=[number $settled]n" \
-                "destroy all"
-            lappend expected c_${tag}_rise c_${tag}_fall p_${tag}_rise p_${tag}_fall e_${tag}_0
+            if {$passive} {
+                set fall [expr {$edge0 + $window}]
+                set settled [expr {$fall + $ramp + 0.5}]
+                lappend lines \
+                    "meas tran c_${tag}_rise integ i(v$clock) from=[number $edge0]n to=[number $fall]n" \
+                    "meas tran c_${tag}_fall integ i(v$clock) from=[number $fall]n to=[number $settled]n" \
+                    "meas tran p_${tag}_rise integ i(vdd) from=[number $edge0]n to=[number $fall]n" \
+                    "meas tran p_${tag}_fall integ i(vdd) from=[number $fall]n to=[number $settled]n" \
+                    "meas tran e_${tag}_0 find v($out) at=[number $settled]n"
+                lappend expected c_${tag}_rise c_${tag}_fall p_${tag}_rise p_${tag}_fall e_${tag}_0
+            }
+            lappend lines "destroy all"
         }
     }
     lappend lines "" ".endc" ".end" ""
     return [list [join $lines \n] $expected]
+}
+
+# One run per grid point of RN slew and load, from a stored 1 with CLK
+# at the given level and D at 0: RN falls (Q falls), holds for the
+# window W and rises again, and Q must stay at 0 after it. With CLK low
+# the slave keeper clears s; with CLK high the master keeper sets m and
+# the open slave passes it, which is the slower path.
+proc tumble::char::reset_deck {cell ports sequential corner netlist index clock_level} {
+    variable step_ps
+    variable start_ns
+    variable delay_threshold
+    variable slew_low
+    variable slew_high
+    lassign $index slews loads
+    set vdd [dict get $corner vdd]
+    set clock [string tolower [dict get $sequential clock]]
+    set data  [string tolower [dict get $sequential data]]
+    set reset [string tolower [dict get $sequential reset]]
+    set out   [string tolower [dict get $sequential output]]
+    set middle [expr {$delay_threshold * $vdd}]
+    set low    [expr {$slew_low * $vdd}]
+    set high   [expr {$slew_high * $vdd}]
+
+    set lines [header "$cell reset to [dict get $sequential output], CLK $clock_level" \
+                   $netlist $corner]
+    lappend lines "V$clock $clock 0 [expr {$clock_level ? $vdd : 0}]" "V$data $data 0 0" \
+        "V$reset $reset 0 $vdd" "CLOAD $out 0 1f" "XDUT [string tolower $ports] $cell" \
+        [nodeset $sequential 1 $clock_level 0 $vdd $out]
+    lappend lines "" ".control" "set num_threads=1"
+    set expected {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set slew [lindex $slews $i]
+            set load [lindex $loads $j]
+            set ramp [ramp $slew]
+            set window [window $slew $load]
+            set from $start_ns
+            set to [expr {$from + $window}]
+            set settled [expr {$to + $ramp + 0.5}]
+            set tag "${i}_$j"
+            lappend lines "" "* slew $slew ns, load $load pF" \
+                "alter cload = [number $load]p" \
+                "alter @v$reset\[pulse\] = \[ $vdd 0 [number $from]n [number $ramp]n [number $ramp]n [number [expr {$window - $ramp}]]n [number [expr {10 * $window}]]n \]" \
+                "tran ${step_ps}p [number [expr {$settled + 0.05}]]n 0 ${step_ps}p" \
+                "meas tran d_$tag trig v($reset) val=[number $middle] fall=1 targ v($out) val=[number $middle] fall=1" \
+                "meas tran t_$tag trig v($out) val=[number $high] fall=1 targ v($out) val=[number $low] fall=1" \
+                "meas tran q_$tag integ i(vdd) from=[number $from]n to=[number $to]n" \
+                "meas tran b_$tag find v($out) at=[number $from]n" \
+                "meas tran e_$tag find v($out) at=[number $to]n" \
+                "meas tran r_$tag find v($out) at=[number $settled]n" \
+                "meas tran c_${tag}_fall integ i(v$reset) from=[number $from]n to=[number $to]n" \
+                "meas tran c_${tag}_rise integ i(v$reset) from=[number $to]n to=[number $settled]n" \
+                "destroy all"
+            foreach kind {d t q b e r} {
+                lappend expected ${kind}_$tag
+            }
+            lappend expected c_${tag}_fall c_${tag}_rise
+        }
+    }
+    lappend lines "" ".endc" ".end" ""
+    return [list [join $lines \n] $expected]
+}
+
+# Tables of the reset arc: delay, slew and energy of the Q fall, each
+# grid point from the slower of the CLK levels, and the reset pin's
+# charge. measured holds the values of each CLK level.
+proc tumble::char::reset_tables {sequential corner index measured leakage} {
+    variable settled_share
+    variable capacitance_point
+    lassign $index slews loads
+    set vdd [dict get $corner vdd]
+    set output [dict get $sequential output]
+    set leak_watts [expr {[mean [dict values $leakage]] * 1e-12}]
+    set tables [dict create]
+    set charge {rise {} fall {}}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set tag "${i}_$j"
+            set window [expr {[window [lindex $slews $i] [lindex $loads $j]] * 1e-9}]
+            set slowest ""
+            dict for {clock_level values} $measured {
+                foreach kind {d t q b e r} {
+                    set $kind [dict get $values ${kind}_$tag]
+                }
+                if {abs($b - $vdd) > $settled_share * $vdd || abs($e) > $settled_share * $vdd
+                    || abs($r) > $settled_share * $vdd} {
+                    error "char: $output did not fall and stay at 0 under reset at slew\
+                        [lindex $slews $i] ns, load [lindex $loads $j] pF, CLK $clock_level"
+                }
+                if {$d <= 0 || $t <= 0} {
+                    error "char: negative reset delay or slew at slew\
+                        [lindex $slews $i] ns, load [lindex $loads $j] pF, CLK $clock_level"
+                }
+                if {$slowest eq "" || $d > [lindex $slowest 0]} {
+                    set slowest [list $d $t $q]
+                }
+                foreach direction {rise fall} {
+                    set c [dict get $values c_${tag}_$direction]
+                    dict lappend charge $direction [expr {($direction eq "rise" ? -$c : $c) / $vdd}]
+                }
+            }
+            lassign $slowest d t q
+            dict lappend tables cell_fall [expr {$d * 1e9}]
+            dict lappend tables fall_transition [expr {$t * 1e9}]
+            dict lappend tables fall_power [expr {(-$vdd * $q - $leak_watts * $window) * 1e12}]
+        }
+    }
+    lassign $capacitance_point ci cj
+    set count [dict size $measured]
+    set quoted [expr {($ci * [llength $loads] + $cj) * $count}]
+    set pin [dict create]
+    foreach direction {rise fall} {
+        set values [dict get $charge $direction]
+        dict set pin $direction [expr {[mean [lrange $values $quoted [expr {$quoted + $count - 1}]]] * 1e12}]
+        dict set pin ${direction}_range [list [expr {[min $values] * 1e12}] \
+                                             [expr {[max $values] * 1e12}]]
+    }
+    return [dict create tables $tables capacitance $pin]
+}
+
+# Load columns that run the passive edge 0
+proc tumble::char::passive_column {j} {
+    variable capacitance_point
+    return [expr {$j == 0 || $j == [lindex $capacitance_point 1]}]
 }
 
 # Ramp, window W after a rising edge, low phase L and period W + L, in ns
@@ -156,7 +308,7 @@ proc tumble::char::clock_tables {sequential corner index measured leakage} {
     set output [dict get $sequential output]
     set leak_watts [expr {[mean [dict values $leakage]] * 1e-12}]
     set tables [dict create]
-    set charge {rise {} fall {}}
+    set charge [dict create rise {} fall {}]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [expr {[lindex $loads $j] * 1e-12}]
@@ -187,12 +339,15 @@ proc tumble::char::clock_tables {sequential corner index measured leakage} {
                 dict lappend tables ${direction}_transition [expr {$t * 1e9}]
                 dict lappend tables ${direction}_power [expr {$energy * 1e12}]
             }
+            if {![passive_column $j]} {
+                continue
+            }
             if {abs([dict get $measured e_${i}_${j}_0]) > $settled_share * $vdd} {
                 error "char: $output moved on the CLK edge that keeps it at 0"
             }
             foreach direction {rise fall} span [list $window $settle] {
                 set c [dict get $measured c_${i}_${j}_$direction]
-                dict lappend charge $direction [expr {($direction eq "rise" ? -$c : $c) / $vdd}]
+                dict set charge $direction $i,$j [expr {($direction eq "rise" ? -$c : $c) / $vdd}]
                 if {$j == 0} {
                     set p [dict get $measured p_${i}_${j}_$direction]
                     dict lappend tables passive_$direction \
@@ -202,11 +357,10 @@ proc tumble::char::clock_tables {sequential corner index measured leakage} {
         }
     }
     lassign $capacitance_point ci cj
-    set quoted [expr {$ci * [llength $loads] + $cj}]
     set pin [dict create]
     foreach direction {rise fall} {
-        set values [dict get $charge $direction]
-        dict set pin $direction [expr {[lindex $values $quoted] * 1e12}]
+        set values [dict values [dict get $charge $direction]]
+        dict set pin $direction [expr {[dict get $charge $direction $ci,$cj] * 1e12}]
         dict set pin ${direction}_range [list [expr {[min $values] * 1e12}] \
                                              [expr {[max $values] * 1e12}]]
     }
@@ -217,14 +371,22 @@ proc tumble::char::clock_tables {sequential corner index measured leakage} {
 # Leakage and data pin
 #-----------------------------------------------------------------------
 
-# States as {stored CLK D}; with CLK high the stored value may differ
-# from D, because D can move after the edge.
-proc tumble::char::flop_states {} {
+# States as {stored CLK D RN}; with CLK high the stored value may differ
+# from D, because D can move after the edge. A flip-flop with reset
+# adds the four states held in reset, which store 0.
+proc tumble::char::flop_states {sequential} {
     set states {}
     foreach stored {0 1} {
         foreach clock_level {0 1} {
             foreach data_level {0 1} {
-                lappend states [list $stored $clock_level $data_level]
+                lappend states [list $stored $clock_level $data_level 1]
+            }
+        }
+    }
+    if {[dict exists $sequential reset]} {
+        foreach clock_level {0 1} {
+            foreach data_level {0 1} {
+                lappend states [list 0 $clock_level $data_level 0]
             }
         }
     }
@@ -233,7 +395,7 @@ proc tumble::char::flop_states {} {
 
 # Operating point of one state, its stored value held by .nodeset
 proc tumble::char::state_deck {cell ports sequential corner netlist state} {
-    lassign $state stored clock_level data_level
+    lassign $state stored clock_level data_level reset_level
     set vdd [dict get $corner vdd]
     set clock [string tolower [dict get $sequential clock]]
     set data  [string tolower [dict get $sequential data]]
@@ -241,6 +403,7 @@ proc tumble::char::state_deck {cell ports sequential corner netlist state} {
     set lines [header "$cell state $state" $netlist $corner]
     lappend lines "V$clock $clock 0 [expr {$clock_level ? $vdd : 0}]" \
         "V$data $data 0 [expr {$data_level ? $vdd : 0}]" \
+        [reset_source $sequential $vdd $reset_level] \
         "XDUT [string tolower $ports] $cell" \
         [nodeset $sequential $stored $clock_level $data_level $vdd $out] \
         "" ".control" "set num_threads=1" "op" \
@@ -260,6 +423,7 @@ proc tumble::char::data_deck {cell ports sequential corner netlist} {
     set lines [header "$cell data pin" $netlist $corner]
     lappend lines "V$clock $clock 0 0" \
         "V$data $data 0 PWL(0 0 1n 0 [number [expr {1 + $data_ramp}]]n $vdd 4n $vdd [number [expr {4 + $data_ramp}]]n 0)" \
+        [reset_source $sequential $vdd] \
         "XDUT [string tolower $ports] $cell" [nodeset $sequential 0 0 0 $vdd $out] \
         "" ".control" "set num_threads=1" "tran ${step_ps}p 7n 0 ${step_ps}p" \
         "meas tran c_rise integ i(v$data) from=1n to=4n" \
@@ -272,7 +436,7 @@ proc tumble::char::data_deck {cell ports sequential corner netlist} {
 proc tumble::char::state_job {job} {
     dict with job {}
     set runs 0
-    foreach state [flop_states] {
+    foreach state [flop_states $sequential] {
         set name "state_[join $state _]"
         write_file [file join $folder $name.sp] \
             [state_deck $cell $ports $sequential $corner $netlist $state]
@@ -300,15 +464,16 @@ proc tumble::char::batch_run {folder name expected} {
     return [parse $output $expected]
 }
 
-proc tumble::char::state_names {} {
+proc tumble::char::state_names {sequential} {
     set names {}
-    foreach state [flop_states] {
+    foreach state [flop_states $sequential] {
         lappend names l_[join $state _] o_[join $state _]
     }
     return [concat $names c_rise c_fall runs]
 }
 
-# Leakage in pW of each state, as {CLK D Q} vectors, and D's capacitance
+# Leakage in pW of each state, as {CLK D RN Q} vectors, and D's
+# capacitance
 proc tumble::char::state_tables {sequential corner measured} {
     variable settled_share
     set vdd [dict get $corner vdd]
@@ -316,15 +481,19 @@ proc tumble::char::state_tables {sequential corner measured} {
     set data  [dict get $sequential data]
     set output [dict get $sequential output]
     set leakage [dict create]
-    foreach state [flop_states] {
-        lassign $state stored clock_level data_level
+    foreach state [flop_states $sequential] {
+        lassign $state stored clock_level data_level reset_level
         set tag [join $state _]
         set q [dict get $measured o_$tag]
         if {abs($q - $stored * $vdd) > $settled_share * $vdd} {
             error "char: $output is [format %.3f $q] V in state stored $stored,\
-                CLK $clock_level, D $data_level"
+                CLK $clock_level, D $data_level, reset level $reset_level"
         }
-        set vector [dict create $clock $clock_level $data $data_level $output $stored]
+        set vector [dict create $clock $clock_level $data $data_level]
+        if {[dict exists $sequential reset]} {
+            dict set vector [dict get $sequential reset] $reset_level
+        }
+        dict set vector $output $stored
         dict set leakage $vector [expr {[dict get $measured l_$tag] * 1e12}]
     }
     set rise [expr {-[dict get $measured c_rise] / $vdd * 1e12}]
@@ -374,6 +543,45 @@ proc tumble::char::step_outcome {measured reference expected vdd} {
     return pass
 }
 
+# Outcome of one removal step: Q must stay in reset, never above the
+# removal share of VDD after the clock edge, and every copy must still
+# hold the reset value when the step is read.
+proc tumble::char::removal_outcome {measured vdd} {
+    variable removal_share
+    variable settled_share
+    foreach key {qmax copies} {
+        if {![dict exists $measured $key]} {
+            error "char: a removal step has no $key measurement"
+        }
+    }
+    set qmax [dict get $measured qmax]
+    if {![finite $qmax]} {
+        error "char: Q maximum '$qmax' is no number"
+    }
+    set outcome pass
+    if {$qmax > $removal_share * $vdd} {
+        set outcome fail
+    }
+    dict for {node value} [dict get $measured copies] {
+        if {![finite $value]} {
+            error "char: $node = '$value' is no number"
+        }
+        set level [expr {[string match m_* $node] ? 1 : 0}]
+        if {abs($value - $level * $vdd) > $settled_share * $vdd} {
+            set outcome fail
+        }
+    }
+    return $outcome
+}
+
+# Outcome of a step of any search
+proc tumble::char::judge {search measured reference new vdd} {
+    if {$search eq "removal"} {
+        return [removal_outcome $measured $vdd]
+    }
+    return [step_outcome $measured $reference $new $vdd]
+}
+
 # Bounded bisection on an offset: the low end must fail and the high end
 # pass. Returns the smallest offset seen to pass.
 proc tumble::char::bounded_search {simulate low high steps} {
@@ -400,6 +608,27 @@ proc tumble::char::bounded_search {simulate low high steps} {
         }
     }
     return $high
+}
+
+# Seed of grid point i, j from the points found before it, with the
+# change of ramp that it has not followed. Along the first row and the
+# first column the neighbour is taken as it is; inside the grid the
+# plane through the three neighbours gives the seed, which follows the
+# change of D (or RN) ramp, and the change of CLK ramp remains.
+proc tumble::char::grid_seed {found i j data_slews clock_slews} {
+    set clock_change [expr {$j == 0 ? 0.0
+        : abs([ramp [lindex $clock_slews $j]] - [ramp [lindex $clock_slews $j-1]])}]
+    if {$i == 0} {
+        return [list [dict get $found 0,[expr {$j - 1}]] $clock_change]
+    }
+    if {$j == 0} {
+        set data_change [expr {abs([ramp [lindex $data_slews $i]] - [ramp [lindex $data_slews $i-1]])}]
+        return [list [dict get $found [expr {$i - 1}],0] $data_change]
+    }
+    set left     [dict get $found $i,[expr {$j - 1}]]
+    set above    [dict get $found [expr {$i - 1}],$j]
+    set diagonal [dict get $found [expr {$i - 1}],[expr {$j - 1}]]
+    return [list [expr {$left + $above - $diagonal}] $clock_change]
 }
 
 # Bracket of one grid point, seeded by the neighbouring point's result
@@ -497,26 +726,66 @@ proc tumble::char::pwl {points} {
     return [join $text]
 }
 
-# Start of a session of one kind: the stored value is the complement
-# of the one edge 1 must take, held by .nodeset, with CLK and D at rest.
+# Start of a session of one search as {stored CLK D RN}: the stored
+# value is the complement of the one edge 1 must take, held by .nodeset,
+# with CLK and D at rest. Recovery and removal start in reset with D at
+# 1, and an RN pulse from a stored 1 with CLK and D both low or both
+# high.
 proc tumble::char::session_start {kind new} {
     set old [expr {!$new}]
     switch -- $kind {
-        setup   {return [list $old 0 $old]}
-        hold    {return [list $old 0 $new]}
-        high    {return [list $old 0 $new]}
-        low     {return [list $old 1 $old]}
-        default {error "char: unknown constraint '$kind'"}
+        setup     {return [list $old 0 $old 1]}
+        hold      {return [list $old 0 $new 1]}
+        high      {return [list $old 0 $new 1]}
+        low       {return [list $old 1 $old 1]}
+        recovery  -
+        removal   {return [list 0 0 1 0]}
+        reset_low {return [list 1 0 0 1]}
+        reset_low_high {return [list 1 1 1 1]}
+        default   {error "char: unknown constraint '$kind'"}
     }
 }
 
+# Searches of a constraint job, and the values that each search takes
+proc tumble::char::job_searches {kind} {
+    switch -- $kind {
+        setup       {return {setup}}
+        hold        {return {hold}}
+        pulse       {return {high low}}
+        recovery    {return {recovery}}
+        removal     {return {removal}}
+        reset_pulse {return {reset_low reset_low_high}}
+        default     {error "char: unknown constraint job '$kind'"}
+    }
+}
+
+proc tumble::char::search_values {search} {
+    switch -- $search {
+        recovery  {return {1}}
+        removal   -
+        reset_low -
+        reset_low_high {return {0}}
+        default   {return {1 0}}
+    }
+}
+
+# Pulse searches run over one slew, the others over a grid of two
+proc tumble::char::pulse_search {search} {
+    return [expr {$search in {high low reset_low reset_low_high}}]
+}
+
 # Stimulus of one step from the session's start. kind: setup, hold,
-# high or low. new: the value edge 1 must store. offset: D's 50% point
-# before edge 1's 50% point (setup) or after it (hold), or the width of
-# the CLK pulse between its 50% points (high, low), in ns.
+# high, low, recovery, removal, reset_low or reset_low_high (the RN
+# pulse with CLK low or high). new: the value edge 1 must
+# store, or the value Q must hold or take under reset. offset: D's or
+# RN's 50% point before edge 1's 50% point (setup, recovery) or after it
+# (hold, removal), or the width of the CLK or RN pulse between its 50%
+# points (high, low and the RN pulses), in ns. data_slew is RN's slew in
+# recovery and removal, and clock_slew RN's in the RN pulses.
 proc tumble::char::step_commands {kind new offset data_slew clock_slew corner sequential copies} {
     variable step_ps
     variable settle_after_edge
+    variable lead
     set vdd [dict get $corner vdd]
     set clock [string tolower [dict get $sequential clock]]
     set data  [string tolower [dict get $sequential data]]
@@ -528,7 +797,7 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
 
     switch -- $kind {
         setup {
-            set middle [expr {max(0.3 + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 + $offset)}]
+            set middle [expr {max($lead + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 + $offset)}]
             set data_start [expr {$middle - $offset - $data_ramp / 2.0}]
             set data_points [list 0 $v_old $data_start $v_old \
                                  [expr {$data_start + $data_ramp}] $v_new]
@@ -537,7 +806,7 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
             set busy [expr {$edge + $clock_ramp}]
         }
         hold {
-            set middle [expr {max(0.3 + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 - $offset)}]
+            set middle [expr {max($lead + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 - $offset)}]
             set data_start [expr {$middle + $offset - $data_ramp / 2.0}]
             set data_points [list 0 $v_new $data_start $v_new \
                                  [expr {$data_start + $data_ramp}] $v_old]
@@ -546,7 +815,7 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
             set busy [expr {max($edge + $clock_ramp, $data_start + $data_ramp)}]
         }
         high {
-            set edge 0.3
+            set edge $lead
             set middle [expr {$edge + $clock_ramp / 2.0}]
             set data_points [list 0 $v_new]
             set clock_points [pulse_points $edge $offset $clock_ramp 0 $vdd]
@@ -555,11 +824,38 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
         low {
             # D moves while CLK is high, then a low pulse
             set data_points [list 0 $v_old 0.1 $v_old [expr {0.1 + $data_ramp}] $v_new]
-            set fall [expr {0.3 + $data_ramp}]
+            set fall [expr {0.1 + $data_ramp + $lead}]
             set clock_points [pulse_points $fall $offset $clock_ramp $vdd 0]
             set middle [expr {$fall + $clock_ramp / 2.0 + $offset}]
             set edge [expr {$middle - $clock_ramp / 2.0}]
             set busy [expr {[lindex $clock_points end-1]}]
+        }
+        recovery {
+            set middle [expr {max($lead + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 + $offset)}]
+            set reset_start [expr {$middle - $offset - $data_ramp / 2.0}]
+            set reset_points [list 0 0 $reset_start 0 [expr {$reset_start + $data_ramp}] $vdd]
+            set data_points [list 0 $vdd]
+            set edge [expr {$middle - $clock_ramp / 2.0}]
+            set clock_points [list 0 0 $edge 0 [expr {$edge + $clock_ramp}] $vdd]
+            set busy [expr {$edge + $clock_ramp}]
+        }
+        removal {
+            set middle [expr {max($lead + $clock_ramp / 2.0, 0.05 + $data_ramp / 2.0 - $offset)}]
+            set reset_start [expr {$middle + $offset - $data_ramp / 2.0}]
+            set reset_points [list 0 0 $reset_start 0 [expr {$reset_start + $data_ramp}] $vdd]
+            set data_points [list 0 $vdd]
+            set edge [expr {$middle - $clock_ramp / 2.0}]
+            set clock_points [list 0 0 $edge 0 [expr {$edge + $clock_ramp}] $vdd]
+            set busy [expr {max($edge + $clock_ramp, $reset_start + $data_ramp)}]
+        }
+        reset_low - reset_low_high {
+            set edge $lead
+            set middle [expr {$edge + $clock_ramp / 2.0}]
+            set reset_points [pulse_points $edge $offset $clock_ramp $vdd 0]
+            set level [expr {$kind eq "reset_low" ? 0 : $vdd}]
+            set data_points [list 0 $level]
+            set clock_points [list 0 $level]
+            set busy [lindex $reset_points end-1]
         }
         default {error "char: unknown constraint '$kind'"}
     }
@@ -568,9 +864,18 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
     set direction [expr {$new ? "rise" : "fall"}]
     set commands [list \
         "alter @v$clock\[pwl\] = \[ [pwl $clock_points] \]" \
-        "alter @v$data\[pwl\] = \[ [pwl $data_points] \]" \
-        "tran ${step_ps}p [number $stop]n 0 ${step_ps}p" \
-        "meas tran tq when v($out)=[number [expr {$vdd / 2.0}]] $direction=1 from=[number $edge]n"]
+        "alter @v$data\[pwl\] = \[ [pwl $data_points] \]"]
+    if {[info exists reset_points]} {
+        set reset [string tolower [dict get $sequential reset]]
+        lappend commands "alter @v$reset\[pwl\] = \[ [pwl $reset_points] \]"
+    }
+    lappend commands "tran ${step_ps}p [number $stop]n 0 ${step_ps}p"
+    if {$kind eq "removal"} {
+        lappend commands "meas tran qmax max v($out) from=[number $edge]n to=[number $check]n"
+    } else {
+        lappend commands \
+            "meas tran tq when v($out)=[number [expr {$vdd / 2.0}]] $direction=1 from=[number $edge]n"
+    }
     set nodes [storage_nodes $copies]
     foreach node $nodes {
         lappend commands "meas tran v_$node find v(xdut.$node) at=[number $check]n"
@@ -583,8 +888,10 @@ proc tumble::char::step_commands {kind new offset data_slew clock_slew corner se
 proc tumble::char::step_measure {channel commands edge nodes} {
     set values [session_run $channel $commands {tq}]
     set measured [dict create edge [expr {$edge * 1e-9}] copies {}]
-    if {[dict exists $values tq]} {
-        dict set measured tq [dict get $values tq]
+    foreach name {tq qmax} {
+        if {[dict exists $values $name]} {
+            dict set measured $name [dict get $values $name]
+        }
     }
     foreach node $nodes {
         set name [string tolower v_$node]
@@ -600,8 +907,9 @@ proc tumble::char::step_measure {channel commands edge nodes} {
 # Constraint job
 #-----------------------------------------------------------------------
 
-# Every search of one kind (setup, hold or pulse) of one cell at one
-# corner, in one ngspice session. Prints NAME = VALUE lines in ns.
+# Every search of one kind (setup, hold, pulse, recovery, removal or
+# reset_pulse) of one cell at one corner, with an ngspice session for
+# each search and value. Prints NAME = VALUE lines in ns.
 proc tumble::char::constraint_job {job} {
     variable search_steps
     variable first_steps
@@ -618,17 +926,12 @@ proc tumble::char::constraint_job {job} {
     set clock [string tolower [dict get $sequential clock]]
     set data  [string tolower [dict get $sequential data]]
     set out   [string tolower [dict get $sequential output]]
-    switch -- $kind {
-        setup   {set searches {setup}}
-        hold    {set searches {hold}}
-        pulse   {set searches {high low}}
-        default {error "char: unknown constraint job '$kind'"}
-    }
+    set searches [job_searches $kind]
     set ::tumble::char::runs 0
 
     foreach search $searches {
-        foreach new {1 0} {
-            lassign [session_start $search $new] stored clock_level data_level
+        foreach new [search_values $search] {
+            lassign [session_start $search $new] stored clock_level data_level reset_level
             # Gear integration and a tight charge tolerance. With the
             # trapezoidal rule the D source's branch current rings at the
             # sharp end of a narrow clock pulse at the slowest CLK slew, and
@@ -637,43 +940,47 @@ proc tumble::char::constraint_job {job} {
             lappend deck ".option method=gear chgtol=1e-16" \
                 "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
                 "V$data $data 0 PWL(0 [expr {$data_level ? $vdd : 0}])" \
+                [reset_source $sequential $vdd $reset_level] \
                 "CLOAD $out 0 [number $constraint_load]p" "XDUT [string tolower $ports] $cell" \
                 [nodeset $sequential $stored $clock_level $data_level $vdd $out] ".end" ""
             set channel [session_open [file join $folder ${search}_$new] [join $deck \n]]
-            set bracket [expr {$search in {high low} ? $pulse_bracket : $first_bracket}]
+            set bracket [expr {[pulse_search $search] ? $pulse_bracket : $first_bracket}]
 
-            # Reference clock-to-Q at each clock slew, at the bracket's high end
+            # Reference clock-to-Q (RN to Q in reset_low) at each slew,
+            # one ramp past the bracket's high end, where the edge is clean
+            # at the slowest slew too. Removal has none, as Q must not move.
             foreach clock_slew $slews {
-                set generous [lindex $bracket 1]
+                set generous [expr {[lindex $bracket 1] + [ramp $clock_slew]}]
                 lassign [step_commands $search $new $generous [lindex $slews 0] $clock_slew \
                              $corner $sequential $copies] commands middle nodes
                 set measured [step_measure $channel $commands $middle $nodes]
                 incr ::tumble::char::runs
-                if {![dict exists $measured tq]} {
-                    error "char: no Q edge in the $search reference run at CLK slew $clock_slew ns"
+                set reference($clock_slew) ""
+                if {$search ne "removal"} {
+                    if {![dict exists $measured tq]} {
+                        error "char: no Q edge in the $search reference run at slew $clock_slew ns"
+                    }
+                    set reference($clock_slew) [expr {[dict get $measured tq] - $middle * 1e-9}]
                 }
-                set reference($clock_slew) [expr {[dict get $measured tq] - $middle * 1e-9}]
-                if {[step_outcome $measured $reference($clock_slew) $new $vdd] ne "pass"} {
-                    error "char: the $search reference run at CLK slew $clock_slew ns did not settle"
+                if {[judge $search $measured $reference($clock_slew) $new $vdd] ne "pass"} {
+                    error "char: the $search reference run at slew $clock_slew ns did not pass"
                 }
             }
 
-            # Searches over the grid, each seeded by its neighbour
-            set previous ""
-            set data_list [expr {$search in {high low} ? [list [lindex $slews 0]] : $slews}]
+            # Searches over the grid, each seeded from the points found
+            set data_list [expr {[pulse_search $search] ? [list [lindex $slews 0]] : $slews}]
+            set found [dict create]
             for {set i 0} {$i < [llength $data_list]} {incr i} {
                 for {set j 0} {$j < [llength $slews]} {incr j} {
                     set data_slew [lindex $data_list $i]
                     set clock_slew [lindex $slews $j]
-                    if {$previous eq ""} {
+                    if {$i == 0 && $j == 0} {
                         lassign $bracket low high
                         set steps $first_steps
                     } else {
-                        lassign $previous last last_data last_clock
-                        set change [expr {abs([ramp $data_slew] - [ramp $last_data])
-                                          + abs([ramp $clock_slew] - [ramp $last_clock])}]
-                        lassign [seeded_bracket $last $change] low high
-                        if {$search in {high low}} {
+                        lassign [grid_seed $found $i $j $data_list $slews] seed change
+                        lassign [seeded_bracket $seed $change] low high
+                        if {[pulse_search $search]} {
                             set low [expr {max($low, 0.0)}]
                         }
                         set steps $search_steps
@@ -683,12 +990,8 @@ proc tumble::char::constraint_job {job} {
                         $reference($clock_slew) $vdd]
                     set value [bounded_search $simulate $low $high $steps]
                     puts [format "%s_%d_%d_%d = %.6g" $search $new $i $j $value]
-                    if {$j == 0} {
-                        set row_start [list $value $data_slew $clock_slew]
-                    }
-                    set previous [list $value $data_slew $clock_slew]
+                    dict set found $i,$j $value
                 }
-                set previous $row_start
             }
             session_close $channel
         }
@@ -700,7 +1003,7 @@ proc tumble::char::constraint_step {channel kind new data_slew clock_slew corner
     lassign [step_commands $kind $new $offset $data_slew $clock_slew $corner $sequential $copies] \
         commands middle nodes
     incr ::tumble::char::runs
-    return [step_outcome [step_measure $channel $commands $middle $nodes] $reference $new $vdd]
+    return [judge $kind [step_measure $channel $commands $middle $nodes] $reference $new $vdd]
 }
 
 # Run as a job of the pool: tclsh sequential.tcl JOB
@@ -733,10 +1036,9 @@ proc tumble::char::constraint_slews {} {
 
 proc tumble::char::constraint_names {kind count} {
     set names {}
-    set searches [expr {$kind eq "pulse" ? {high low} : [list $kind]}]
-    set rows [expr {$kind eq "pulse" ? 1 : $count}]
-    foreach search $searches {
-        foreach new {1 0} {
+    foreach search [job_searches $kind] {
+        set rows [expr {[pulse_search $search] ? 1 : $count}]
+        foreach new [search_values $search] {
             for {set i 0} {$i < $rows} {incr i} {
                 for {set j 0} {$j < $count} {incr j} {
                     lappend names ${search}_${new}_${i}_$j
@@ -768,12 +1070,23 @@ proc tumble::char::sequential_jobs {cell ports sequential corner netlist index b
         folder [file join $base clock] deck $deck expected $expected runs $grid]
     set folder [file normalize [file join $base states]]
     lappend jobs [dict create key $cell/$name/states cell $cell corner $name \
-        folder $folder runs 0 expected [state_names] \
+        folder $folder runs 0 expected [state_names $sequential] \
         command [list [info nameofexecutable] [file join $here sequential.tcl] job.dict] \
         input [dict create cell $cell ports $ports sequential $sequential corner $corner \
                    netlist $netlist kind states folder $folder]]
+    set kinds {setup hold pulse}
+    if {[dict exists $sequential reset]} {
+        foreach clock_level {0 1} {
+            lassign [reset_deck $cell $ports $sequential $corner $netlist $index $clock_level] \
+                deck expected
+            lappend jobs [dict create key $cell/$name/reset_$clock_level cell $cell \
+                corner $name folder [file join $base reset_$clock_level] deck $deck \
+                expected $expected runs $grid]
+        }
+        lappend kinds recovery removal reset_pulse
+    }
     set slews [constraint_slews]
-    foreach kind {setup hold pulse} {
+    foreach kind $kinds {
         set folder [file normalize [file join $base $kind]]
         set input [dict create cell $cell ports $ports sequential $sequential \
             copies [dict get $sequential copies] corner $corner netlist $netlist \
@@ -824,9 +1137,38 @@ proc tumble::char::sequential_tables {description corner index results prefix} {
 
     set capacitance [dict create [dict get $sequential clock] [dict get $clock capacitance] \
                          [dict get $sequential data] [dict get $state capacitance]]
+    set tables [dict create corner $corner index $index leakage $leakage arcs {} \
+                    clock [dict get $clock tables] capacitance $capacitance \
+                    constraint_index $slews constraints $constraints]
+
+    # Reset: the clear arc, recovery and removal over RN and CLK slew, and
+    # the RN low pulse over RN slew
+    if {[dict exists $sequential reset]} {
+        set measured [dict create]
+        foreach clock_level {0 1} {
+            dict set measured $clock_level [dict get $results $prefix/reset_$clock_level values]
+        }
+        set reset [reset_tables $sequential $corner $index $measured $leakage]
+        dict set tables reset [dict get $reset tables]
+        dict set tables capacitance [dict get $sequential reset] [dict get $reset capacitance]
+        foreach kind {recovery removal} new {1 0} {
+            set values [dict get $results $prefix/$kind values]
+            set table {}
+            for {set i 0} {$i < $count} {incr i} {
+                for {set j 0} {$j < $count} {incr j} {
+                    lappend table [dict get $values ${kind}_${new}_${i}_$j]
+                }
+            }
+            dict set tables constraints $kind $table
+        }
+        set values [dict get $results $prefix/reset_pulse values]
+        set table {}
+        for {set j 0} {$j < $count} {incr j} {
+            lappend table [max [list [dict get $values reset_low_0_0_$j] \
+                                    [dict get $values reset_low_high_0_0_$j]]]
+        }
+        dict set tables constraints reset_low $table
+    }
     return [dict merge [dict filter $description key cell ports inputs outputs functions \
-                            sequential area] \
-                [dict create corner $corner index $index leakage $leakage arcs {} \
-                     clock [dict get $clock tables] capacitance $capacitance \
-                     constraint_index $slews constraints $constraints]]
+                            sequential area] $tables]
 }

@@ -257,6 +257,12 @@ proc tumble::char::verilog_flop {cell group ports title liberty} {
     set data   [dict get $sequential data]
     set output [dict get $sequential output]
     set copies [dict get $sequential copies]
+    set reset ""
+    set needed {setup hold high low}
+    if {[dict exists $sequential reset]} {
+        set reset [dict get $sequential reset]
+        lappend needed recovery removal reset_low
+    }
 
     set found {}
     foreach pin [children $group pin] {
@@ -281,8 +287,24 @@ proc tumble::char::verilog_flop {cell group ports title liberty} {
                                    [first_value $timing fall_constraint]]]]
                 }
                 min_pulse_width {
-                    set limit(high) [format %.3f [first_value $timing rise_constraint]]
-                    set limit(low)  [format %.3f [first_value $timing fall_constraint]]
+                    if {$name eq $reset} {
+                        set limit(reset_low) [format %.3f [first_value $timing fall_constraint]]
+                    } else {
+                        set limit(high) [format %.3f [first_value $timing rise_constraint]]
+                        set limit(low)  [format %.3f [first_value $timing fall_constraint]]
+                    }
+                }
+                clear {
+                    set table [children $timing cell_fall]
+                    if {[llength $table] != 1} {
+                        error "char: the reset arc of $cell has no single cell_fall table"
+                    }
+                    set delay(clear) [format %.3f [table_value [lindex $table 0] \
+                                                       $verilog_slew $verilog_load]]
+                }
+                recovery_rising - removal_rising {
+                    set limit([lindex [split $type _] 0]) [format %.3f \
+                        [first_value $timing rise_constraint]]
                 }
             }
         }
@@ -297,10 +319,13 @@ proc tumble::char::verilog_flop {cell group ports title liberty} {
             error "char: $liberty has no clock arc for $cell"
         }
     }
-    foreach key {setup hold high low} {
+    foreach key $needed {
         if {![info exists limit($key)]} {
             error "char: $liberty has no $key limit for $cell"
         }
+    }
+    if {$reset ne "" && ![info exists delay(clear)]} {
+        error "char: $liberty has no reset arc for $cell"
     }
 
     set registers [lmap copy $copies {set copy copy_$copy}]
@@ -320,27 +345,52 @@ proc tumble::char::verilog_flop {cell group ports title liberty} {
         "// CLK slew of $verilog_slew ns and a load of $verilog_load pF, rise first. Setup," \
         "// hold and pulse widths are the first point of their tables, the" \
         "// greater of the two D edges." \
+        {*}[expr {$reset eq "" ? {} : [list \
+            "// The $reset to $output delay is taken at the same point, and recovery," \
+            "// removal and the $reset pulse are the first point of their tables."]}] \
         "" \
         "`timescale 1ns/1ps" \
         "`celldefine" \
         "module $cell ([join $ports {, }]);" \
         "" \
         "    output $output;" \
-        "    input  $clock, $data;" \
+        "    input  [join [concat $clock $data $reset] {, }];" \
         "" \
         "    reg    [join $registers {, }];" \
-        "" \
-        "    always @(posedge $clock) begin"]
-    foreach register $registers {
-        lappend lines "        $register <= $data;"
+        ""]
+    if {$reset eq ""} {
+        lappend lines "    always @(posedge $clock) begin"
+        foreach register $registers {
+            lappend lines "        $register <= $data;"
+        }
+    } else {
+        lappend lines "    always @(posedge $clock or negedge $reset) begin" \
+            "        if (!$reset) begin"
+        foreach register $registers {
+            lappend lines "            $register <= 1'b0;"
+        }
+        lappend lines "        end else begin"
+        foreach register $registers {
+            lappend lines "            $register <= $data;"
+        }
+        lappend lines "        end"
     }
     lappend lines "    end" "" \
         "    assign $output = [join $pairs { | }];" "" \
         "    specify" \
-        "        (posedge $clock => ($output +: $data)) = ($delay(rise), $delay(fall));" \
+        "        (posedge $clock => ($output +: $data)) = ($delay(rise), $delay(fall));"
+    if {$reset ne ""} {
+        lappend lines "        (negedge $reset => ($output : 1'b0)) = $delay(clear);"
+    }
+    lappend lines \
         "        \$setuphold(posedge $clock, $data, $limit(setup), $limit(hold));" \
         "        \$width(posedge $clock, $limit(high));" \
-        "        \$width(negedge $clock, $limit(low));" \
-        "    endspecify" "" "endmodule" "`endcelldefine" ""
+        "        \$width(negedge $clock, $limit(low));"
+    if {$reset ne ""} {
+        lappend lines \
+            "        \$recrem(posedge $reset, posedge $clock, $limit(recovery), $limit(removal));" \
+            "        \$width(negedge $reset, $limit(reset_low));"
+    }
+    lappend lines "    endspecify" "" "endmodule" "`endcelldefine" ""
     return [join $lines \n]
 }

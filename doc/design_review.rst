@@ -28,10 +28,9 @@ in signoff/pending.
      - Every inner net carries a plain label with its schematic name (cell
        frame); a bench fails when a listed node is missing.
      - tests/extraction.test: extraction-2 on build/extracted/tumble_maj3_1.spice,
-       and for every library cell its inner nets and, for tumble_tdff_1, the
-       storage nodes of every copy.
-       The storage-node test of tdff_1 and the voter fault's injection row come
-       with tdff_1 and the injection bench.
+       and for every library cell its inner nets and, for each flip-flop, the
+       storage nodes of every copy. The voter fault's injection row comes with
+       the injection bench.
    * - DR-2
      - A generated pMOS at the kit's 0.31 um margin leaves a 0.06 um pSD gap
        beside sg13g2_inv_1 (pSD.b), and the generators' via pads break M2.d.
@@ -49,9 +48,9 @@ in signoff/pending.
        the neighbouring point, tt and ss only in CI, run counts and times
        printed.
      - The characteriser prints its count of ngspice runs and their time for
-       each cell and corner, and .ci/run prints the characterisation stage.
-       The timed ``tumble::views`` of tdfr_1 with TUMBLE_JOBS=2 comes with
-       tdfr_1.
+       each cell and corner, and .ci/run prints the characterisation stage;
+       the timed ``make views`` of the library with tdfr_1 on 2 cores with
+       TUMBLE_JOBS=2 (datasheet section 8). The stage is over its budget.
    * - DR-4
      - A removal search with no outcome for a Q that never moves either stops
        the cell or converges on the recovery boundary.
@@ -60,8 +59,10 @@ in signoff/pending.
        an ngspice failure or bracket ends that agree are errors.
      - tests/sequential.test feeds the constraint search recorded outcomes
        (a missing Q edge on either side of the bracket, ends that agree,
-       garbled output). The ngspice run of extracted tdfr_1 at the written
-       removal and at 70% of it comes with tdfr_1.
+       garbled output) and the removal rule its own (Q just inside and just
+       past 10% of VDD, a copy that left reset, ends that agree). signoff's
+       arcs check runs extracted tdfr_1 at the written recovery and removal
+       and 30% short of them.
    * - DR-5
      - Counting only storage-node strikes lets one voter net shared by all
        three keepers of tdffsc_1 pass while a 30 fC strike flips every copy.
@@ -88,7 +89,7 @@ in signoff/pending.
        (tests/arguments.test, tests/char.test); rebuilt entries for lef/*.lef,
        lib/*.lib and verilog/*.v in CI; the planted fault maj3_verilog_delay,
        which edits one delay in the committed tumble_maj3_1.v and must fail
-       rebuilt. The same fault on tdff_1 comes with tdff_1.
+       rebuilt, and the same fault on tdff_1 (tdff_verilog_delay).
    * - DR-8
      - Committing Liberty of corners that CI never rebuilds leaves rebuilt
        without a built file on every landing.

@@ -156,7 +156,7 @@ specify delays are read at.
 drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
 in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
 sg13g2_o21ai_1) covers 23.59 um2, so the cell meets the target of least area
-(section 8).
+(section 9).
 
 A planted fault exchanges pins A and C in the layout procedure. The majority
 is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
@@ -384,8 +384,8 @@ schematic name.
 5.4 Figures
 -----------
 
-The figures below come from the ``make views`` run of 2026-12-20 (2 cores,
-TUMBLE_JOBS=2), on the extracted netlist. Delays are at a CLK slew of
+The figures below come from the ``make views`` run of 2026-12-21 (6 jobs on
+6 cores), on the extracted netlist. Delays are at a CLK slew of
 0.0966 ns and a load of 0.0234 pF, constraints at the first point of their
 tables (D and CLK slew 0.0186 ns). The kit's sg13g2_dfrbp_1 is given beside
 them from its typical Liberty, at the same point.
@@ -402,20 +402,20 @@ them from its typical Liberty, at the same point.
      - 558 / 633 ps
      - 287 / 262 ps
    * - Setup, D rising / falling
-     - 86.9 / 57.6 ps
-     - 151.4 / 101.6 ps
+     - 85.9 / 59.6 ps
+     - 150.4 / 103.5 ps
      - 112.5 ps (D rising)
    * - Hold, D rising / falling
-     - -56.6 / 10.7 ps
-     - -91.8 / 31.2 ps
+     - -57.6 / 9.8 ps
+     - -92.8 / 30.3 ps
      -
    * - Least CLK pulse, high / low
      - 153.9 / 183.0 ps
-     - 261.5 / 313.9 ps
+     - 264.5 / 316.8 ps
      -
    * - Capacitance of CLK / D
-     - 8.71 / 9.88 fF
-     - 8.51 / 9.57 fF
+     - 8.69 / 9.88 fF
+     - 8.49 / 9.57 fF
      - 2.80 / 1.55 fF
    * - Leakage, mean of the eight states
      - 721.9 pW
@@ -436,26 +436,143 @@ logic, liberty, arcs and rebuilt pass for the cell at tt and ss, and the
 block routes with it. The nearest construction of kit cells, three
 sg13g2_dfrbp_1 and a voter of two sg13g2_nand2_1 and an sg13g2_o21ai_1,
 covers 181.44 um2, so the cell meets
-the target of least area (section 8). Two planted faults guard it in
+the target of least area (section 9). Two planted faults guard it in
 signoff's faults check: the voter reads copy a twice in the layout procedure
 (lvs must fail, while every functional simulation passes because the copies
 agree), and the clock arc's fall delay is edited in the committed Verilog
 model (rebuilt must fail). The tally bench forces each combination of the
 three copies of the Verilog model and checks Q against the majority.
 
-6 Cells not built yet
+6 tumble_tdfr_1
+===============
+
+6.1 Function
+------------
+
+tdfr_1 is tdff_1 (section 5) with an active-low asynchronous reset. While RN
+is low, Q is 0 whatever CLK and D do, and every copy holds 0. Once RN has
+risen, the next rising edge of CLK takes D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+   * - Q
+     - output
+     - Metal1
+   * - CLK
+     - input, clock
+     - Metal1
+   * - D
+     - input
+     - Metal1
+   * - RN
+     - input, active low
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+6.2 Circuit
+-----------
+
+Each copy is that of tdff_1 with two gates changed. The master keeper is a
+clocked NAND of mb and RN, so it drives m high while CLK is high and RN is
+low. The inverter from s to sb is a NAND of s and RN, so sb is high while RN
+is low and the slave keeper, which runs while CLK is low, drives s low. With
+CLK high the slave is transparent and passes m = 1 as s = 0. Every copy thus
+reads 0 in either clock phase. The reset devices take the widths of the
+keepers (0.30 um nMOS, 0.45 um pMOS). The cell has 96 transistors.
+
+6.3 Layout
+----------
+
+The cell is 68 sites wide (32.64 um). From the left it holds a bay of three
+sites for the input pins, copy c, copy b mirrored, the mirror gate, copy a
+and the output inverter. The parallel pMOS
+of the clocked NAND needs a node of its own, so the copy is ordered afresh
+from tdff_1: slave NAND, slave keeper, slave, clock inverters, master and
+master keeper, with the clock nets confined to the middle of the copy. The
+master's output inverter is split, its nMOS past the keeper and its pMOS past
+node mb, with the gates joined in poly. Copies c and b share the VDD node at
+their master ends. Cell Metal2 stays between y = 0.515 and 3.255 um, as for
+tdff_1 (section 5.3), and CLK and RN cross the copies on Metal3 lanes of
+their own. The Metal2 of the drop into each copy leaves the router no way
+down to a Metal1 pin beside it (the first routed block stopped with no
+access point for CLK, and then for D). The bay therefore takes each lane
+down to a Metal1 strip, and the pin is the part of the strip that lies
+clear of the Metal2 above it. Every inner node carries a label with its
+schematic name.
+
+6.4 Figures
+-----------
+
+The figures below come from the ``make views`` run of 2026-12-21 (6 jobs on
+6 cores), on the extracted netlist, at the points of section 5.4. Recovery
+and removal are given at the first point of their tables (RN and CLK slew
+0.0186 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - CLK to Q, Q rising / falling
+     - 367 / 414 ps
+     - 587 / 657 ps
+   * - RN to Q, Q falling
+     - 489 ps
+     - 801 ps
+   * - Setup, D rising / falling
+     - 106.4 / 44.9 ps
+     - 182.6 / 83.0 ps
+   * - Hold, D rising / falling
+     - -69.3 / 24.4 ps
+     - -113.3 / 56.6 ps
+   * - Recovery / removal of RN
+     - -104.5 / 173.8 ps
+     - -148.4 / 285.2 ps
+   * - Least pulse, CLK high / CLK low / RN low
+     - 165.5 / 188.8 / 183.0 ps
+     - 281.9 / 322.7 / 311.0 ps
+   * - Capacitance of CLK / D / RN
+     - 11.30 / 12.87 / 13.32 fF
+     - 11.11 / 12.55 / 13.02 fF
+   * - Leakage, mean of the twelve states
+     - 773.4 pW
+     - 67.5 pW
+   * - Area
+     - 123.38 um2
+     - 123.38 um2
+
+RN to Q and the least RN pulse are set by CLK high, where the master
+keeper sets m and the open slave passes it; with CLK low the slave keeper
+clears s directly (377 ps and 96 ps at tt in an earlier run with CLK low
+only, which signoff's arcs check failed). Removal is
+positive: RN must
+stay low for about 174 ps (tt) after the CLK edge, because a copy whose
+master keeper releases m before the edge has passed captures D. The removal search counts such a copy as failing even
+where the voter keeps Q at 0. The nearest construction of kit cells, three
+sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2, so the cell
+meets the target of least area. A planted fault exchanges the D and RN pin
+labels in the layout procedure, and lvs must catch it.
+
+7 Cells not built yet
 =====================
 
 The cells below belong to release 1 and stand in signoff/pending. The rules
 given here bind their design.
 
-6.1 tumble_maj3_2 and tumble_maj3i_1
+7.1 tumble_maj3_2 and tumble_maj3i_1
 ------------------------------------
 
 maj3_2 is maj3_1 with a double output inverter. maj3i_1 is the mirror gate
 alone, Y = !MAJ(A, B, C).
 
-6.2 tumble_maj3pt_1
+7.2 tumble_maj3pt_1
 -------------------
 
 X = A when A equals B, else C. X must stay still when one input toggles while
@@ -466,17 +583,14 @@ floats when they differ, and the inverted C is passed otherwise. The cell
 gets its own bench row: X moves by less than 10% of VDD when one input toggles
 against two equal ones, at every corner.
 
-6.3 tumble_tfilt_d2
+7.3 tumble_tfilt_d2
 -------------------
 
 tfilt_d2 is tfilt_d1 (section 4) with a delay line of four inverters, twice
 as long.
 
-6.4 Flip-flops
+7.4 Flip-flops
 --------------
-
-tdfr_1 is tdff_1 (section 5) with an active-low asynchronous reset RN in each
-copy. No node is shared between copies.
 
 tdffsc_1 corrects a struck copy. Each copy's slave keeper and each copy's
 master keeper is driven by a voter of its own, so a struck master is restored
@@ -486,7 +600,7 @@ and strikes after which any copy's stored value is wrong once settled. Master
 strikes with CLK high are part of both counts. A planted fault closes one
 keeper on its own copy and must fail the correction row.
 
-7 Characterisation
+8 Characterisation
 ==================
 
 Every cell is characterised by ``tumble::views`` on the netlist that
@@ -514,7 +628,7 @@ loops over the grid inside its control block. The method is given below.
    * - Time step
      - 10 ps at most
    * - Settling
-     - Each edge has a window of the ramp, 1 ns and 35 ns/pF of load; the
+     - Each edge has a window of the ramp, 1 ns and 25 ns/pF of load; the
        output must lie within 2% of its rails at both ends, or the cell fails
    * - Pin capacitance
      - Charge drawn from the input source over the window, divided by VDD, at
@@ -532,9 +646,8 @@ loops over the grid inside its control block. The method is given below.
 A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
-The ``make views`` run of 2026-12-20 (under ``taskset -c 0,1``, 2 cores,
-TUMBLE_JOBS=2) characterised the library in 943.8 s elapsed, with the runs
-below.
+The ``make views`` run of 2026-12-21 (6 jobs on 6 cores) characterised the
+library in 458.2 s elapsed, with the runs below.
 
 .. list-table::
    :header-rows: 1
@@ -547,27 +660,35 @@ below.
    * - tumble_maj3_1
      - 302
      - 4
-     - 127.8 s
-     - 136.2 s
+     - 80.5 s
+     - 75.5 s
    * - tumble_tdff_1
-     - 538
+     - 490
      - 5
-     - 796.5 s
-     - 785.7 s
+     - 473.0 s
+     - 470.7 s
+   * - tumble_tdfr_1
+     - 808
+     - 10
+     - 790.3 s
+     - 811.5 s
    * - tumble_tfilt_d1
      - 51
      - 2
-     - 18.2 s
-     - 18.3 s
+     - 12.5 s
+     - 13.6 s
 
-tdff_1 alone takes about 13 minutes of the 2 cores, against 17 minutes for
-all nine cells in the budget of the plan ("tumble: triple-redundant cells for
-IHP SG13G2", section 12). This stage is over its budget, and the flip-flop
-runs are to be shortened before more flip-flops are added.
+The simulation adds up to 2728 s, or about 23 minutes of 2 cores, against
+17 minutes for all nine cells in the budget of the plan ("tumble:
+triple-redundant cells for IHP SG13G2", section 12). This stage is over its
+budget. The two flip-flops take 42 of the 45 CPU-minutes, and their
+constraint searches most of that, so fewer and shorter searches come before
+tdffsc_1 is added.
 
-A flip-flop is characterised by five ngspice processes at each corner, as
-given below. Every run starts from a stored value held by ``.nodeset`` on the
-masters and slaves of all copies, with CLK and D at rest.
+A flip-flop is characterised by the ngspice processes below at each corner.
+Every run starts from a stored value held by ``.nodeset`` on the masters and
+slaves of all copies, with CLK, D and RN at rest. RN is high except where the
+table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -575,12 +696,14 @@ masters and slaves of all copies, with CLK and D at rest.
    * - Process
      - Runs
    * - Clock to Q
-     - One run for each point of the 7 by 7 grid of CLK slew and load: a
-       rising edge that keeps Q at 0 (the clock pin's charge and passive
-       energy, rise and fall), then edges that take D = 1 and D = 0
+     - One run for each point of the 7 by 7 grid of CLK slew and load, with
+       edges that take D = 1 and D = 0. In the first load column and in that
+       of the quoted capacitance a first edge keeps Q at 0 (the clock pin's
+       charge and passive energy, rise and fall).
    * - States
      - An operating point of every stored value with CLK and D at either
-       level (eight states), and a D edge with CLK low for the D pin's charge
+       level (eight states, and four more held in reset), and a D edge with
+       CLK low for the D pin's charge
    * - Setup, hold
      - A bounded bisection for each D edge on a 3 by 3 grid of D and CLK slew
        (0.0186, 0.51636 and 2.5074 ns, the first, a middle and the last
@@ -588,22 +711,38 @@ masters and slaves of all copies, with CLK and D at rest.
    * - Pulse width
      - A bounded bisection of the CLK high and low pulse at each CLK slew,
        for either stored value, and the greater kept
+   * - Reset to Q
+     - One run for each point of the 7 by 7 grid of RN slew and load, with
+       CLK low and with CLK high, and the slower kept: RN falls from a stored
+       1 (Q falls), stays low for the window and rises, and Q must stay at 0
+   * - Recovery, removal
+     - A bounded bisection of the RN rising edge before (recovery) and after
+       (removal) the CLK edge on the 3 by 3 grid of RN and CLK slew, from
+       reset with D = 1
+   * - Reset pulse
+     - A bounded bisection of the RN low pulse at each RN slew, from a stored
+       1 with CLK and D both low and both high, and the greater kept
 
-Each bisection takes 10 steps from -1 to 2 ns (pulse widths 0.02 to 3 ns) at
-the first grid point, and 7 steps from a bracket seeded by the neighbouring
-point's result, 0.2 ns plus 0.6 times the change of the ramps on either side
-of it. A step passes when Q crosses 50% within 110% of the reference
-clock-to-Q of that CLK slew, measured in the same process at the bracket's
-generous end, and every copy's master and slave have settled to the
-expected value 0.8 ns after the last edge. A copy that misses its capture
-while the voter hides it therefore fails the step. A missing Q edge counts as
-the failing side, and only an ngspice failure or a bracket whose ends agree
-is an error. The same step rule will serve recovery and removal. The
-constraint sessions integrate with the Gear method, because the trapezoidal
-rule was seen to stop a narrow clock pulse at the slowest slew with
-"timestep too small".
+Each bisection takes 9 steps from -0.5 to 1 ns (pulse widths 0.02 to 3 ns) at
+the first grid point, and 6 steps elsewhere. There the bracket is centred on
+a seed from the points found before it, the neighbour along the first row or
+column and otherwise the plane through the three neighbours, and spans
+0.15 ns plus 0.45 times the change of ramp that the seed does not follow, on
+either side. A step passes when Q crosses 50% within 110% of the reference
+clock-to-Q (RN to Q for the reset pulse) of that slew, measured in the same
+process one ramp past the bracket's high end, and every copy's master and
+slave have settled to the expected value 0.8 ns after the last edge. A copy
+that misses its capture while the voter hides it therefore fails the step. A
+missing Q edge counts as the failing side. A removal step passes when Q stays
+within 10% of VDD of 0 from the CLK edge on and every copy still holds the
+reset value when the step is read. Only an ngspice failure or a bracket whose
+ends agree is an error. The constraint sessions integrate with the Gear
+method, because the trapezoidal rule was seen to stop a narrow clock pulse at
+the slowest slew with "timestep too small". Every deck uses ngspice's KLU
+solver, which gave the same clock-to-Q as Sparse 1.3 on a check deck, and
+the pool starts the heaviest jobs first.
 
-8 Area against the kit
+9 Area against the kit
 ======================
 
 ``make area`` sets each built cell beside the nearest construction of
@@ -644,7 +783,7 @@ are fixed as below.
      - three dfrbp_1 and three maj3_1 constructions
      - 228.61 um2
 
-9 Block rules
+10 Block rules
 =============
 
 The routed block that signoff's routed check reads is written by

@@ -137,7 +137,7 @@ library (tumble_tt) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.114039, 0.181355, 0.217583, 0.275306, 0.370672, 0.528942, 0.792246", \
-            "0.14038, 0.207605, 0.243841, 0.301592, 0.396984, 0.55526, 0.818576", \
+            "0.14038, 0.207605, 0.243841, 0.301592, 0.396984, 0.55526, 0.818575", \
             "0.169009, 0.236139, 0.272399, 0.330159, 0.425597, 0.583896, 0.847223", \
             "0.215402, 0.286461, 0.323096, 0.380937, 0.476363, 0.634661, 0.897986", \
             "0.277535, 0.355145, 0.392597, 0.451281, 0.547826, 0.706211, 0.969436", \
@@ -165,26 +165,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00411624, 0.00444578, 0.00451711, 0.00456981, 0.00460862, 0.00463712, 0.00466182", \
-            "0.0037385, 0.00406176, 0.00414198, 0.00420919, 0.00426061, 0.00429751, 0.00432581", \
-            "0.00360356, 0.00386291, 0.00394276, 0.00401789, 0.00408059, 0.00412949, 0.00416499", \
-            "0.00377892, 0.00388388, 0.00395701, 0.00403322, 0.00410456, 0.00416426, 0.00421056", \
-            "0.00426739, 0.00422449, 0.00427699, 0.00434132, 0.0044129, 0.0044798, 0.0045369", \
-            "0.00554552, 0.00527197, 0.0052893, 0.00532987, 0.00538717, 0.00545167, 0.00551357", \
-            "0.00846067, 0.00778752, 0.00774629, 0.0077397, 0.00776292, 0.00780822, 0.00786292" \
+            "0.00411595, 0.00444041, 0.00451032, 0.00456124, 0.00459916, 0.00462774, 0.00465055", \
+            "0.00373807, 0.00405663, 0.00413518, 0.00420123, 0.00425114, 0.00428813, 0.00431537", \
+            "0.00360376, 0.00385777, 0.00393609, 0.00400993, 0.00407232, 0.00411891, 0.00415456", \
+            "0.00377859, 0.00387898, 0.00395058, 0.0040255, 0.00409629, 0.00415488, 0.00420012", \
+            "0.00426707, 0.00421996, 0.00427103, 0.00433396, 0.00440463, 0.00447042, 0.00452646", \
+            "0.00554524, 0.00526792, 0.00528371, 0.00532287, 0.0053789, 0.00544229, 0.00550314", \
+            "0.00846046, 0.00778394, 0.00774142, 0.00773342, 0.00775585, 0.00780004, 0.00785369" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110679, 0.0114164, 0.0115359, 0.0115442, 0.0115902, 0.0116281, 0.0116612", \
-            "0.0108138, 0.0111391, 0.0112074, 0.0112716, 0.0113229, 0.0113733, 0.0114084", \
-            "0.0108033, 0.0110533, 0.0111359, 0.01121, 0.0112663, 0.0113207, 0.0113611", \
-            "0.0109887, 0.0111188, 0.0111953, 0.0112748, 0.011346, 0.0114076, 0.0114557", \
-            "0.0115546, 0.0115047, 0.0115669, 0.0116407, 0.0117141, 0.0117822, 0.011838", \
-            "0.0128994, 0.0125754, 0.0126031, 0.0126557, 0.0127228, 0.012791, 0.0128524", \
-            "0.0158299, 0.0150666, 0.0150365, 0.0150457, 0.0150835, 0.0151387, 0.0151973" \
+            "0.0110668, 0.0114061, 0.0115288, 0.0115335, 0.0116249, 0.0116125, 0.0116451", \
+            "0.0108135, 0.0111219, 0.0111975, 0.0112597, 0.0113186, 0.0113588, 0.0113931", \
+            "0.0108034, 0.0110405, 0.0111211, 0.0111931, 0.0112581, 0.0113062, 0.0113458", \
+            "0.0109939, 0.0111088, 0.0111859, 0.0112634, 0.0113329, 0.0113933, 0.0114406", \
+            "0.0115541, 0.0114966, 0.011558, 0.0116283, 0.0117014, 0.0117682, 0.0118231", \
+            "0.0129055, 0.0125692, 0.0125955, 0.0126455, 0.0127099, 0.0127773, 0.0128376", \
+            "0.0158295, 0.0150609, 0.0150293, 0.0150359, 0.0150725, 0.0151257, 0.015183" \
           );
         }
       }
@@ -222,25 +222,25 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.110799, 0.178065, 0.214336, 0.272106, 0.367555, 0.525894, 0.789268", \
-            "0.137154, 0.204624, 0.240975, 0.298767, 0.394193, 0.552537, 0.815939", \
-            "0.161517, 0.229237, 0.265637, 0.323475, 0.418944, 0.577331, 0.840772", \
-            "0.20002, 0.271445, 0.308304, 0.366335, 0.461876, 0.620306, 0.883807", \
-            "0.253275, 0.331423, 0.369386, 0.42813, 0.524131, 0.682662, 0.946084", \
-            "0.326067, 0.413572, 0.452804, 0.512168, 0.608186, 0.766813, 1.03062", \
-            "0.419291, 0.52385, 0.566819, 0.628708, 0.725948, 0.885006, 1.14874" \
+            "0.110797, 0.178041, 0.214305, 0.272069, 0.367514, 0.52585, 0.789222", \
+            "0.137148, 0.204537, 0.240863, 0.298633, 0.394042, 0.552375, 0.815769", \
+            "0.16151, 0.229144, 0.265516, 0.323329, 0.418778, 0.57715, 0.840581", \
+            "0.200012, 0.271344, 0.308173, 0.366174, 0.461688, 0.620099, 0.883587", \
+            "0.253273, 0.331335, 0.369269, 0.427981, 0.523952, 0.682459, 0.945863", \
+            "0.326066, 0.413566, 0.452796, 0.512157, 0.608172, 0.766795, 1.0306", \
+            "0.419291, 0.52385, 0.566818, 0.628708, 0.725948, 0.885006, 1.14874" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0274415, 0.0893659, 0.133178, 0.207735, 0.334726, 0.547985, 0.903974", \
-            "0.0269607, 0.0891969, 0.132889, 0.20727, 0.334154, 0.547422, 0.903471", \
-            "0.0272923, 0.0893681, 0.132983, 0.207315, 0.334179, 0.547431, 0.903474", \
-            "0.0315874, 0.091955, 0.134657, 0.208155, 0.334529, 0.547518, 0.903522", \
-            "0.0381221, 0.0981145, 0.139492, 0.211608, 0.336608, 0.548616, 0.903882", \
-            "0.0501026, 0.107542, 0.146879, 0.21672, 0.340084, 0.551509, 0.906392", \
+            "0.0274414, 0.0893653, 0.133177, 0.207734, 0.334726, 0.547985, 0.903973", \
+            "0.0269615, 0.0891981, 0.13289, 0.207271, 0.334152, 0.547422, 0.90347", \
+            "0.0272929, 0.0893709, 0.132985, 0.207317, 0.334176, 0.547431, 0.903474", \
+            "0.0315874, 0.0919664, 0.134666, 0.208164, 0.334531, 0.547521, 0.903523", \
+            "0.0381222, 0.0981223, 0.139491, 0.211616, 0.336613, 0.548617, 0.903885", \
+            "0.0501026, 0.107542, 0.14688, 0.216721, 0.340085, 0.55151, 0.906392", \
             "0.0673261, 0.126538, 0.162884, 0.228544, 0.347838, 0.555997, 0.909483" \
           );
         }
@@ -251,26 +251,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00378142, 0.00410606, 0.00417463, 0.00422853, 0.00427022, 0.00430232, 0.00432942", \
-            "0.00356516, 0.0039006, 0.00397578, 0.00403807, 0.00408661, 0.00412471, 0.00415421", \
-            "0.00346618, 0.00374711, 0.00382432, 0.00389345, 0.00394979, 0.00399509, 0.00402939", \
-            "0.00359837, 0.00374864, 0.00382525, 0.00390026, 0.00396656, 0.00402146, 0.00406416", \
-            "0.00393051, 0.00396277, 0.00402379, 0.00409292, 0.0041645, 0.004229, 0.0042825", \
-            "0.00500673, 0.00481993, 0.0048495, 0.00489931, 0.00496357, 0.00502927, 0.00509117", \
-            "0.00758488, 0.00706308, 0.00704129, 0.00705042, 0.00708612, 0.00713862, 0.00719812" \
+            "0.0037816, 0.00410069, 0.00416784, 0.00421972, 0.00426076, 0.00429294, 0.00431815", \
+            "0.00356455, 0.00389535, 0.00396898, 0.00403011, 0.00407834, 0.00411413, 0.00414377", \
+            "0.00346563, 0.00374197, 0.00381777, 0.00388549, 0.00394152, 0.00398451, 0.00401896", \
+            "0.00359807, 0.00374374, 0.00381882, 0.00389242, 0.00395829, 0.00401088, 0.00405372", \
+            "0.00393018, 0.00395824, 0.00401771, 0.00408544, 0.00415623, 0.00421962, 0.00427206", \
+            "0.00500645, 0.00481576, 0.00484379, 0.00489219, 0.0049553, 0.00501989, 0.00508074", \
+            "0.00758467, 0.0070595, 0.0070363, 0.0070439, 0.00707785, 0.00712924, 0.00718769" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110233, 0.0113725, 0.0114928, 0.0115118, 0.0115671, 0.0116147, 0.0116564", \
-            "0.010587, 0.0109189, 0.0109842, 0.0110465, 0.0110982, 0.0111505, 0.0111888", \
-            "0.0105998, 0.0108719, 0.0109513, 0.0110203, 0.0110734, 0.0111264, 0.011168", \
-            "0.0106597, 0.0108637, 0.0109417, 0.0110169, 0.0110818, 0.0111383, 0.0111834", \
-            "0.0114352, 0.0110319, 0.0111007, 0.0111734, 0.01124, 0.0112989, 0.0113457", \
-            "0.0125581, 0.0123602, 0.0124017, 0.0124631, 0.0125339, 0.0126021, 0.012662", \
-            "0.0151758, 0.0146089, 0.0146018, 0.0146277, 0.0146762, 0.0147367, 0.0147969" \
+            "0.0110218, 0.0113598, 0.0114827, 0.0114971, 0.0115944, 0.0115943, 0.0116356", \
+            "0.0105865, 0.0109012, 0.010973, 0.0110328, 0.0110914, 0.0111336, 0.011171", \
+            "0.0105991, 0.0108586, 0.0109355, 0.011002, 0.0110629, 0.0111096, 0.0111502", \
+            "0.0106582, 0.0108538, 0.010932, 0.0110048, 0.0110677, 0.0111227, 0.0111668", \
+            "0.0114347, 0.0110258, 0.0110941, 0.0111636, 0.0112297, 0.0112872, 0.0113329", \
+            "0.0125595, 0.0123545, 0.0123947, 0.0124533, 0.0125215, 0.0125889, 0.0126476", \
+            "0.0151755, 0.0146037, 0.0145951, 0.0146187, 0.0146659, 0.0147243, 0.0147832" \
           );
         }
       }
@@ -308,26 +308,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.099447, 0.166661, 0.202819, 0.260834, 0.356209, 0.514359, 0.77755", \
-            "0.127438, 0.19451, 0.230779, 0.288846, 0.384226, 0.542398, 0.805593", \
-            "0.155789, 0.223066, 0.259261, 0.317123, 0.412532, 0.570715, 0.833938", \
+            "0.099447, 0.166661, 0.202819, 0.260749, 0.356113, 0.514254, 0.777439", \
+            "0.127438, 0.19451, 0.230713, 0.288765, 0.384132, 0.542295, 0.805483", \
+            "0.155789, 0.223066, 0.259261, 0.317042, 0.412437, 0.570611, 0.833826", \
             "0.19942, 0.270478, 0.307174, 0.364876, 0.460043, 0.61812, 0.881258", \
-            "0.256983, 0.335122, 0.37246, 0.43079, 0.526749, 0.684894, 0.947875", \
-            "0.330646, 0.42158, 0.460427, 0.519174, 0.615342, 0.77399, 1.03818", \
-            "0.423763, 0.53547, 0.578878, 0.64207, 0.739901, 0.898581, 1.16201" \
+            "0.256983, 0.335122, 0.37246, 0.43079, 0.526749, 0.684894, 0.947827", \
+            "0.330646, 0.42158, 0.460427, 0.519156, 0.615161, 0.773767, 1.03792", \
+            "0.423763, 0.53547, 0.578878, 0.641933, 0.739712, 0.898333, 1.16171" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0268125, 0.0891175, 0.132828, 0.208193, 0.334339, 0.547146, 0.903076", \
-            "0.0269027, 0.0892062, 0.134694, 0.208219, 0.334313, 0.54716, 0.903097", \
-            "0.0272339, 0.0891649, 0.13288, 0.208241, 0.334372, 0.547145, 0.903103", \
+            "0.0268125, 0.0891175, 0.132828, 0.208188, 0.334338, 0.547144, 0.903076", \
+            "0.0269027, 0.0892062, 0.134689, 0.208216, 0.33431, 0.54716, 0.903097", \
+            "0.0272339, 0.0891649, 0.13288, 0.20824, 0.334371, 0.547146, 0.903103", \
             "0.0335012, 0.0925271, 0.134993, 0.20827, 0.334393, 0.547411, 0.903446", \
-            "0.0433482, 0.0986557, 0.139729, 0.21209, 0.337056, 0.548909, 0.903451", \
-            "0.0579238, 0.110859, 0.14838, 0.22127, 0.341944, 0.552102, 0.906159", \
-            "0.0796186, 0.135813, 0.168833, 0.239566, 0.352596, 0.55692, 0.909114" \
+            "0.0433482, 0.0986557, 0.139729, 0.21209, 0.337056, 0.548909, 0.903703", \
+            "0.0579238, 0.110859, 0.14838, 0.216928, 0.341947, 0.552106, 0.906161", \
+            "0.0796186, 0.135813, 0.168833, 0.239577, 0.352611, 0.556927, 0.909117" \
           );
         }
       }
@@ -337,26 +337,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00421631, 0.00441386, 0.00446371, 0.00449661, 0.00451742, 0.00452912, 0.00473502", \
-            "0.00409364, 0.00419376, 0.00425934, 0.00431047, 0.00434581, 0.00459031, 0.00461021", \
-            "0.00405884, 0.00427859, 0.0043498, 0.00441473, 0.00446699, 0.00450629, 0.00453339", \
-            "0.00425927, 0.00437, 0.00443629, 0.00450398, 0.00456536, 0.00461426, 0.00465096", \
-            "0.00480535, 0.00476269, 0.00480955, 0.00486644, 0.0049289, 0.004985, 0.0050313", \
-            "0.00614723, 0.00584953, 0.00580074, 0.00582463, 0.00586477, 0.00591007, 0.00595277", \
-            "0.00916024, 0.00843768, 0.00840713, 0.00837354, 0.00837252, 0.00839382, 0.00842572" \
+            "0.00421596, 0.00441377, 0.00446376, 0.00449788, 0.00451636, 0.00452934, 0.00473215", \
+            "0.00409382, 0.00419379, 0.00425926, 0.00431043, 0.00434594, 0.00458693, 0.00460697", \
+            "0.00405788, 0.00427681, 0.00434745, 0.00441193, 0.00446472, 0.00450291, 0.00452896", \
+            "0.00425916, 0.00436834, 0.00443418, 0.0045013, 0.00456189, 0.00461088, 0.00464772", \
+            "0.00480525, 0.00476128, 0.00480755, 0.004864, 0.00492543, 0.00498162, 0.00502686", \
+            "0.00614717, 0.00584836, 0.00580067, 0.00582471, 0.0058649, 0.00591029, 0.00595194", \
+            "0.00916021, 0.00843686, 0.00840718, 0.0083735, 0.00837145, 0.00839284, 0.00842609" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00854741, 0.00886583, 0.00894261, 0.00884761, 0.00887773, 0.00889907, 0.00891522", \
-            "0.00841542, 0.00868607, 0.00863177, 0.00868207, 0.00871917, 0.00874949, 0.00877013", \
-            "0.00842678, 0.00865311, 0.00872683, 0.00868384, 0.00872823, 0.00876413, 0.00878935", \
-            "0.00863873, 0.00875573, 0.00882582, 0.00889537, 0.0089558, 0.00900461, 0.00904173", \
-            "0.00924163, 0.0091683, 0.00922342, 0.00928781, 0.00935129, 0.00940708, 0.00937749", \
-            "0.0106161, 0.0102648, 0.0102858, 0.0103257, 0.0103713, 0.010418, 0.0104589", \
-            "0.0136539, 0.0128353, 0.0127968, 0.0128587, 0.0128688, 0.0128969, 0.0129307" \
+            "0.00854805, 0.00886053, 0.00893889, 0.00884586, 0.00889038, 0.00889368, 0.00890996", \
+            "0.00841486, 0.00867899, 0.0086287, 0.00867821, 0.0087181, 0.00874451, 0.00876484", \
+            "0.00842589, 0.00864765, 0.00872029, 0.00867822, 0.0087257, 0.00875928, 0.00878414", \
+            "0.0086344, 0.00875134, 0.00882134, 0.00888983, 0.00894934, 0.00899747, 0.00903415", \
+            "0.00924143, 0.00916486, 0.00921934, 0.00928219, 0.00934518, 0.0094002, 0.00944392", \
+            "0.0106201, 0.0102624, 0.0102827, 0.0103253, 0.0103683, 0.0104144, 0.0104547", \
+            "0.0136538, 0.0128334, 0.0127944, 0.0128571, 0.012867, 0.0128944, 0.0129275" \
           );
         }
       }
@@ -364,29 +364,29 @@ library (tumble_tt) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00428102;
-      rise_capacitance : 0.004286;
-      rise_capacitance_range (0.00416666, 0.00432787);
-      fall_capacitance : 0.00427603;
-      fall_capacitance_range (0.00416113, 0.00432638);
+      capacitance : 0.00427174;
+      rise_capacitance : 0.00428552;
+      rise_capacitance_range (0.00416551, 0.00432782);
+      fall_capacitance : 0.00425796;
+      fall_capacitance_range (0.00415586, 0.00432461);
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00391346;
-      rise_capacitance : 0.00393035;
-      rise_capacitance_range (0.0038303, 0.00397209);
-      fall_capacitance : 0.00389657;
-      fall_capacitance_range (0.00378849, 0.00392837);
+      capacitance : 0.0039031;
+      rise_capacitance : 0.00392935;
+      rise_capacitance_range (0.00382933, 0.00397042);
+      fall_capacitance : 0.00387685;
+      fall_capacitance_range (0.00378584, 0.00392431);
     }
     pin (C) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00217051;
-      rise_capacitance : 0.0021668;
-      rise_capacitance_range (0.00212916, 0.00217555);
-      fall_capacitance : 0.00217423;
-      fall_capacitance_range (0.00212998, 0.00217606);
+      capacitance : 0.00216637;
+      rise_capacitance : 0.00216679;
+      rise_capacitance_range (0.00212915, 0.00217553);
+      fall_capacitance : 0.00216595;
+      fall_capacitance_range (0.00212763, 0.00217643);
     }
   }
   cell (tumble_tdff_1) {
@@ -398,7 +398,7 @@ library (tumble_tt) {
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 795.285;
+      value : 795.286;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
@@ -418,7 +418,7 @@ library (tumble_tt) {
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 757.329;
+      value : 757.33;
       when : "CLK&!D&Q";
     }
     leakage_power () {
@@ -442,13 +442,13 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.246924, 0.316368, 0.359818, 0.431123, 0.55014, 0.748361, 1.07864", \
-            "0.282626, 0.352074, 0.39552, 0.466855, 0.585877, 0.784084, 1.11435", \
-            "0.315396, 0.384822, 0.42828, 0.499588, 0.618622, 0.816833, 1.14709", \
-            "0.367816, 0.437241, 0.480712, 0.552039, 0.67106, 0.869249, 1.19953", \
-            "0.444257, 0.513627, 0.557101, 0.628407, 0.74745, 0.945666, 1.27594", \
-            "0.551198, 0.620709, 0.664198, 0.735502, 0.854558, 1.0528, 1.38311", \
-            "0.697726, 0.767475, 0.810985, 0.882326, 1.00136, 1.1996, 1.52991" \
+            "0.246924, 0.316368, 0.359828, 0.431134, 0.550151, 0.748372, 1.07865", \
+            "0.282626, 0.352074, 0.39553, 0.466865, 0.585887, 0.784095, 1.11436", \
+            "0.315396, 0.384822, 0.428289, 0.499597, 0.618631, 0.816843, 1.14711", \
+            "0.367816, 0.437241, 0.48072, 0.552047, 0.671068, 0.869257, 1.19954", \
+            "0.444257, 0.513627, 0.557106, 0.628412, 0.747455, 0.945671, 1.27595", \
+            "0.551198, 0.620709, 0.6642, 0.735505, 0.85456, 1.0528, 1.38311", \
+            "0.697726, 0.767475, 0.810986, 0.882326, 1.00136, 1.1996, 1.52991" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -457,9 +457,9 @@ library (tumble_tt) {
           values ( \
             "0.0237911, 0.105108, 0.166504, 0.268982, 0.441102, 0.728723, 1.20825", \
             "0.0237041, 0.105114, 0.166509, 0.269001, 0.441249, 0.728806, 1.20829", \
-            "0.0238843, 0.105132, 0.166493, 0.268992, 0.441231, 0.728807, 1.20826", \
+            "0.0238843, 0.105132, 0.166493, 0.268992, 0.441232, 0.728807, 1.20826", \
             "0.0235006, 0.105115, 0.166511, 0.269004, 0.441256, 0.728786, 1.20825", \
-            "0.0238848, 0.105191, 0.166515, 0.269, 0.441232, 0.728809, 1.20831", \
+            "0.0238848, 0.105191, 0.166515, 0.269001, 0.441232, 0.728809, 1.20831", \
             "0.0236473, 0.105186, 0.166561, 0.268975, 0.441172, 0.728823, 1.20833", \
             "0.0244599, 0.105326, 0.166551, 0.269021, 0.441158, 0.72875, 1.20833" \
           );
@@ -468,26 +468,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.303743, 0.364406, 0.399394, 0.456272, 0.551025, 0.708815, 0.971746", \
-            "0.33897, 0.399644, 0.43463, 0.491509, 0.586263, 0.744051, 1.00698", \
-            "0.371901, 0.432495, 0.467497, 0.524366, 0.61912, 0.776909, 1.03983", \
-            "0.424277, 0.485007, 0.519992, 0.576872, 0.671634, 0.829418, 1.09234", \
-            "0.499246, 0.559922, 0.594951, 0.651815, 0.746577, 0.904367, 1.16728", \
-            "0.601743, 0.662352, 0.697379, 0.754223, 0.848968, 1.00672, 1.26962", \
-            "0.737665, 0.798264, 0.833266, 0.890134, 0.984877, 1.14264, 1.40552" \
+            "0.303743, 0.364404, 0.39939, 0.456266, 0.551015, 0.7088, 0.971722", \
+            "0.33897, 0.399642, 0.434626, 0.491503, 0.586254, 0.744036, 1.00696", \
+            "0.371901, 0.432493, 0.467493, 0.52436, 0.61911, 0.776895, 1.03981", \
+            "0.424277, 0.485005, 0.519989, 0.576866, 0.671625, 0.829404, 1.09232", \
+            "0.499246, 0.55992, 0.594948, 0.651809, 0.746568, 0.904353, 1.16726", \
+            "0.601743, 0.66235, 0.697376, 0.754218, 0.848961, 1.0067, 1.2696", \
+            "0.737665, 0.798262, 0.833263, 0.890131, 0.984871, 1.14263, 1.40551" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02184, 0.0822491, 0.126678, 0.202026, 0.329578, 0.543083, 0.89922", \
-            "0.0218818, 0.0822407, 0.126675, 0.202026, 0.329582, 0.543077, 0.899168", \
-            "0.021432, 0.0822745, 0.12671, 0.202024, 0.329593, 0.543084, 0.899161", \
-            "0.0219946, 0.0821712, 0.12665, 0.202015, 0.329602, 0.543115, 0.899225", \
-            "0.0214985, 0.0821929, 0.126706, 0.202014, 0.329612, 0.543106, 0.899221", \
+            "0.02184, 0.0822492, 0.126678, 0.202026, 0.329578, 0.543083, 0.89922", \
+            "0.0218818, 0.0822408, 0.126675, 0.202026, 0.329582, 0.543077, 0.899168", \
+            "0.0214319, 0.0822746, 0.126711, 0.202024, 0.329593, 0.543084, 0.89916", \
+            "0.0219946, 0.0821714, 0.12665, 0.202015, 0.329602, 0.543115, 0.899225", \
+            "0.0214986, 0.0821929, 0.126706, 0.202014, 0.329612, 0.543106, 0.899221", \
             "0.0212013, 0.0822045, 0.1267, 0.201946, 0.329526, 0.543045, 0.899183", \
-            "0.0215191, 0.0822894, 0.126713, 0.202016, 0.329494, 0.542954, 0.899057" \
+            "0.0215191, 0.0822895, 0.126713, 0.202016, 0.329494, 0.542954, 0.899057" \
           );
         }
       }
@@ -497,26 +497,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0572709, 0.0577269, 0.0578703, 0.0579252, 0.0578785, 0.0579476, 0.0581388", \
-            "0.0564303, 0.0567807, 0.0568627, 0.0569795, 0.0570348, 0.0571267, 0.057193", \
-            "0.0562144, 0.0564986, 0.0566333, 0.056725, 0.0568043, 0.0568854, 0.0569516", \
-            "0.0563572, 0.0567344, 0.0568382, 0.0569373, 0.057007, 0.0570832, 0.057148", \
-            "0.0574534, 0.0577765, 0.0578787, 0.0579653, 0.0580422, 0.0581136, 0.0581854", \
-            "0.0606364, 0.0609443, 0.0610627, 0.0611517, 0.0612274, 0.0612952, 0.0613572", \
-            "0.068433, 0.0687011, 0.0687937, 0.0688866, 0.0689527, 0.0690193, 0.0690848" \
+            "0.0573963, 0.0575844, 0.0578147, 0.0579041, 0.0579777, 0.0580424, 0.0581043", \
+            "0.0564299, 0.0567412, 0.0568696, 0.0569584, 0.057032, 0.0570967, 0.0571587", \
+            "0.0561994, 0.0565622, 0.0566286, 0.0567171, 0.0567919, 0.0568554, 0.0569162", \
+            "0.0563551, 0.0567196, 0.0568287, 0.0569161, 0.0569885, 0.0570533, 0.057114", \
+            "0.0574563, 0.0577631, 0.0578636, 0.0579489, 0.0580214, 0.0580849, 0.0581464", \
+            "0.06063, 0.0609552, 0.0610279, 0.0611114, 0.0611814, 0.0612437, 0.0613041", \
+            "0.0684325, 0.0686928, 0.0688036, 0.0688835, 0.0689523, 0.0690146, 0.069075" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0627321, 0.0631286, 0.0633416, 0.063415, 0.063481, 0.06342, 0.063615", \
-            "0.0619931, 0.0624105, 0.0624977, 0.0625707, 0.0626358, 0.0626761, 0.0627696", \
-            "0.0619291, 0.0623374, 0.0624294, 0.0625021, 0.0625661, 0.062632, 0.0627008", \
-            "0.0622109, 0.0626245, 0.0627176, 0.0627895, 0.0628541, 0.0629095, 0.0629859", \
-            "0.0633749, 0.0637884, 0.0638722, 0.0639384, 0.0640011, 0.0640632, 0.0641091", \
-            "0.0664122, 0.0668378, 0.0669171, 0.066983, 0.0670419, 0.0671012, 0.0671658", \
-            "0.0738139, 0.0742262, 0.0743007, 0.0743593, 0.0744124, 0.0744665, 0.0745266" \
+            "0.0627315, 0.06311, 0.0633174, 0.063261, 0.0634455, 0.0635038, 0.0635672", \
+            "0.0620131, 0.062392, 0.0624496, 0.062517, 0.0625763, 0.0626588, 0.0627218", \
+            "0.0619303, 0.0623246, 0.0623924, 0.0624745, 0.0625327, 0.0625907, 0.0626533", \
+            "0.0622058, 0.0626073, 0.0626875, 0.0627528, 0.0628187, 0.0628758, 0.0629386", \
+            "0.0633778, 0.063769, 0.0638511, 0.0639151, 0.0639716, 0.0640273, 0.0640879", \
+            "0.0664134, 0.0668325, 0.0668992, 0.0669591, 0.0670135, 0.067066, 0.0671233", \
+            "0.0738134, 0.0742167, 0.074288, 0.0742854, 0.074363, 0.074433, 0.0744856" \
           );
         }
       }
@@ -525,31 +525,31 @@ library (tumble_tt) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00870804;
+      capacitance : 0.00868829;
       rise_capacitance : 0.008687;
-      rise_capacitance_range (0.0085235, 0.00873758);
-      fall_capacitance : 0.00872908;
-      fall_capacitance_range (0.00852583, 0.00873967);
+      rise_capacitance_range (0.00852308, 0.00873725);
+      fall_capacitance : 0.00868958;
+      fall_capacitance_range (0.00851883, 0.00873775);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.153867, 0.37924, 0.803213");
+          values ("0.153867, 0.380918, 0.82233");
         }
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.182969, 0.333523, 0.611418");
+          values ("0.182969, 0.332773, 0.617517");
         }
       }
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0287545, 0.0278971, 0.0277907, 0.0280911, 0.029279, 0.0324778, 0.0399668");
+          values ("0.0287532, 0.0278952, 0.0277897, 0.02809, 0.0292781, 0.0324772, 0.0399664");
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0371349, 0.0365813, 0.036495, 0.0368318, 0.0380519, 0.0412736, 0.0487625");
+          values ("0.0371351, 0.0365825, 0.0364951, 0.036838, 0.0380522, 0.0412752, 0.0487627");
         }
       }
     }
@@ -568,18 +568,18 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.0566406, 0.0196769, 0.122382", \
-            "-0.187471, -0.111153, -0.00844812", \
-            "-0.427116, -0.328993, -0.226288" \
+            "-0.0576172, 0.0241516, 0.126857", \
+            "-0.188447, -0.106678, -0.00397344", \
+            "-0.393857, -0.328442, -0.225737" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0107422, 0.163377, 0.368787", \
-            "-0.0873803, 0.0652547, 0.3049", \
-            "-0.190085, -0.0701578, 0.169487" \
+            "0.00976562, 0.156949, 0.362359", \
+            "-0.0720031, 0.0588269, 0.315589", \
+            "-0.174708, -0.0765856, 0.180177" \
           );
         }
       }
@@ -590,19 +590,344 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0869141, 0.0105966, -0.0921084", \
-            "0.239549, 0.141427, 0.0387216", \
-            "0.547664, 0.395029, 0.258089" \
+            "0.0859375, 0.0205225, -0.0821825", \
+            "0.249475, 0.151353, 0.0486475", \
+            "0.55759, 0.394052, 0.239995" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0576172, -0.0950178, -0.300428", \
-            "0.19935, 0.0249097, -0.214735", \
-            "0.438995, 0.253652, -0.0202278" \
+            "0.0595703, -0.103967, -0.309377", \
+            "0.206754, 0.0268628, -0.2299", \
+            "0.463517, 0.267272, 0.0105091" \
           );
+        }
+      }
+    }
+  }
+  cell (tumble_tdfr_1) {
+    area : 123.3792;
+    cell_footprint : "tumble_tdfr_1";
+    cell_leakage_power : 773.39;
+    leakage_power () {
+      value : 729.473;
+      when : "!CLK&!D&RN&!Q";
+    }
+    leakage_power () {
+      value : 807.084;
+      when : "!CLK&D&RN&!Q";
+    }
+    leakage_power () {
+      value : 709.143;
+      when : "CLK&!D&RN&!Q";
+    }
+    leakage_power () {
+      value : 701.263;
+      when : "CLK&D&RN&!Q";
+    }
+    leakage_power () {
+      value : 805.082;
+      when : "!CLK&!D&RN&Q";
+    }
+    leakage_power () {
+      value : 787.275;
+      when : "!CLK&D&RN&Q";
+    }
+    leakage_power () {
+      value : 894.779;
+      when : "CLK&!D&RN&Q";
+    }
+    leakage_power () {
+      value : 791.455;
+      when : "CLK&D&RN&Q";
+    }
+    leakage_power () {
+      value : 751.917;
+      when : "!CLK&!D&!RN&!Q";
+    }
+    leakage_power () {
+      value : 867.251;
+      when : "!CLK&D&!RN&!Q";
+    }
+    leakage_power () {
+      value : 721.922;
+      when : "CLK&!D&!RN&!Q";
+    }
+    leakage_power () {
+      value : 714.042;
+      when : "CLK&D&!RN&!Q";
+    }
+    ff (IQ, IQN) {
+      clear : "!RN";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.26173, 0.330767, 0.374355, 0.445676, 0.564698, 0.762892, 1.09315", \
+            "0.297617, 0.366683, 0.410254, 0.481595, 0.600623, 0.798801, 1.12905", \
+            "0.330715, 0.399771, 0.443358, 0.514703, 0.633732, 0.831917, 1.16217", \
+            "0.383681, 0.452868, 0.496404, 0.567742, 0.686779, 0.884972, 1.21522", \
+            "0.461454, 0.530565, 0.574138, 0.645485, 0.764518, 0.962711, 1.29297", \
+            "0.571255, 0.640572, 0.684103, 0.755451, 0.87449, 1.07273, 1.40301", \
+            "0.722975, 0.7927, 0.836214, 0.907601, 1.02666, 1.22487, 1.55517" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0235199, 0.104987, 0.166509, 0.26901, 0.441189, 0.728701, 1.20822", \
+            "0.0235412, 0.104988, 0.166481, 0.269015, 0.441265, 0.728705, 1.20823", \
+            "0.0236004, 0.105019, 0.166527, 0.269043, 0.441275, 0.728781, 1.20828", \
+            "0.0238659, 0.105103, 0.166519, 0.269038, 0.441248, 0.728781, 1.20824", \
+            "0.0236989, 0.105033, 0.166486, 0.269017, 0.44127, 0.728769, 1.20828", \
+            "0.0235888, 0.10515, 0.166608, 0.269083, 0.441187, 0.728793, 1.20829", \
+            "0.0244443, 0.105332, 0.166702, 0.269142, 0.441281, 0.728742, 1.20828" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.318528, 0.379264, 0.4143, 0.471172, 0.565968, 0.72377, 0.986709", \
+            "0.353139, 0.413893, 0.448926, 0.505797, 0.600595, 0.758398, 1.02134", \
+            "0.385808, 0.446586, 0.481599, 0.538485, 0.633275, 0.791079, 1.05402", \
+            "0.439057, 0.499673, 0.534718, 0.591597, 0.686383, 0.844186, 1.10712", \
+            "0.515779, 0.576504, 0.611532, 0.668408, 0.763204, 0.921008, 1.18395", \
+            "0.621645, 0.682296, 0.717336, 0.7742, 0.868968, 1.02674, 1.28967", \
+            "0.762778, 0.823565, 0.858593, 0.915457, 1.01024, 1.16802, 1.43093" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0215745, 0.0821178, 0.126678, 0.201952, 0.329603, 0.543006, 0.899144", \
+            "0.0216668, 0.082112, 0.126665, 0.201941, 0.329603, 0.543068, 0.899197", \
+            "0.0219623, 0.0820632, 0.126601, 0.201986, 0.329596, 0.543085, 0.899205", \
+            "0.0211207, 0.0822047, 0.12671, 0.201983, 0.329599, 0.543067, 0.899139", \
+            "0.0220007, 0.0820695, 0.126643, 0.201968, 0.329602, 0.543078, 0.899206", \
+            "0.0212663, 0.0821784, 0.126685, 0.201938, 0.329538, 0.543036, 0.89917", \
+            "0.0217775, 0.0821218, 0.126653, 0.201936, 0.32956, 0.54293, 0.899061" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0644739, 0.0647433, 0.0650061, 0.065116, 0.0652101, 0.0652944, 0.0653776", \
+            "0.0632088, 0.0636167, 0.0637634, 0.0638703, 0.0639644, 0.0640487, 0.0641331", \
+            "0.0627269, 0.0631516, 0.0632618, 0.0633698, 0.0634639, 0.0635482, 0.0636314", \
+            "0.0627863, 0.0631262, 0.0632507, 0.0633552, 0.0634481, 0.0635324, 0.0636156", \
+            "0.0636832, 0.0640605, 0.0641772, 0.0642788, 0.0643693, 0.0644536, 0.0645352", \
+            "0.0668387, 0.067129, 0.0672616, 0.0673596, 0.0674453, 0.0675272, 0.0676076", \
+            "0.0745747, 0.0748218, 0.0749124, 0.0750032, 0.0750865, 0.0751648, 0.0752428" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0662076, 0.0666416, 0.0668683, 0.0668053, 0.0670141, 0.0670824, 0.067156", \
+            "0.0651502, 0.065579, 0.0656376, 0.0657114, 0.0657798, 0.065876, 0.0659502", \
+            "0.0648326, 0.0652631, 0.0653328, 0.0654229, 0.06549, 0.0655585, 0.0656325", \
+            "0.0649934, 0.0653893, 0.065473, 0.0655455, 0.0656197, 0.0656884, 0.0657604", \
+            "0.0659747, 0.0663365, 0.0664226, 0.0664921, 0.0665568, 0.0666226, 0.0666945", \
+            "0.0688872, 0.0692644, 0.06931, 0.0693746, 0.0694368, 0.0694985, 0.0695668", \
+            "0.0761072, 0.0764931, 0.0765732, 0.0765976, 0.0766842, 0.0767325, 0.0767952" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.398546, 0.458752, 0.493725, 0.550566, 0.645347, 0.803128, 1.06603", \
+            "0.428736, 0.488886, 0.523835, 0.580704, 0.675456, 0.833248, 1.09615", \
+            "0.454232, 0.514428, 0.549368, 0.606243, 0.701001, 0.858787, 1.12169", \
+            "0.50306, 0.563231, 0.598178, 0.655049, 0.749804, 0.907593, 1.1705", \
+            "0.587605, 0.647797, 0.682778, 0.739624, 0.834402, 0.99218, 1.25509", \
+            "0.708959, 0.769253, 0.804223, 0.861102, 0.955898, 1.11372, 1.37663", \
+            "0.868517, 0.928699, 0.963664, 1.02055, 1.11532, 1.27313, 1.53609" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0210921, 0.0817922, 0.12647, 0.201864, 0.329587, 0.543082, 0.899219", \
+            "0.0213871, 0.0819369, 0.126487, 0.201936, 0.329548, 0.543102, 0.899216", \
+            "0.0215363, 0.0819018, 0.126476, 0.201934, 0.329554, 0.543102, 0.899217", \
+            "0.0214521, 0.0819288, 0.126485, 0.201937, 0.329542, 0.543102, 0.899217", \
+            "0.0209382, 0.0818261, 0.126494, 0.201871, 0.329588, 0.543067, 0.899162", \
+            "0.0214829, 0.0817794, 0.126457, 0.201968, 0.329616, 0.543145, 0.899231", \
+            "0.0213988, 0.0819873, 0.126531, 0.201977, 0.329605, 0.543161, 0.899299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0725235, 0.0728991, 0.0729834, 0.0730549, 0.0731161, 0.0731753, 0.0732366", \
+            "0.071946, 0.0723283, 0.0724121, 0.0724818, 0.0725436, 0.0726025, 0.072663", \
+            "0.0718393, 0.0722729, 0.0723567, 0.0724265, 0.072488, 0.0725466, 0.0726066", \
+            "0.0717881, 0.0721624, 0.0722439, 0.0723118, 0.0723718, 0.0724292, 0.0724886", \
+            "0.072413, 0.0727669, 0.0728452, 0.0729102, 0.0729677, 0.0730236, 0.0730812", \
+            "0.0752153, 0.075619, 0.0756939, 0.0757555, 0.0758103, 0.0758639, 0.075919", \
+            "0.0829022, 0.0832991, 0.0833694, 0.0834259, 0.0834747, 0.0835234, 0.0835742" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0113002;
+      rise_capacitance : 0.0112993;
+      rise_capacitance_range (0.011077, 0.0113685);
+      fall_capacitance : 0.0113012;
+      fall_capacitance_range (0.0110712, 0.011369);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.165508, 0.398229, 0.829363");
+        }
+        fall_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.188789, 0.349175, 0.622642");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0298156, 0.028633, 0.0283027, 0.0284219, 0.0294517, 0.032525, 0.0399083");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0425048, 0.0417092, 0.0414342, 0.0415867, 0.0426523, 0.0457457, 0.0531362");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0128687;
+      rise_capacitance : 0.0129252;
+      rise_capacitance_range (0.0129252, 0.0129252);
+      fall_capacitance : 0.0128122;
+      fall_capacitance_range (0.0128122, 0.0128122);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.0693359, 0.0124328, 0.115138", \
+            "-0.21652, -0.118397, -0.0156922", \
+            "-0.42193, -0.356515, -0.25381" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0244141, 0.171598, 0.377008", \
+            "-0.0573547, 0.0898291, 0.295239", \
+            "-0.108707, -0.0105847, 0.194825" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.106445, 0.0246766, -0.0780284", \
+            "0.269983, 0.17186, 0.0691553", \
+            "0.62945, 0.449559, 0.295502" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0449219, -0.102262, -0.307672", \
+            "0.192106, 0.0122144, -0.244548", \
+            "0.448868, 0.219916, -0.0368469" \
+          );
+        }
+      }
+    }
+    pin (RN) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0133228;
+      rise_capacitance : 0.0129315;
+      rise_capacitance_range (0.0125535, 0.013096);
+      fall_capacitance : 0.013714;
+      fall_capacitance_range (0.0132288, 0.0139523);
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.104492, -0.284383, -0.541146", \
+            "-0.169907, -0.317091, -0.573853", \
+            "-0.118555, -0.494691, -0.802806" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.173828, 0.353719, 0.661834", \
+            "0.288304, 0.451842, 0.759957", \
+            "0.750477, 0.799538, 1.00495" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.182969, 0.485574, 0.89811");
         }
       }
     }
@@ -658,10 +983,10 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.221982, 0.287486, 0.327143, 0.391029, 0.496679, 0.671786, 0.962998", \
-            "0.25286, 0.318288, 0.357938, 0.421839, 0.527503, 0.702639, 0.993866", \
-            "0.284196, 0.349605, 0.389249, 0.453148, 0.558809, 0.733948, 1.02519", \
-            "0.336719, 0.402165, 0.441806, 0.505703, 0.611372, 0.786522, 1.07778", \
+            "0.221982, 0.287486, 0.327143, 0.391028, 0.496678, 0.671784, 0.962994", \
+            "0.25286, 0.318288, 0.357937, 0.421839, 0.527502, 0.702638, 0.993863", \
+            "0.284196, 0.349605, 0.389249, 0.453147, 0.558808, 0.733947, 1.02519", \
+            "0.336719, 0.402165, 0.441805, 0.505702, 0.611371, 0.786521, 1.07777", \
             "0.440859, 0.50828, 0.548472, 0.612538, 0.718243, 0.893424, 1.1847", \
             "0.60492, 0.677771, 0.719204, 0.784964, 0.892711, 1.07001, 1.36212", \
             "0.856519, 0.942398, 0.986937, 1.05565, 1.16676, 1.34854, 1.64758" \
@@ -687,26 +1012,26 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0123543, 0.0132725, 0.0135776, 0.0139304, 0.0143831, 0.0150448, 0.0161093", \
-            "0.011695, 0.0125583, 0.0128492, 0.0131939, 0.0136511, 0.014326, 0.0154025", \
-            "0.0115812, 0.0124691, 0.0127542, 0.0130936, 0.013549, 0.0142264, 0.0153076", \
-            "0.011735, 0.0125721, 0.0128602, 0.0132076, 0.013675, 0.0143667, 0.0154624", \
-            "0.0125103, 0.0132651, 0.0135758, 0.0139582, 0.0144608, 0.0151813, 0.016301", \
-            "0.0143849, 0.0149719, 0.015287, 0.015695, 0.0162365, 0.0169955, 0.0181475", \
-            "0.0182321, 0.0185383, 0.0188269, 0.0192379, 0.0198084, 0.0206105, 0.0218034" \
+            "0.0123453, 0.0132724, 0.0135776, 0.0139307, 0.0143822, 0.0150443, 0.0161081", \
+            "0.011688, 0.0125582, 0.012849, 0.0131949, 0.0136514, 0.0143255, 0.0154024", \
+            "0.0115796, 0.0124691, 0.0127538, 0.0130935, 0.0135481, 0.0142259, 0.0153076", \
+            "0.0117326, 0.0125719, 0.0128598, 0.0132072, 0.0136741, 0.0143648, 0.0154599", \
+            "0.0125103, 0.0132649, 0.0135756, 0.0139579, 0.0144599, 0.0151806, 0.0162998", \
+            "0.0143849, 0.0149719, 0.015287, 0.015695, 0.0162356, 0.016996, 0.0181471", \
+            "0.0182321, 0.0185382, 0.0188269, 0.019238, 0.0198075, 0.0206098, 0.021803" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0215409, 0.0232535, 0.0240132, 0.0249512, 0.0265524, 0.0291143, 0.0333253", \
-            "0.0212471, 0.0229174, 0.0236085, 0.0246264, 0.0262164, 0.0287991, 0.0330235", \
-            "0.0212206, 0.0228778, 0.0235758, 0.0245926, 0.0261735, 0.0287484, 0.032974", \
-            "0.021493, 0.0231262, 0.0238203, 0.0248378, 0.0264281, 0.0290016, 0.0332282", \
-            "0.0223895, 0.0240897, 0.0248251, 0.0258984, 0.0275216, 0.0301189, 0.0343645", \
-            "0.0244943, 0.0262027, 0.0270153, 0.028154, 0.029857, 0.0325279, 0.0368368", \
-            "0.0288055, 0.0305105, 0.0314107, 0.0326557, 0.0344793, 0.0372815, 0.0417416" \
+            "0.0215462, 0.0232221, 0.0240533, 0.0249752, 0.0266315, 0.0291125, 0.0333288", \
+            "0.0212502, 0.0229068, 0.0236079, 0.02463, 0.0262344, 0.028798, 0.0330223", \
+            "0.0212172, 0.0228693, 0.023567, 0.0245842, 0.0261822, 0.0287483, 0.0329737", \
+            "0.0214991, 0.0231213, 0.0238204, 0.0248377, 0.0264279, 0.0290021, 0.0332291", \
+            "0.0223895, 0.0240882, 0.0248247, 0.0258956, 0.0275209, 0.0301181, 0.0343636", \
+            "0.024491, 0.0262027, 0.0270164, 0.0281525, 0.0298573, 0.0325275, 0.0368358", \
+            "0.0288055, 0.0305155, 0.0314107, 0.0326552, 0.0344799, 0.0372814, 0.041738" \
           );
         }
       }
@@ -714,11 +1039,11 @@ library (tumble_tt) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00542883;
-      rise_capacitance : 0.00544264;
-      rise_capacitance_range (0.00533478, 0.00548889);
-      fall_capacitance : 0.00541503;
-      fall_capacitance_range (0.00529808, 0.00547444);
+      capacitance : 0.00542097;
+      rise_capacitance : 0.00544262;
+      rise_capacitance_range (0.00533363, 0.00548878);
+      fall_capacitance : 0.00539932;
+      fall_capacitance_range (0.00528979, 0.00547438);
     }
   }
 }

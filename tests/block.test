@@ -219,7 +219,7 @@ test block-2 {every gate input is driven and every gate output is read} -body {
     loose_nets $library_block
 } -result {}
 
-test block-3 {each library cell reads registers and feeds registers} -body {
+test block-3 {each library cell reads registers and feeds registers, its reset the block reset} -body {
     # Kit flip-flops and the library's own flip-flops are registers
     set registers {}
     foreach instance [instances $library_block] {
@@ -236,7 +236,10 @@ test block-3 {each library cell reads registers and feeds registers} -body {
             continue
         }
         foreach {pin net} $pins {
-            if {$pin ne "CLK" && ![dict exists $registers $net]} {
+            if {$pin eq "CLK" || ($pin eq "RN" && $net eq "rst_n")} {
+                continue
+            }
+            if {![dict exists $registers $net]} {
                 lappend others $name/$pin
             }
         }

@@ -140,7 +140,112 @@ test sequential-search-9 {a limit just past the first midpoint} -body {
 
 test sequential-bracket-1 {a seeded bracket widens with the change of ramps} -body {
     lmap value [tumble::char::seeded_bracket 0.1 1.0] {format %.3f $value}
-} -result {-0.700 0.900}
+} -result {-0.500 0.700}
+
+#-----------------------------------------------------------------------
+# Removal rule
+#-----------------------------------------------------------------------
+
+# A removal step at 1.2 V: Q may rise to 0.12 V, and every copy must hold
+# the reset value (masters 1, slaves 0).
+proc removal {qmax {copies {m_a 1.2 s_a 0.0 m_b 1.2 s_b 0.0 m_c 1.2 s_c 0.0}}} {
+    set result [dict create edge 1e-9 copies $copies]
+    if {$qmax ne ""} {
+        dict set result qmax $qmax
+    }
+    return [tumble::char::removal_outcome $result 1.2]
+}
+
+test sequential-removal-1 {Q just inside the removal share passes} -body {
+    removal 0.1199
+} -result pass
+
+test sequential-removal-2 {Q just past the removal share fails} -body {
+    removal 0.1201
+} -result fail
+
+test sequential-removal-3 {a copy that left reset fails while Q stays low} -body {
+    removal 0.01 {m_a 0.0 s_a 1.2 m_b 1.2 s_b 0.0 m_c 1.2 s_c 0.0}
+} -result fail
+
+test sequential-removal-4 {a missing Q maximum fails} -body {
+    removal ""
+} -returnCodes error -result {char: a removal step has no qmax measurement}
+
+test sequential-removal-5 {a garbled Q maximum fails} -body {
+    removal nan
+} -returnCodes error -result {char: Q maximum 'nan' is no number}
+
+# Recorded removal steps: RN released at or past the limit leaves Q at
+# 20 mV; released earlier, the edge captures D and Q rises.
+proc recorded_removal {limit offset} {
+    return [removal [expr {$offset >= $limit ? 0.02 : 1.2}]]
+}
+
+test sequential-removal-6 {removal search finds the limit from either side} -body {
+    set value [tumble::char::bounded_search {recorded_removal -0.0412} -1.0 2.0 10]
+    list [expr {$value >= -0.0412}] [expr {$value < -0.0412 + 3.0 / 1024}]
+} -result {1 1}
+
+test sequential-removal-7 {a removal bracket that passes at both ends fails} -body {
+    tumble::char::bounded_search {recorded_removal -3.0} -1.0 2.0 10
+} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (pass)}
+
+test sequential-removal-8 {a removal bracket that fails at both ends fails} -body {
+    tumble::char::bounded_search {recorded_removal 3.0} -1.0 2.0 10
+} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (fail)}
+
+test sequential-removal-9 {removal is judged by its own rule} -body {
+    set step [dict create edge 1e-9 qmax 0.5 copies {m_a 1.2 s_a 0.0}]
+    list [tumble::char::judge removal $step "" 0 1.2] \
+        [tumble::char::judge removal [dict replace $step qmax 0.05] "" 0 1.2]
+} -result {fail pass}
+
+#-----------------------------------------------------------------------
+# Reset searches and states
+#-----------------------------------------------------------------------
+
+test sequential-reset-1 {reset searches start in reset, the pulses from a stored 1} -body {
+    lmap {kind new} {recovery 1 removal 0 reset_low 0 reset_low_high 0 setup 1} {
+        tumble::char::session_start $kind $new
+    }
+} -result {{0 0 1 0} {0 0 1 0} {1 0 0 1} {1 1 1 1} {0 0 0 1}}
+
+test sequential-reset-2 {a flip-flop with reset has four more states, all storing 0} -body {
+    set states [tumble::char::flop_states {clock CLK data D reset RN output Q copies {a b c}}]
+    list [llength $states] [lrange $states 8 end] \
+        [llength [tumble::char::flop_states {clock CLK data D output Q copies {a b c}}]]
+} -result {12 {{0 0 0 0} {0 0 1 0} {0 1 0 0} {0 1 1 0}} 8}
+
+test sequential-reset-3 {reset jobs name every search value} -body {
+    list [tumble::char::constraint_names recovery 3] \
+        [tumble::char::constraint_names reset_pulse 3]
+} -result {{recovery_1_0_0 recovery_1_0_1 recovery_1_0_2 recovery_1_1_0 recovery_1_1_1 recovery_1_1_2 recovery_1_2_0 recovery_1_2_1 recovery_1_2_2} {reset_low_0_0_0 reset_low_0_0_1 reset_low_0_0_2 reset_low_high_0_0_0 reset_low_high_0_0_1 reset_low_high_0_0_2}}
+
+test sequential-reset-4 {an unknown constraint job fails} -body {
+    tumble::char::job_searches preset
+} -returnCodes error -result {char: unknown constraint job 'preset'}
+
+# Ramps are slew / 0.6: 0.1 ns and 0.4 ns of slew give 1/6 and 2/3 ns.
+test sequential-seed-1 {the first row follows its left neighbour} -body {
+    lassign [tumble::char::grid_seed {0,0 0.25} 0 1 {0.1 0.4} {0.1 0.4}] seed change
+    list $seed [format %.4f $change]
+} -result {0.25 0.5000}
+
+test sequential-seed-2 {the first column follows the point above} -body {
+    lassign [tumble::char::grid_seed {0,0 0.25 0,1 0.1} 1 0 {0.1 0.4} {0.1 0.4}] seed change
+    list $seed [format %.4f $change]
+} -result {0.25 0.5000}
+
+test sequential-seed-3 {inside the grid the seed lies on the plane of three neighbours} -body {
+    lassign [tumble::char::grid_seed {0,0 0.25 0,1 0.1 1,0 0.65} 1 1 {0.1 0.4} {0.1 0.4}] \
+        seed change
+    list [format %.3f $seed] [format %.4f $change]
+} -result {0.500 0.5000}
+
+test sequential-seed-4 {a point not found yet fails} -body {
+    tumble::char::grid_seed {0,0 0.25} 1 1 {0.1 0.4} {0.1 0.4}
+} -returnCodes error -match glob -result {key "1,0" not known in dictionary}
 
 # Liberty's rise_constraint is the rising D edge: a hold search that
 # stores 1 moves D down after the clock edge.

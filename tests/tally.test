@@ -42,4 +42,8 @@ test tally-5 {a flip-flop voter that reads copy A twice is caught} -body {
     tally tumble_tdff_1 [file join $root tests cases tdff_voter_a_twice.v] FLOP
 } -result {tally: 8 vectors, 2 mismatches, 0 tally faults}
 
+test tally-6 {tdfr_1 model votes its three copies} -body {
+    tally tumble_tdfr_1 [file join $root verilog tumble_tdfr_1.v] FLOP
+} -result {tally: 8 vectors, 0 mismatches, 0 tally faults}
+
 cleanupTests

@@ -27,7 +27,7 @@ module tumble_tdff_1 (Q, CLK, D);
 
     specify
         (posedge CLK => (Q +: D)) = (0.352, 0.400);
-        $setuphold(posedge CLK, D, 0.087, 0.011);
+        $setuphold(posedge CLK, D, 0.086, 0.010);
         $width(posedge CLK, 0.154);
         $width(negedge CLK, 0.183);
     endspecify

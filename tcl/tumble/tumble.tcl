@@ -200,6 +200,7 @@ source [file join $tumble::here template.tcl]
 source [file join $tumble::here maj3.tcl]
 source [file join $tumble::here tfilt.tcl]
 source [file join $tumble::here tdff.tcl]
+source [file join $tumble::here tdfr.tcl]
 source [file join $tumble::here views.tcl]
 source [file join $tumble::here block.tcl]
 
