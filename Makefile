@@ -9,7 +9,7 @@ SOURCES  := tumble.magicrc tcl/build.tcl \
 CHAR     := tcl/views.tcl $(wildcard char/*.tcl)
 LOGS     := build/log
 
-.PHONY: all cells extracted views area copy-views test block ci pending clean
+.PHONY: all cells extracted views area copy-views test block seu ci pending clean
 
 all: cells extracted views area
 
@@ -85,6 +85,10 @@ ci:
 	    $(MAKE) --no-print-directory pending; \
 	    echo "Stage times on $$(nproc) cores:"; sed 's/^/  /' $(STAGES); \
 	    exit $$status
+
+# Critical charge and storage node spacing of the flip-flops, into doc/
+seu: extracted
+	tclsh benches/seu.tcl
 
 pending:
 	@echo "Pending (signoff/pending):"

@@ -29,8 +29,10 @@ in signoff/pending.
        frame); a bench fails when a listed node is missing.
      - tests/extraction.test: extraction-2 on build/extracted/tumble_maj3_1.spice,
        and for every library cell its inner nets and, for each flip-flop, the
-       storage nodes of every copy. The voter fault's injection row comes with
-       the injection bench.
+       storage nodes of every copy. The injection bench fails when a struck
+       node is missing from the netlist it simulates (tests/injection.test,
+       injection-nodes-3), and the voter fault of tdff_1 must fail its
+       injection row in signoff's faults check.
    * - DR-2
      - A generated pMOS at the kit's 0.31 um margin leaves a 0.06 um pSD gap
        beside sg13g2_inv_1 (pSD.b), and the generators' via pads break M2.d.
@@ -48,9 +50,9 @@ in signoff/pending.
        the neighbouring point, tt and ss only in CI, run counts and times
        printed.
      - The characteriser prints its count of ngspice runs and their time for
-       each cell and corner, and .ci/run prints the characterisation stage;
-       the timed ``make views`` of the library with tdfr_1 on 2 cores with
-       TUMBLE_JOBS=2 (datasheet section 8). The stage is over its budget.
+       each cell and corner, and .ci/run prints the characterisation stage
+       (datasheet section 8 gives both for the library with tdfr_1). The
+       stage is over its budget.
    * - DR-4
      - A removal search with no outcome for a Q that never moves either stops
        the cell or converges on the recovery boundary.
@@ -69,16 +71,19 @@ in signoff/pending.
      - medium-high
      - No node shared between copies; every inner net and Q struck at 100 fC
        in every state, with D at the complement of the stored value.
-     - The injection bench (pending): planted faults with a shared clock
-       inverter in tdff_1 and a shared keeper voter in tdffsc_1.
+     - The injection rows of tdff_1 and tdfr_1 (benches/injection.tcl, every
+       inner net and Q in four states) and the planted fault tdff_shared_clock,
+       which must fail the row of tdff_1. The shared keeper voter of tdffsc_1
+       comes with tdffsc_1.
    * - DR-6
      - A 12-step charge search on every node and state costs about 63
        CPU-minutes per corner, near signoff's limit for one run.
      - high
      - One 100 fC strike per node and state in CI, at ss with its reason
        written; the charge search runs in ``make seu`` only.
-     - The injection bench (pending): ``signoff sim`` of each bench timed on 2
-       cores, and the stage times of .ci/run.
+     - ``signoff sim`` of each injection bench timed on 2 cores (about two
+       minutes each at ss, datasheet section 11), ``make seu`` outside CI,
+       and the stage times of .ci/run.
    * - DR-7
      - The Verilog stage wrote the committed path, so rebuilt compared a file
        with itself and a stale delay passed.
@@ -135,13 +140,13 @@ routed block's flow.
        mask.
      - not built
      - X moves less than 10% of VDD when one input toggles against two equal
-       ones (datasheet section 6.2).
+       ones (datasheet section 7.2).
    * - SR-2
      - A constraint search judged at the voted Q passes where one copy has
        not captured, and the redundancy is gone in the block.
      - handled
      - A step passes only when every copy's master and slave settle as
-       expected (datasheet section 7; char/sequential.tcl, tests/sequential.test
+       expected (datasheet section 8; char/sequential.tcl, tests/sequential.test
        sequential-outcome-5 and -6). tdff_1's constraint tables are found
        this way.
    * - SR-3
@@ -149,13 +154,13 @@ routed block's flow.
        copy is outvoted.
      - not built
      - A second count of strikes that leave any copy wrong, limit 0, and a
-       planted fault with one keeper closed on its own copy (section 6.4).
+       planted fault with one keeper closed on its own copy (section 7.4).
    * - SR-4
      - With CLK high the masters hold the data and only the slave keepers are
        voted, so a struck master stays wrong until the next edge.
      - not built
      - Each master keeper is voted too, and master strikes with CLK high are
-       counted (section 6.4).
+       counted (section 7.4).
    * - SR-5
      - The flow's buffer removal and cell swaps can drop a filter or replace
        tdffsc_1 by tdff_1, and the routed block still passes DRC and LVS.
@@ -165,7 +170,7 @@ routed block's flow.
        in the routed netlist compared with the source by ``make block``
        (flow/compare_cells.tcl, tests/block.test). The flow has not been seen
        swapping a cell on the present block without dont_touch, so the
-       compare step is proven on case netlists only (section 9).
+       compare step is proven on case netlists only (section 10).
    * - SR-6
      - tdff_1 ran CLK on a Metal2 lane over its VDD rail. In the routed block
        the power grid's rail via stacks put Metal2 pads there, so CLK shorted

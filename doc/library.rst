@@ -802,3 +802,88 @@ tdffsc_1 as an equal of tdff_1. flow/dont_touch.tcl does this and is the script
 that user flows can source after linking. After routing, each instance's cell
 type in the routed netlist is compared with the source netlist
 (flow/compare_cells.tcl).
+
+11 Single-event hardening
+=========================
+
+Hardening is shown by simulation of the extracted cells. The injection bench
+(benches/injection.tcl, one signoff bench for each flip-flop) strikes one
+node at a time with a double-exponential current of 5 ps rise and 50 ps fall
+carrying 100 fC. A node at 1 is discharged to VSS and a node at 0 is charged
+from VDD. The struck nodes are every inner net of the schematic and Q, and
+the bench fails when one of them is missing from the netlist it simulates.
+Each stored value is struck with CLK low and with CLK high, D held at the
+complement of the stored value and RN high. A strike counts when Q ends
+farther than 10% of VDD from the stored value 1.5 ns after the strike. The
+specification allows no such strike, and the row runs at ss in CI, the
+corner with the weakest restoring drive, because one strike per node and
+state costs one to two minutes a cell.
+
+The counts of the ``signoff sim`` runs of 2026-12-21 at ss (under
+``taskset -c 2,3``) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nodes
+     - Strikes
+     - Strikes that leave Q wrong
+     - Time on 2 cores
+   * - tumble_tdff_1
+     - 48
+     - 192
+     - 0
+     - 62 s
+   * - tumble_tdfr_1
+     - 54
+     - 216
+     - 0
+     - 97 s
+
+Two planted faults must fail the row for tdff_1. With the voter reading
+copy a twice, a strike on s_a reaches Q (20 strikes in a ``signoff sim``
+run of 2026-12-20 with 2 ns of settling). With the clock nodes of the three
+copies joined (one clock inverter for all copies), a strike on clkn_a or
+clkp_a moves every copy at once (6 strikes in the same kind of run).
+
+``make seu`` (the run of 2026-12-21, 1616 strikes in 165 s on 4 jobs) finds
+the critical charge of every storage node (m, mb, s and sb
+of each copy) in every state by bisection from 0 to 100 fC in 12 steps, at
+tt and ss, with the kit's sg13g2_dfrbp_1 beside it as the unhardened
+reference, and writes doc/seu.rst. A single copy is upset by about the
+charge that upsets the kit's flip-flop, as its devices are of the same
+sizes, but the voter keeps Q. A node that its transparent stage drives (a
+master node with CLK low, a slave node with CLK high) was not upset by
+100 fC. The least critical
+charges of that run are given below, in fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - Node and state
+   * - tumble_tdff_1
+     - 9.8
+     - 8.1
+     - m_c, CLK high, stored 0
+   * - tumble_tdfr_1
+     - 9.5
+     - 7.3
+     - sb_b, CLK low, stored 1
+   * - sg13g2_dfrbp_1
+     - 9.2
+     - 7.3
+     - net6, CLK high, stored 0
+
+The same run writes doc/spacing.rst, in which the spacing script
+(char/spacing.py, KLayout) gives the least distance between the diffusion of
+the storage nodes of every pair of copies. The nearest pair of tdff_1 is
+m_b and m_c, 3.190 um apart, and that of tdfr_1 is m_b and m_c, 4.840 um apart.
+
+The charge that ngspice integrates over the strike source is compared with
+the analytic 100 fC, a strike of the opposite sense is shown not to flip its
+node, and the spacing script is run on hand-drawn cases of known distance
+(tests/injection.test and tests/spacing.test).
