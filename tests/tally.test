@@ -38,8 +38,16 @@ test tally-4 {tdff_1 model votes its three copies} -body {
     tally tumble_tdff_1 [file join $root verilog tumble_tdff_1.v] FLOP
 } -result {tally: 8 vectors, 0 mismatches, 0 tally faults}
 
+# The library model with its voter reading copy A in place of copy C
 test tally-5 {a flip-flop voter that reads copy A twice is caught} -body {
-    tally tumble_tdff_1 [file join $root tests cases tdff_voter_a_twice.v] FLOP
+    set text [read_text [file join $root verilog tumble_tdff_1.v]]
+    set edited [string map {"(copy_a & copy_c) | (copy_b & copy_c)"
+                            "(copy_a & copy_a) | (copy_b & copy_a)"} $text]
+    if {$edited eq $text} {
+        error "the edit changed nothing"
+    }
+    write_text [file join $folder voter_a_twice.v] $edited
+    tally tumble_tdff_1 [file join $folder voter_a_twice.v] FLOP
 } -result {tally: 8 vectors, 2 mismatches, 0 tally faults}
 
 test tally-6 {tdfr_1 model votes its three copies} -body {

@@ -460,6 +460,42 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
     return $x_y
 }
 
+# Output inverter of tdff at the right edge, vote_y coming up from the
+# lane over the n row. Returns the x of its gate.
+proc tumble::tdff::output_stage {width x_y} {
+    variable output_n
+    variable output_p
+    variable length
+    variable lane
+
+    set x_out [expr {$width - 0.29}]
+    set g_out [expr {$width - 0.545}]
+    set r_out [expr {$width - 0.80}]
+    set out_n {0.48 1.22}
+    set out_p {2.18 3.30}
+    device n n_out $g_out [middle $out_n] $output_n $length
+    device p p_out $g_out [middle $out_p] $output_p $length
+    poly $g_out [lindex $out_n 1] [lindex $out_p 0]
+    paint metal1 [expr {$r_out - 0.13}] 0 [expr {$r_out + 0.13}] [expr {[lindex $out_n 0] + 0.07}]
+    paint metal1 [expr {$r_out - 0.13}] [expr {[lindex $out_p 1] - 0.07}] \
+        [expr {$r_out + 0.13}] 3.78
+
+    set contact_x [expr {$r_out - 0.12}]
+    set contact_y 1.95
+    paint poly [expr {$contact_x - 0.15}] [expr {$contact_y - 0.15}] \
+        [expr {$g_out + 0.065}] [expr {$contact_y + 0.15}]
+    gate_contact $contact_x $contact_y
+    paint metal1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.15}] \
+        [expr {$contact_x + 0.20}] [expr {$contact_y + 0.12}]
+    via $contact_x $contact_y
+    metal2 $contact_x [lindex $lane 0] $contact_y
+    lane_wire $x_y $contact_x $lane
+
+    pin Q output signal [expr {$x_out - 0.13}] [expr {[lindex $out_n 0] + 0.07}] \
+        [expr {$x_out + 0.13}] [expr {[lindex $out_p 1] - 0.07}]
+    return $g_out
+}
+
 # Blocks, left to right: copy c mirrored, copy b, the mirror gate, copy
 # a mirrored, and the output inverter with Q at the right edge. A copy
 # in half pitches from its clkn node (|| is a diffusion break):
@@ -470,9 +506,6 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
 # D, 4 clkp and CLK. Metal2 lanes: s_c and vote_y over the n row, D over
 # the p row. CLK crosses on Metal3.
 proc tumble::tdff::layout {drive} {
-    variable output_n
-    variable output_p
-    variable length
     variable levels
     variable lane
     variable lane_d
@@ -529,39 +562,13 @@ proc tumble::tdff::layout {drive} {
     lane_wire $column(b,4) $column(a,4) $lane_d
     paint metal3 $column(c,2) [expr {$level4 - 0.10}] $column(a,2) [expr {$level4 + 0.10}]
 
-    # Output inverter
-    set x_out [expr {$width - 0.29}]
-    set g_out [expr {$width - 0.545}]
-    set r_out [expr {$width - 0.80}]
-    set out_n {0.48 1.22}
-    set out_p {2.18 3.30}
-    device n n_out $g_out [middle $out_n] $output_n $length
-    device p p_out $g_out [middle $out_p] $output_p $length
-    poly $g_out [lindex $out_n 1] [lindex $out_p 0]
-    paint metal1 [expr {$r_out - 0.13}] 0 [expr {$r_out + 0.13}] [expr {[lindex $out_n 0] + 0.07}]
-    paint metal1 [expr {$r_out - 0.13}] [expr {[lindex $out_p 1] - 0.07}] \
-        [expr {$r_out + 0.13}] 3.78
-
-    # Net vote_y over copy a on the lane, up to the inverter input over
-    # its rail
-    set contact_x [expr {$r_out - 0.12}]
-    set contact_y 1.95
-    paint poly [expr {$contact_x - 0.15}] [expr {$contact_y - 0.15}] \
-        [expr {$g_out + 0.065}] [expr {$contact_y + 0.15}]
-    gate_contact $contact_x $contact_y
-    paint metal1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.15}] \
-        [expr {$contact_x + 0.20}] [expr {$contact_y + 0.12}]
-    via $contact_x $contact_y
-    metal2 $contact_x [lindex $lane 0] $contact_y
-    lane_wire $x_y $contact_x $lane
+    set g_out [output_stage $width $x_y]
 
     # Pins
     pin D input signal [expr {$column(c,4) - 0.145}] [expr {$level3 - 0.145}] \
         [expr {$column(c,4) + 0.145}] [expr {$level3 + 0.145}]
     pin CLK input signal [expr {$column(b,2) - 0.165}] [expr {$level4 - 0.12}] \
         [expr {$column(b,2) + 0.165}] [expr {$level4 + 0.16}]
-    pin Q output signal [expr {$x_out - 0.13}] [expr {[lindex $out_n 0] + 0.07}] \
-        [expr {$x_out + 0.13}] [expr {[lindex $out_p 1] - 0.07}]
 
     # pSD band at both sides
     side_band 0.14 [expr {$column(c,25) - 0.135}]

@@ -359,42 +359,6 @@ proc tumble::tdfr::flipflop {copy origin direction} {
         [expr {$x(27) + 0.16}] [expr {$level2 + 0.145}]
 }
 
-# Output inverter of tdff at the right edge, vote_y coming up from the
-# lane over the n row. Returns the x of its gate.
-proc tumble::tdfr::output_stage {width x_y} {
-    variable ::tumble::tdff::output_n
-    variable ::tumble::tdff::output_p
-    variable ::tumble::tdff::length
-    variable ::tumble::tdff::lane
-
-    set x_out [expr {$width - 0.29}]
-    set g_out [expr {$width - 0.545}]
-    set r_out [expr {$width - 0.80}]
-    set out_n {0.48 1.22}
-    set out_p {2.18 3.30}
-    device n n_out $g_out [middle $out_n] $output_n $length
-    device p p_out $g_out [middle $out_p] $output_p $length
-    poly $g_out [lindex $out_n 1] [lindex $out_p 0]
-    paint metal1 [expr {$r_out - 0.13}] 0 [expr {$r_out + 0.13}] [expr {[lindex $out_n 0] + 0.07}]
-    paint metal1 [expr {$r_out - 0.13}] [expr {[lindex $out_p 1] - 0.07}] \
-        [expr {$r_out + 0.13}] 3.78
-
-    set contact_x [expr {$r_out - 0.12}]
-    set contact_y 1.95
-    paint poly [expr {$contact_x - 0.15}] [expr {$contact_y - 0.15}] \
-        [expr {$g_out + 0.065}] [expr {$contact_y + 0.15}]
-    gate_contact $contact_x $contact_y
-    paint metal1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.15}] \
-        [expr {$contact_x + 0.20}] [expr {$contact_y + 0.12}]
-    via $contact_x $contact_y
-    metal2 $contact_x [lindex $lane 0] $contact_y
-    lane_wire $x_y $contact_x $lane
-
-    pin Q output signal [expr {$x_out - 0.13}] [expr {[lindex $out_n 0] + 0.07}] \
-        [expr {$x_out + 0.13}] [expr {[lindex $out_p 1] - 0.07}]
-    return $g_out
-}
-
 # Blocks, left to right: copy c, copy b mirrored, the mirror gate of
 # tdff, copy a and the output inverter. A copy in half pitches from its
 # slave end, with n/p where the rows differ (|| is a diffusion break, -
