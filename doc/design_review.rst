@@ -81,7 +81,7 @@ in signoff/pending.
      - high
      - One 100 fC strike per node and state in CI, at ss with its reason
        written; the charge search runs in ``make seu`` only.
-     - ``signoff sim`` of each injection bench timed on 2 cores (about two
+     - ``signoff sim`` of each injection bench timed on 2 cores (one to two
        minutes each at ss, datasheet section 11), ``make seu`` outside CI,
        and the stage times of .ci/run.
    * - DR-7

@@ -882,6 +882,8 @@ The same run writes doc/spacing.rst, in which the spacing script
 (char/spacing.py, KLayout) gives the least distance between the diffusion of
 the storage nodes of every pair of copies. The nearest pair of tdff_1 is
 m_b and m_c, 3.190 um apart, and that of tdfr_1 is m_b and m_c, 4.840 um apart.
+The kit's sg13g2_dfrbp_1 holds a single copy, so it has no pair of copies to
+space.
 
 The charge that ngspice integrates over the strike source is compared with
 the analytic 100 fC, a strike of the opposite sense is shown not to flip its
