@@ -199,17 +199,20 @@ proc tumble::layout::build {name procedure drive folder port_list} {
     magic::cellname filepath $name $folder
     magic::save
     magic::gds write [file join $folder $name.gds]
-    magic::lef write [file join $folder $name.lef] -pinonly
-    stamp [file join $folder $name.lef] \
-        "# $name.lef: abstract written by Magic (lef write -pinonly) through tumble::cell"
+    magic::lef write [file join $folder $name.magic.lef] -pinonly
+    abstract $folder $name
 }
 
-# Put a first line on a generated file.
-proc tumble::layout::stamp {path line} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set handle [open $path w]
-    puts -nonewline $handle "$line\n$text"
-    close $handle
+# Magic's abstract gives the pins' properties; abstract.py draws the
+# pins over their whole Metal1 and OBS on the routing layers only.
+proc tumble::layout::abstract {folder name} {
+    set script [file join $::tumble::here abstract.py]
+    if {[catch {
+        exec klayout -b -r $script \
+            -rd gds=[file join $folder $name.gds] \
+            -rd magic=[file join $folder $name.magic.lef] \
+            -rd lef=[file join $folder $name.lef] 2>@1
+    } message]} {
+        error "tumble: abstract of $name failed: $message"
+    }
 }
