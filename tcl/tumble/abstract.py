@@ -6,7 +6,6 @@
     klayout -b -r abstract.py -rd gds=CELL.gds -rd magic=MAGIC.lef -rd lef=CELL.lef
 """
 
-import os
 import sys
 
 import klayout.db as db
@@ -15,24 +14,25 @@ import klayout.db as db
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
 METAL2 = (10, 0)
-VIA2 = (29, 0)
 METAL3 = (30, 0)
+
+# Database unit of the GDS that Magic writes (um)
+DBU = 0.001
 
 # Routing layers of the abstract: least spacing, and the widest gap that
 # OBS fills (um). The platform routes from Metal2 up, so a Metal1 gap
 # serves only the Via1 pads on pins; a Metal2 or Metal3 gap narrower
 # than a wire and its two spacings takes no route.
 LAYERS = [
-    ("Metal1", METAL1, 0.18, float(os.environ.get("FILL1", "1.20"))),
+    ("Metal1", METAL1, 0.18, 1.20),
     ("Metal2", METAL2, 0.21, 0.62),
     ("Metal3", METAL3, 0.21, 0.62),
 ]
 
 # Filled OBS stays this far from a signal pin (um), so that a Via1 pad
 # overhanging the pin keeps its wide-metal spacing.
-PIN_HALO = float(os.environ.get("HALO", "0.40"))
+PIN_HALO = 0.40
 
 
 class AbstractError(Exception):
@@ -116,7 +116,7 @@ def labels(layout, cell, pair):
 
 
 def micron(value):
-    return int(round(value / 0.001))
+    return int(round(value / DBU))
 
 
 def closed(area, gap):
@@ -147,8 +147,8 @@ def abstract(gds, magic):
         layout.read(gds)
     except RuntimeError as error:
         raise AbstractError(f"cannot read {gds}: {error}")
-    if layout.dbu != 0.001:
-        layout.dbu = 0.001
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise AbstractError(f"{gds} has a database unit of {layout.dbu} um, not {DBU}")
     cell = layout.cell(name)
     if cell is None:
         raise AbstractError(f"{gds} holds no cell {name}")
@@ -168,6 +168,8 @@ def abstract(gds, magic):
             raise AbstractError(f"pin {pin['name']} of {name} has no Metal1 pin shape "
                                 "under its label")
         own = metal["Metal1"].interacting(marks)
+        if own.is_empty():
+            raise AbstractError(f"pin {pin['name']} of {name} has no Metal1 under its pin shape")
         for other, shapes in pin_metal.items():
             if not (shapes & own).is_empty():
                 raise AbstractError(f"pins {other} and {pin['name']} of {name} share Metal1")
@@ -181,14 +183,16 @@ def abstract(gds, magic):
             signal += pin_metal[pin["name"]]
     halo = signal.sized(micron(PIN_HALO))
 
+    # OBS: the drawn metal, and the narrow gaps between it filled where
+    # they are clear of the pins
     obstructions = {}
     for layer, _, space, gap in LAYERS:
         drawn = metal[layer]
-        fill = closed(drawn, gap) - halo
+        clear = halo
         if layer == "Metal1":
             drawn = drawn - signal - supply
-            fill = closed(drawn, gap) - halo - supply.sized(micron(space))
-        obstructions[layer] = (drawn + fill).merged()
+            clear = halo + supply.sized(micron(space))
+        obstructions[layer] = (drawn + (closed(drawn, gap) - clear)).merged()
 
     return name, header, macro, pins, pin_metal, obstructions
 
@@ -199,7 +203,7 @@ def abstract(gds, magic):
 
 def rect(box):
     return "        RECT %.3f %.3f %.3f %.3f ;" % (
-        box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
+        box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
 
 
 def write(path, name, header, macro, pins, pin_metal, obstructions, stamp):
