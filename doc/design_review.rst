@@ -179,3 +179,81 @@ routed block's flow.
      - Cell Metal2 stays between y = 0.355 and 3.425 um, and CLK crosses on
        Metal3 (datasheet section 5.3). The routed block with tdff_1 passes
        signoff's routed check.
+
+3 Findings of the second plan review
+====================================
+
+The plan was reviewed once more for its second phase: the other five cells,
+the test structures and the use of the library in a user's flow. Five faults
+were found, four of them shown with short Yosys, OpenROAD and ngspice runs.
+The table below gives each fault, its fix, and the test or run that covers
+it. Where the covering part is not built yet, the table names the issue that
+brings it, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - The platform maps registers from every Liberty it reads, and the kit
+       has no flip-flop without reset, so a user's plain register becomes
+       tumble_tdff_1 (101.61 um2 instead of a kit flip-flop and a tie cell)
+       and is then frozen by dont_touch.
+     - high
+     - Every tumble cell stands in DONT_USE_CELLS by default in the flow
+       include, and a user names the flip-flops that mapping may use
+       (TUMBLE_MAP).
+     - Not built: the flow include and its synthesis tests of plain and reset
+       registers, with and without TUMBLE_MAP, come with the issue "flow/tumble.mk
+       for users' flows, and the project's block synthesised on the platform's
+       tracks" (pending row release:program:flow_include).
+   * - DR-11
+     - The floorplan's tie repair and timing repair run before
+       POST_FLOORPLAN_TCL, and a resize checks dont_use only on the new cell,
+       so a filter on a failing path became sg13g2_buf_1.
+     - high
+     - dont_touch stays in POST_SYNTH_TCL, after the same hook has given each
+       tie-driven tumble input a tie cell of its own, made dont_touch.
+     - dont_touch in POST_SYNTH_TCL is in place for the project's block
+       (flow/dont_touch.tcl). The tie cells and the OpenROAD tests of a
+       failing path through a filter and of a tie-driven input come with the
+       flow include issue (pending row release:program:flow_include).
+   * - DR-12
+     - Decap cells break M1.b, and on the platform's tracks, which miss the
+       site grid, the pin access of the cells as drawn would take the block
+       to about 19 minutes against 5.
+     - high
+     - Plain fill cells; the cells' pin-access time per instance at most
+       twice that of the kit reference, with no pin short of the reference's
+       access points.
+     - The pin-access bench (flow/pin_report.tcl, tests/pins.test) and its
+       spec rows in signoff's run in CI, with the table in datasheet section
+       10.2; plain fill cells in the block (flow/block/config.mk). The block
+       on the platform's own tracks and defaults comes with the flow include
+       issue; the block's stage time is in every closing note.
+   * - DR-13
+     - The injection bench drives CLK, D and RN from ideal sources, so a
+       strike on the cell that drives a shared input (40 fC on a
+       sg13g2_tiehi driving RN of tdfr_1 at ss) upsets all three copies
+       while the count stays 0.
+     - high
+     - The datasheet gives the least charge on each shared input's driver
+       that leaves Q wrong, for the kit drivers a user would choose, and
+       states that the cell masks strikes inside it only.
+     - Not built: the input-driver part of the injection bench comes with the
+       issue "Strikes on the shared inputs of the flip-flops, and a filtered
+       reset" (pending row release:bench:input_drivers).
+   * - DR-14
+     - signoff times a block at slow_1p08V_125C, typ_1p20V_25C and
+       fast_1p32V_m40C, and the library had tt and ss at 25 C only, so the
+       structures could not be signed off.
+     - high
+     - ``make corners`` characterises slow_1p08V_125C and fast_1p32V_m40C in
+       release 1, and the structures are signed off after it, outside CI.
+     - Not built: ``make corners`` and signoff/corners.toml (pending row
+       release:program:corners).
