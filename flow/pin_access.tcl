@@ -2,16 +2,14 @@
 # pin_access.tcl        router pin access of one cell
 #-----------------------------------------------------------------------
 
-# Run in openroad with one thread:
-#   TUMBLE_PIN_CELL   master to place
-#   TUMBLE_PIN_LEFS   LEF files beside the platform's, may be empty
-
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 set cell     $::env(TUMBLE_PIN_CELL)
+set lefs     [expr {[info exists ::env(TUMBLE_PIN_LEFS)] ? $::env(TUMBLE_PIN_LEFS) : ""}]
 
+# Platform and cell abstracts
 read_lef [file join $platform lef sg13g2_tech.lef]
 read_lef [file join $platform lef sg13g2_stdcell.lef]
-foreach lef $::env(TUMBLE_PIN_LEFS) {
+foreach lef $lefs {
     read_lef $lef
 }
 
@@ -19,12 +17,15 @@ set db     [ord::get_db]
 set tech   [$db getTech]
 set master [$db findMaster $cell]
 if {$master eq "NULL"} {
-    error "pin_access: no master $cell in the LEF files read"
+    error "no master $cell in the LEF files read"
 }
 
+#-----------------------------------------------------------------------
 # Placements
+#-----------------------------------------------------------------------
+
 # The 0.42 um Metal2 tracks and the 0.48 um site meet again after 7
-# sites, so offsets 0 to 6 in rows N and FS give every placement.
+# sites, so offsets 0 to 6 in rows R0 and MX give every placement.
 set offsets 7
 set flips   {R0 MX}
 
@@ -34,7 +35,7 @@ set height  [$site getHeight]
 set period  [expr {$offsets * $pitch}]
 set margin  [expr {4 * $pitch}]
 
-# Instances stride one site past a whole period: offset k lands at k sites.
+# Instances stride one site past a whole period, so offset k lands at k sites.
 set stride  [expr {(([$master getWidth] + $margin + $period - 1) / $period) * $period + $pitch}]
 set sites   [expr {($offsets * $stride) / $pitch + 1}]
 
@@ -44,8 +45,9 @@ $block setDefUnits [$tech getDbUnitsPerMicron]
 $block setDieArea [odb::new_Rect 0 0 [expr {$sites * $pitch}] \
                        [expr {[llength $flips] * $height}]]
 
-# Copy of the master for each placement, in memory only, so that every
-# access point names the placement it was found for.
+# Each placement gets its own in-memory copy of the master. Access points
+# are stored on the master's pins, and a copy keeps every point tied to
+# the placement it was found for.
 proc copy_master {master name} {
     set copy [odb::dbMaster_create [$master getLib] $name]
     $copy setType [$master getType]
@@ -77,7 +79,7 @@ proc copy_master {master name} {
 
 set row_index 0
 set placement 0
-set nets 0
+set nets      0
 foreach flip $flips {
     set y [expr {$row_index * $height}]
     odb::dbRow_create $block row$row_index $site 0 $y $flip HORIZONTAL $sites $pitch
@@ -99,11 +101,16 @@ foreach flip $flips {
     incr row_index
 }
 
+#-----------------------------------------------------------------------
 # Pin access on the platform's tracks
+#-----------------------------------------------------------------------
+
 source [file join $platform make_tracks.tcl]
 set_routing_layers -signal Metal2-Metal5
 set_thread_count 1
 
+# User and system CPU of this process, in seconds
+set ticks [exec getconf CLK_TCK]
 proc cpu_seconds {} {
     set handle [open /proc/self/stat r]
     set fields [read $handle]
@@ -111,31 +118,32 @@ proc cpu_seconds {} {
     set fields [string range $fields [expr {[string last ")" $fields] + 2}] end]
     return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($::ticks)}]
 }
-set ticks [exec getconf CLK_TCK]
 
-set start [cpu_seconds]
+set start  [cpu_seconds]
 set status [catch {pin_access} message]
-set cpu [expr {[cpu_seconds] - $start}]
+set cpu    [expr {[cpu_seconds] - $start}]
+
+# Access points by placement and pin. After a failure the router's
+# points are partial, so only its DRT-0073 lines stand for the pins.
 if {$status} {
     puts "pin_access: failed $message"
-}
-
-# Access points by placement and pin
-set count [dict create]
-foreach point [$block getAccessPoints] {
-    set mterm [[$point getMPin] getMTerm]
-    dict incr count "[[$mterm getMaster] getName] [$mterm getName]"
-}
-foreach instance [$block getInsts] {
-    set name [[$instance getMaster] getName]
-    regexp {__(\d+)$} $name -> index
-    foreach mterm [[$instance getMaster] getMTerms] {
-        if {[$mterm getSigType] in {POWER GROUND}} {
-            continue
+} else {
+    set count [dict create]
+    foreach point [$block getAccessPoints] {
+        set mterm [[$point getMPin] getMTerm]
+        dict incr count "[[$mterm getMaster] getName] [$mterm getName]"
+    }
+    foreach instance [$block getInsts] {
+        set name [[$instance getMaster] getName]
+        regexp {__(\d+)$} $name -> index
+        foreach mterm [[$instance getMaster] getMTerms] {
+            if {[$mterm getSigType] in {POWER GROUND}} {
+                continue
+            }
+            set key "$name [$mterm getName]"
+            set points [expr {[dict exists $count $key] ? [dict get $count $key] : 0}]
+            puts "pin_access: placement $index pin [$mterm getName] points $points"
         }
-        set key "$name [$mterm getName]"
-        set points [expr {[dict exists $count $key] ? [dict get $count $key] : 0}]
-        puts "pin_access: placement $index pin [$mterm getName] points $points"
     }
 }
 puts [format "pin_access: cell %s placements %d cpu %.2f" $cell $placement $cpu]
