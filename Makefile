@@ -42,6 +42,11 @@ build/lib/.built: build/extracted/.built $(CHAR) signoff/tumble.limits.toml
 area: cells
 	tclsh char/area.tcl
 
+# Router pin access against the kit's cells
+.PHONY: pins
+pins: cells
+	tclsh flow/pin_report.tcl
+
 # Copy the built views over the committed ones
 copy-views: views
 	cp build/cells/*.lef lef/
