@@ -1,0 +1,238 @@
+#-----------------------------------------------------------------------
+# pins.test             pin access logs, worst placements and verdicts
+#-----------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root flow pin_report.tcl]
+package require tumble
+
+set folder [run_folder pins]
+set cases  [file join $root tests cases]
+
+proc case_log {name} {
+    return [tumble::pins::read_log [file join $::cases pin_$name.log]]
+}
+
+# Worst placement of every pin, as {pin points placement ...}
+proc worst_list {name} {
+    set result {}
+    dict for {pin entry} [tumble::pins::worst [case_log $name]] {
+        lappend result $pin [dict get $entry points] [dict get $entry placement]
+    }
+    return $result
+}
+
+proc verdict {name {reference reference}} {
+    return [tumble::pins::judge [case_log $name] [case_log $reference]]
+}
+
+proc figures {verdict} {
+    return [lmap key {fewest reference_fewest short ratio result} {dict get $verdict $key}]
+}
+
+# Case logs laid out as a runs folder, one folder for each cell
+proc runs_folder {name logs} {
+    set runs [file join $::folder $name runs]
+    foreach {cell log} $logs {
+        file mkdir [file join $runs $cell]
+        file copy [file join $::cases pin_$log.log] [file join $runs $cell pin_access.log]
+    }
+    return $runs
+}
+
+set run {date 2026-01-01 commit abc1234 cores 8 jobs 2}
+
+# One real run of flow/pin_access.tcl
+proc openroad_pins {name cell lefs} {
+    set run_folder [file join $::folder $name]
+    file mkdir $run_folder
+    set ::env(TUMBLE_PIN_CELL) $cell
+    set ::env(TUMBLE_PIN_LEFS) $lefs
+    set here [pwd]
+    cd $run_folder
+    set status [catch {
+        exec openroad -exit -no_init -threads 1 [file join $::root flow pin_access.tcl] \
+            > pin_access.log 2>@1
+    } message]
+    cd $here
+    if {$status} {
+        error "openroad failed: $message"
+    }
+    return [file join $run_folder pin_access.log]
+}
+
+#-----------------------------------------------------------------------
+# Worst placements
+#-----------------------------------------------------------------------
+
+test pins-1 {each pin keeps its own worst placement} -body {
+    worst_list by_pin
+} -result {A 4 2 B 5 11 X 3 7}
+
+test pins-2 {the least count stands when it comes first} -body {
+    worst_list low_first
+} -result {A 3 1 Y 6 0}
+
+test pins-3 {the least count stands when it comes last} -body {
+    worst_list low_last
+} -result {A 3 8 Y 6 0}
+
+test pins-4 {the cell's fewest is the least of its pins in either order} -body {
+    list [tumble::pins::fewest {A {points 5 placement 0} B {points 3 placement 1}}] \
+        [tumble::pins::fewest {A {points 3 placement 0} B {points 5 placement 1}}]
+} -result {3 3}
+
+test pins-5 {placements carry their offset and flip} -body {
+    set log [case_log by_pin]
+    list [tumble::pins::placement_text [dict get $log placements] 2] \
+        [tumble::pins::placement_text [dict get $log placements] 11]
+} -result {{p2, offset 2 R0} {p11, offset 4 MX}}
+
+#-----------------------------------------------------------------------
+# Limits against a reference of 3 points and 7.00 s
+#-----------------------------------------------------------------------
+
+test pins-6 {one point short of the reference fails} -body {
+    figures [verdict short]
+} -result {2 3 1 1.00 fail}
+
+test pins-7 {as many points as the reference passes} -body {
+    figures [verdict at]
+} -result {3 3 0 1.00 pass}
+
+test pins-8 {a CPU ratio of 2.00 passes} -body {
+    figures [verdict time_at]
+} -result {4 3 -1 2.00 pass}
+
+test pins-9 {a CPU ratio of 2.01 fails} -body {
+    figures [verdict time_past]
+} -result {4 3 -1 2.01 fail}
+
+test pins-10 {a ratio just over 2 is rounded up and fails} -body {
+    figures [verdict time_rounded]
+} -result {4 3 -1 2.01 fail}
+
+test pins-11 {a reference whose run failed judges nothing} -body {
+    verdict at failed
+} -returnCodes error -result {pins: reference case_failed failed pin access (DRT-0073)}
+
+#-----------------------------------------------------------------------
+# Failed runs
+#-----------------------------------------------------------------------
+
+test pins-12 {pins without access points count 0 and fail} -body {
+    set verdict [verdict failed]
+    list [worst_list failed] {*}[figures $verdict] [dict get $verdict reasons]
+} -result {{A 0 3 B 0 10} 0 3 3 0.33 fail {{pin access failed (DRT-0073): no access point for A, B} {pin A has 0 points at placement 3, the reference's fewest is 3} {pin B has 0 points at placement 10, the reference's fewest is 3}}}
+
+test pins-13 {a failed run that names no pin fails with no fewest} -body {
+    set verdict [verdict failed_unnamed]
+    list {*}[figures $verdict] [dict get $verdict reasons]
+} -result {{} 3 {} 0.18 fail {{pin access failed (DRT-0255) with no pin named}}}
+
+test pins-14 {counts printed after a failure are refused} -body {
+    case_log after_failure
+} -returnCodes error -match glob -result {pins: *pin_after_failure.log: counts after a failed pin access}
+
+#-----------------------------------------------------------------------
+# Logs that must fail
+#-----------------------------------------------------------------------
+
+test pins-15 {a missing log fails} -body {
+    case_log no_such
+} -returnCodes error -match glob -result {pins: *pin_no_such.log: no such log}
+
+test pins-16 {a garbled line fails} -body {
+    case_log garbled
+} -returnCodes error -match glob -result {pins: *pin_garbled.log: line 36 cannot be parsed: pin_access: placement 5 pin A pionts 7}
+
+test pins-17 {a count that is no whole number fails} -body {
+    case_log fraction
+} -returnCodes error -match glob -result {pins: *pin_fraction.log: line 38: count '3.5' is not a whole number}
+
+test pins-18 {a log cut off before the cpu line fails} -body {
+    case_log cut
+} -returnCodes error -match glob -result {pins: *pin_cut.log: no cell line, so the run stopped before its CPU time was printed}
+
+test pins-19 {13 placements fail} -body {
+    case_log thirteen
+} -returnCodes error -match glob -result {pins: *pin_thirteen.log: 13 placements, not 14}
+
+test pins-20 {a pin without a count at one placement fails} -body {
+    case_log gap
+} -returnCodes error -match glob -result {pins: *pin_gap.log: pin Y has no count at placement 7}
+
+test pins-21 {a run without its completion line fails} -body {
+    case_log incomplete
+} -returnCodes error -match glob -result {pins: *pin_incomplete.log: no '\[INFO DRT-0166\] Complete pin access.' line}
+
+#-----------------------------------------------------------------------
+# Summary and page
+#-----------------------------------------------------------------------
+
+test pins-22 {passing cells give bench lines, a page and status 0} -body {
+    set runs [runs_folder pass {case_at at case_time_at time_at case_reference reference}]
+    set out [file join $folder pass pin_access.rst]
+    lassign [tumble::pins::summarise {case_at case_reference case_time_at case_reference} \
+                 $runs $out $run] status lines
+    set page [read_text $out]
+    list $status [lsearch -all -inline -regexp $lines { = }] \
+        [string match "*measured on 2026-01-01 at commit\nabc1234, with 2 runs at once on a machine of 8 cores.*" $page] \
+        [string match "*   \\* - case_at\n     - A\n     - 3\n     - p5, offset 5 R0\n     - 3\n     - case_reference\n*" $page]
+} -result {0 {{case_at_points_short = 0} {case_at_time_ratio = 1.00} {case_time_at_points_short = -1} {case_time_at_time_ratio = 2.00}} 1 1}
+
+test pins-23 {a failing cell gives status 1 and its reasons} -body {
+    set runs [runs_folder fail {case_short short case_failed failed case_reference reference}]
+    set out [file join $folder fail pin_access.rst]
+    lassign [tumble::pins::summarise {case_short case_reference case_failed case_reference} \
+                 $runs $out $run] status lines
+    list $status [lsearch -all -inline -regexp $lines { = }] [file exists $out] \
+        [string match "*case_short: pin A has 2 points at placement 5, the reference's fewest is 3.*" \
+             [read_text $out]]
+} -result {1 {{case_short_points_short = 1} {case_short_time_ratio = 1.00} {case_failed_points_short = 3}} 1 1}
+
+test pins-24 {a log that cannot be read gives status 1, its name and no page} -body {
+    set runs [runs_folder unread {case_at at case_reference reference}]
+    set out [file join $folder unread pin_access.rst]
+    write_text $out "stale page\n"
+    lassign [tumble::pins::summarise {case_at case_reference case_gone case_reference} \
+                 $runs $out $run] status lines
+    list $status [file exists $out] [lrange $lines end-1 end]
+} -match glob -result {1 0 {{pins: */unread/runs/case_gone/pin_access.log: no such log} {pins: no page written, because a log could not be judged}}}
+
+test pins-25 {a log of another cell fails} -body {
+    set runs [runs_folder swapped {case_at short case_reference reference}]
+    lassign [tumble::pins::summarise {case_at case_reference} $runs \
+                 [file join $folder swapped pin_access.rst] $run] status lines
+    list $status [lindex $lines end-1]
+} -match glob -result {1 {pins: */swapped/runs/case_at/pin_access.log: the log is of case_short, not case_at}}
+
+test pins-26 {flip-flops take sg13g2_dfrbp_1, other cells sg13g2_nand2_1} -body {
+    lmap cell {tumble_maj3_1 tumble_tfilt_d1 tumble_tdff_1 tumble_tdfr_1} {
+        tumble::pins::reference $cell
+    }
+} -result {sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_dfrbp_1 sg13g2_dfrbp_1}
+
+test pins-27 {an unknown cell has no reference} -body {
+    tumble::pins::reference tumble_maj5_1
+} -returnCodes error -match glob -result {tumble: unknown cell 'tumble_maj5_1'*}
+
+#-----------------------------------------------------------------------
+# OpenROAD
+#-----------------------------------------------------------------------
+
+test pins-28 {a pin that no track reaches counts 0 and fails} -body {
+    set log [tumble::pins::read_log [openroad_pins unreachable case_pin_unreachable \
+                                         [file join $cases pin_unreachable.lef]]]
+    set verdict [tumble::pins::judge $log [case_log reference]]
+    list [dict get $log failed] [dict keys [dict get $log counts]] \
+        [llength [dict get $log counts A]] [dict get $verdict fewest] [dict get $verdict result]
+} -result {DRT-0073 A 28 0 fail}
+
+test pins-29 {sg13g2_nand2_1 reads whole, 3 points at worst} -body {
+    set log [tumble::pins::read_log [openroad_pins nand2 sg13g2_nand2_1 {}]]
+    list [dict get $log failed] [dict keys [dict get $log counts]] \
+        [tumble::pins::fewest [tumble::pins::worst $log]]
+} -result {{} {Y A B} 3}
+
+cleanupTests
