@@ -10,7 +10,7 @@ namespace eval tumble::pins {
     # Placements of one run: 7 offsets in each of two flips
     variable placements 14
 
-    # References of section 10.1 of the plan
+    # Kit references
     variable flip_flop_reference sg13g2_dfrbp_1
     variable logic_reference     sg13g2_nand2_1
 
@@ -227,8 +227,9 @@ proc tumble::pins::judge {log reference} {
     }
     dict for {pin entry} $worst {
         if {[dict get $entry points] < $limit} {
-            lappend reasons "pin $pin has [dict get $entry points] points at placement\
-                [dict get $entry placement], the reference's fewest is $limit"
+            lappend reasons "pin $pin has [dict get $entry points] points at\
+                [placement_text [dict get $log placements] [dict get $entry placement]],\
+                the reference's fewest is $limit"
         }
     }
     if {!$stopped && $ratio > $ratio_limit} {
@@ -475,23 +476,41 @@ proc tumble::pins::run_pool {jobs count} {
     return $pool(seconds)
 }
 
+# A run that cannot start counts as done and failed, so the pool never
+# waits for it.
 proc tumble::pins::start_next {} {
     variable pool
-    set job [lindex $pool(queue) 0]
-    set pool(queue) [lrange $pool(queue) 1 end]
+    while {[llength $pool(queue)]} {
+        set job [lindex $pool(queue) 0]
+        set pool(queue) [lrange $pool(queue) 1 end]
+        if {![catch {launch $job} message]} {
+            return
+        }
+        lappend pool(failed) "pins: [dict get $job name]: openroad could not start: $message"
+        incr pool(done)
+    }
+}
+
+proc tumble::pins::launch {job} {
+    variable pool
     set name [dict get $job name]
     set folder [dict get $job folder]
     file delete -force $folder
     file mkdir $folder
 
+    set log [open [file join $folder pin_access.log] w]
     set ::env(TUMBLE_PIN_CELL) $name
     set ::env(TUMBLE_PIN_LEFS) [dict get $job lefs]
     set here [pwd]
     cd $folder
-    set channel [open |[list openroad -exit -no_init -threads 1 $pool(script) 2>@1] r]
+    set status [catch {open |[list openroad -exit -no_init -threads 1 $pool(script) 2>@1] r} channel]
     cd $here
+    if {$status} {
+        close $log
+        error $channel
+    }
     fconfigure $channel -blocking 0
-    set pool(log,$name) [open [file join $folder pin_access.log] w]
+    set pool(log,$name) $log
     set pool(start,$name) [clock milliseconds]
     incr pool(running)
     fileevent $channel readable [list ::tumble::pins::collect $channel $job]
@@ -513,10 +532,8 @@ proc tumble::pins::collect {channel job} {
         lappend pool(failed) "pins: $name: openroad exited with an error\
             ([file join [dict get $job folder] pin_access.log]): $message"
     }
-    if {[llength $pool(queue)]} {
-        start_next
-    }
     incr pool(done)
+    start_next
 }
 
 #-----------------------------------------------------------------------
@@ -551,6 +568,7 @@ proc tumble::pins::run_name {jobs} {
 
 proc tumble::pins::report {cells} {
     variable root
+    variable flip_flop_reference
     lappend ::auto_path [file join $root tcl]
     package require tumble
 
@@ -564,39 +582,40 @@ proc tumble::pins::report {cells} {
         set cells [::tumble::cellnames]
     }
 
-    # Cells, references and their runs
-    set pairs {}
-    set jobs {}
-    set heavy {}
-    set light {}
+    # Cells, references and their LEF files
+    set pairs [dict create]
+    set runs [dict create]
     foreach cell $cells {
         set reference [reference $cell]
         set lef [file join $root build cells $cell.lef]
         if {![file readable $lef]} {
             error "pins: no abstract $lef; run make cells first"
         }
-        lappend pairs $cell $reference
-        set job [dict create name $cell lefs [list $lef] folder [file join $root build pins $cell]]
-        if {$reference eq $::tumble::pins::flip_flop_reference} {
-            lappend heavy $job
-        } else {
-            lappend light $job
-        }
+        dict set pairs $cell $reference
+        dict set runs $cell [list $lef]
     }
     foreach reference [lsort -unique [dict values $pairs]] {
-        set job [dict create name $reference lefs {} folder [file join $root build pins $reference]]
-        if {$reference eq $::tumble::pins::flip_flop_reference} {
-            lappend heavy $job
-        } else {
-            lappend light $job
-        }
+        dict set runs $reference {}
     }
 
     # The flip-flops start first, so the short runs fill the cores at the end.
+    set jobs {}
+    foreach heavy {1 0} {
+        dict for {name lefs} $runs {
+            set flip_flop [expr {$name eq $flip_flop_reference || ([dict exists $pairs $name]
+                                 && [dict get $pairs $name] eq $flip_flop_reference)}]
+            if {$flip_flop == $heavy} {
+                lappend jobs [dict create name $name lefs $lefs \
+                                  folder [file join $root build pins $name]]
+            }
+        }
+    }
+
+    # Runs
     set count [job_count]
     set run [run_name $count]
     set start [clock milliseconds]
-    set status [catch {run_pool [concat $heavy $light] $count} seconds]
+    set status [catch {run_pool $jobs $count} seconds]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     set problems {}
     if {$status} {
@@ -604,14 +623,20 @@ proc tumble::pins::report {cells} {
         set seconds $::tumble::pins::pool(seconds)
     }
 
+    # Times, table and bench lines
     set lines {}
-    dict for {name time} $seconds {
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {![dict exists $seconds $name]} {
+            continue
+        }
         set cpu "unknown"
         catch {
             set log [read_log [file join $root build pins $name pin_access.log]]
             set cpu "[dict get $log cpu] s"
         }
-        lappend lines [format "pins: run %-16s wall %6.1f s  cpu %s" $name $time $cpu]
+        lappend lines [format "pins: run %-16s wall %6.1f s  cpu %s" \
+                           $name [dict get $seconds $name] $cpu]
     }
     lassign [summarise $pairs [file join $root build pins] \
                  [file join $root build doc pin_access.rst] $run] verdict more

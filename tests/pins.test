@@ -42,25 +42,6 @@ proc runs_folder {name logs} {
 
 set run {date 2026-01-01 commit abc1234 cores 8 jobs 2}
 
-# One real run of flow/pin_access.tcl
-proc openroad_pins {name cell lefs} {
-    set run_folder [file join $::folder $name]
-    file mkdir $run_folder
-    set ::env(TUMBLE_PIN_CELL) $cell
-    set ::env(TUMBLE_PIN_LEFS) $lefs
-    set here [pwd]
-    cd $run_folder
-    set status [catch {
-        exec openroad -exit -no_init -threads 1 [file join $::root flow pin_access.tcl] \
-            > pin_access.log 2>@1
-    } message]
-    cd $here
-    if {$status} {
-        error "openroad failed: $message"
-    }
-    return [file join $run_folder pin_access.log]
-}
-
 #-----------------------------------------------------------------------
 # Worst placements
 #-----------------------------------------------------------------------
@@ -123,7 +104,7 @@ test pins-11 {a reference whose run failed judges nothing} -body {
 test pins-12 {pins without access points count 0 and fail} -body {
     set verdict [verdict failed]
     list [worst_list failed] {*}[figures $verdict] [dict get $verdict reasons]
-} -result {{A 0 3 B 0 10} 0 3 3 0.33 fail {{pin access failed (DRT-0073): no access point for A, B} {pin A has 0 points at placement 3, the reference's fewest is 3} {pin B has 0 points at placement 10, the reference's fewest is 3}}}
+} -result {{A 0 3 B 0 10} 0 3 3 0.33 fail {{pin access failed (DRT-0073): no access point for A, B} {pin A has 0 points at p3, offset 3 R0, the reference's fewest is 3} {pin B has 0 points at p10, offset 3 MX, the reference's fewest is 3}}}
 
 test pins-13 {a failed run that names no pin fails with no fewest} -body {
     set verdict [verdict failed_unnamed]
@@ -187,7 +168,7 @@ test pins-23 {a failing cell gives status 1 and its reasons} -body {
     lassign [tumble::pins::summarise {case_short case_reference case_failed case_reference} \
                  $runs $out $run] status lines
     list $status [lsearch -all -inline -regexp $lines { = }] [file exists $out] \
-        [string match "*case_short: pin A has 2 points at placement 5, the reference's fewest is 3.*" \
+        [string match "*case_short: pin A has 2 points at p5, offset 5 R0, the reference's fewest is 3.*" \
              [read_text $out]]
 } -result {1 {{case_short_points_short = 1} {case_short_time_ratio = 1.00} {case_failed_points_short = 3}} 1 1}
 
@@ -221,18 +202,40 @@ test pins-27 {an unknown cell has no reference} -body {
 # OpenROAD
 #-----------------------------------------------------------------------
 
-test pins-28 {a pin that no track reaches counts 0 and fails} -body {
-    set log [tumble::pins::read_log [openroad_pins unreachable case_pin_unreachable \
-                                         [file join $cases pin_unreachable.lef]]]
+# Both cells in one pool of two runs
+set pool_folder [file join $folder openroad]
+set pool_status [catch {
+    tumble::pins::run_pool [list \
+        [dict create name case_pin_unreachable folder [file join $pool_folder unreachable] \
+             lefs [list [file join $cases pin_unreachable.lef]]] \
+        [dict create name sg13g2_nand2_1 folder [file join $pool_folder nand2] lefs {}]] 2
+} pool_result]
+
+test pins-28 {the pool runs both cells and times each} -body {
+    list $pool_status [lsort [dict keys $pool_result]]
+} -result {0 {case_pin_unreachable sg13g2_nand2_1}}
+
+test pins-29 {a pin that no track reaches counts 0 and fails} -body {
+    set log [tumble::pins::read_log [file join $pool_folder unreachable pin_access.log]]
     set verdict [tumble::pins::judge $log [case_log reference]]
     list [dict get $log failed] [dict keys [dict get $log counts]] \
         [llength [dict get $log counts A]] [dict get $verdict fewest] [dict get $verdict result]
 } -result {DRT-0073 A 28 0 fail}
 
-test pins-29 {sg13g2_nand2_1 reads whole, 3 points at worst} -body {
-    set log [tumble::pins::read_log [openroad_pins nand2 sg13g2_nand2_1 {}]]
+test pins-30 {sg13g2_nand2_1 reads whole, 3 points at worst} -body {
+    set log [tumble::pins::read_log [file join $pool_folder nand2 pin_access.log]]
     list [dict get $log failed] [dict keys [dict get $log counts]] \
         [tumble::pins::fewest [tumble::pins::worst $log]]
 } -result {{} {Y A B} 3}
+
+test pins-31 {a run that cannot start fails and the pool ends} -setup {
+    set path $env(PATH)
+    set env(PATH) [file join $folder empty]
+} -body {
+    tumble::pins::run_pool [list [dict create name sg13g2_nand2_1 \
+        folder [file join $folder nostart] lefs {}]] 2
+} -cleanup {
+    set env(PATH) $path
+} -returnCodes error -match glob -result {pins: sg13g2_nand2_1: openroad could not start: couldn't execute "openroad"*}
 
 cleanupTests
