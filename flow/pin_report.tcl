@@ -16,6 +16,10 @@ namespace eval tumble::pins {
 
     # Largest ratio of CPU time to the reference's, in hundredths
     variable ratio_limit 200
+
+    # Runs of each small cell and of its reference, whose CPU times
+    # scatter most; the median stands
+    variable logic_rounds 3
 }
 
 #-----------------------------------------------------------------------
@@ -153,6 +157,32 @@ proc tumble::pins::read_log {path} {
     return [dict create cell $cell placements $where counts $counts failed $failed \
                 cpu [format %d.%02d [expr {$hundredths / 100}] [expr {$hundredths % 100}]] \
                 hundredths $hundredths]
+}
+
+# One log from several runs of a cell: the median CPU time, and the
+# counts, which must agree run for run
+proc tumble::pins::combine {logs} {
+    set first [lindex $logs 0]
+    foreach log [lrange $logs 1 end] {
+        foreach key {cell counts failed} {
+            if {[dict get $log $key] ne [dict get $first $key]} {
+                error "pins: [dict get $first cell]: runs differ in $key"
+            }
+        }
+    }
+    set times [lsort -integer [lmap log $logs {dict get $log hundredths}]]
+    set median [lindex $times [expr {([llength $times] - 1) / 2}]]
+    dict set first hundredths $median
+    dict set first cpu [hundredths_text $median]
+    dict set first runs [llength $logs]
+    return $first
+}
+
+proc tumble::pins::log_path {runs name round} {
+    if {$round == 1} {
+        return [file join $runs $name pin_access.log]
+    }
+    return [file join $runs $name pin_access.$round.log]
 }
 
 #-----------------------------------------------------------------------
@@ -300,6 +330,7 @@ proc tumble::pins::heading {} {
 
 proc tumble::pins::rst {verdicts run} {
     variable placements
+    variable logic_rounds
     set text {}
     lappend text "=============================="
     lappend text "tumble pin access"
@@ -314,7 +345,9 @@ proc tumble::pins::rst {verdicts run} {
     lappend text "layers, in one thread. Each pin is quoted at its worst placement, the one with"
     lappend text "the fewest access points. The CPU time of pin access is divided by the number"
     lappend text "of instances ($placements). The flip-flops are measured against sg13g2_dfrbp_1"
-    lappend text "and the other cells against sg13g2_nand2_1."
+    lappend text "and the other cells against sg13g2_nand2_1. The short runs of these cells and"
+    lappend text "of sg13g2_nand2_1 scatter most, so each of them runs $logic_rounds times and the median"
+    lappend text "CPU time stands."
     lappend text ""
     lappend text "A cell passes when no pin of it has fewer access points at its worst placement"
     lappend text "than the worst pin of its reference, and its CPU time is at most twice the"
@@ -382,18 +415,31 @@ proc tumble::pins::lines {verdicts} {
     return $lines
 }
 
-# Reads the log of every cell and reference in the runs folder and
-# judges each cell. Pairs are {cell reference ...}. Returns {status
-# lines}; the page is written only when every log was read.
-proc tumble::pins::summarise {pairs runs out run} {
+# Reads the logs of every cell and reference in the runs folder and
+# judges each cell. Pairs are {cell reference ...}; rounds gives the
+# runs of a name where there are more than one. Returns {status lines};
+# the page is written only when every log was read.
+proc tumble::pins::summarise {pairs runs out run {rounds {}}} {
     set logs [dict create]
     set problems {}
     foreach name [lsort -unique [concat {*}$pairs]] {
-        if {[catch {read_log [file join $runs $name pin_access.log]} log]} {
+        set count [expr {[dict exists $rounds $name] ? [dict get $rounds $name] : 1}]
+        set found {}
+        for {set round 1} {$round <= $count} {incr round} {
+            set path [log_path $runs $name $round]
+            if {[catch {read_log $path} log]} {
+                lappend problems $log
+            } elseif {[dict get $log cell] ne $name} {
+                lappend problems "pins: $path: the log is of [dict get $log cell], not $name"
+            } else {
+                lappend found $log
+            }
+        }
+        if {[llength $found] != $count} {
+            continue
+        }
+        if {[catch {combine $found} log]} {
             lappend problems $log
-        } elseif {[dict get $log cell] ne $name} {
-            lappend problems "pins: [file join $runs $name pin_access.log]: the log is of\
-                [dict get $log cell], not $name"
         } else {
             dict set logs $name $log
         }
@@ -450,13 +496,24 @@ proc tumble::pins::job_count {} {
 }
 
 # Jobs are dicts of name, lefs and folder, each one OpenROAD run with
-# its log in its folder. Runs end only on their own. Returns a dict of
-# name and wall seconds, and raises the runs that exited with an error.
+# its log in its folder (pin_access.log unless log names another) and a
+# label (the name unless given). Runs end only on their own. Returns a
+# dict of label and wall seconds, and raises the runs that exited with
+# an error.
 proc tumble::pins::run_pool {jobs count} {
     variable pool
     variable root
     array unset pool
-    set pool(queue)   $jobs
+    set pool(queue) {}
+    foreach job $jobs {
+        if {![dict exists $job log]} {
+            dict set job log [file join [dict get $job folder] pin_access.log]
+        }
+        if {![dict exists $job label]} {
+            dict set job label [dict get $job name]
+        }
+        lappend pool(queue) $job
+    }
     set pool(running) 0
     set pool(done)    0
     set pool(total)   [llength $jobs]
@@ -486,7 +543,7 @@ proc tumble::pins::start_next {} {
         if {![catch {launch $job} message]} {
             return
         }
-        lappend pool(failed) "pins: [dict get $job name]: openroad could not start: $message"
+        lappend pool(failed) "pins: [dict get $job label]: openroad could not start: $message"
         incr pool(done)
     }
 }
@@ -495,10 +552,10 @@ proc tumble::pins::launch {job} {
     variable pool
     set name [dict get $job name]
     set folder [dict get $job folder]
-    file delete -force $folder
     file mkdir $folder
+    file delete [dict get $job log]
 
-    set log [open [file join $folder pin_access.log] w]
+    set log [open [dict get $job log] w]
     set ::env(TUMBLE_PIN_CELL) $name
     set ::env(TUMBLE_PIN_LEFS) [dict get $job lefs]
     set here [pwd]
@@ -510,6 +567,7 @@ proc tumble::pins::launch {job} {
         error $channel
     }
     fconfigure $channel -blocking 0
+    set name [dict get $job label]
     set pool(log,$name) $log
     set pool(start,$name) [clock milliseconds]
     incr pool(running)
@@ -518,7 +576,7 @@ proc tumble::pins::launch {job} {
 
 proc tumble::pins::collect {channel job} {
     variable pool
-    set name [dict get $job name]
+    set name [dict get $job label]
     puts -nonewline $pool(log,$name) [read $channel]
     if {![eof $channel]} return
 
@@ -530,7 +588,7 @@ proc tumble::pins::collect {channel job} {
     incr pool(running) -1
     if {$status} {
         lappend pool(failed) "pins: $name: openroad exited with an error\
-            ([file join [dict get $job folder] pin_access.log]): $message"
+            ([dict get $job log]): $message"
     }
     incr pool(done)
     start_next
@@ -566,9 +624,13 @@ proc tumble::pins::run_name {jobs} {
                 commit $commit cores $cores jobs $jobs]
 }
 
-proc tumble::pins::report {cells} {
+proc tumble::pins::report {cells {abstracts ""}} {
     variable root
     variable flip_flop_reference
+    variable logic_rounds
+    if {$abstracts eq ""} {
+        set abstracts [file join $root build cells]
+    }
     lappend ::auto_path [file join $root tcl]
     package require tumble
 
@@ -587,7 +649,7 @@ proc tumble::pins::report {cells} {
     set runs [dict create]
     foreach cell $cells {
         set reference [reference $cell]
-        set lef [file join $root build cells $cell.lef]
+        set lef [file normalize [file join $abstracts $cell.lef]]
         if {![file readable $lef]} {
             error "pins: no abstract $lef; run make cells first"
         }
@@ -598,17 +660,30 @@ proc tumble::pins::report {cells} {
         dict set runs $reference {}
     }
 
-    # The flip-flops start first, so the short runs fill the cores at the end.
+    # The flip-flops start first, so the short runs fill the cores at the
+    # end. The others and their reference run several times.
     set jobs {}
+    set rounds [dict create]
+    set folder [file join $root build pins]
     foreach heavy {1 0} {
         dict for {name lefs} $runs {
             set flip_flop [expr {$name eq $flip_flop_reference || ([dict exists $pairs $name]
                                  && [dict get $pairs $name] eq $flip_flop_reference)}]
-            if {$flip_flop == $heavy} {
+            if {$flip_flop != $heavy} {
+                continue
+            }
+            set count [expr {$flip_flop ? 1 : $logic_rounds}]
+            dict set rounds $name $count
+            for {set round 1} {$round <= $count} {incr round} {
                 lappend jobs [dict create name $name lefs $lefs \
-                                  folder [file join $root build pins $name]]
+                                  folder [file join $folder $name] \
+                                  log [log_path $folder $name $round] \
+                                  label [expr {$round == 1 ? $name : "$name#$round"}]]
             }
         }
+    }
+    foreach name [dict keys $runs] {
+        file delete -force [file join $folder $name]
     }
 
     # Runs
@@ -626,20 +701,20 @@ proc tumble::pins::report {cells} {
     # Times, table and bench lines
     set lines {}
     foreach job $jobs {
-        set name [dict get $job name]
-        if {![dict exists $seconds $name]} {
+        set label [dict get $job label]
+        if {![dict exists $seconds $label]} {
             continue
         }
         set cpu "unknown"
         catch {
-            set log [read_log [file join $root build pins $name pin_access.log]]
+            set log [read_log [dict get $job log]]
             set cpu "[dict get $log cpu] s"
         }
-        lappend lines [format "pins: run %-16s wall %6.1f s  cpu %s" \
-                           $name [dict get $seconds $name] $cpu]
+        lappend lines [format "pins: run %-18s wall %6.1f s  cpu %s" \
+                           $label [dict get $seconds $label] $cpu]
     }
-    lassign [summarise $pairs [file join $root build pins] \
-                 [file join $root build doc pin_access.rst] $run] verdict more
+    lassign [summarise $pairs $folder [file join $root build doc pin_access.rst] \
+                 $run $rounds] verdict more
     lappend lines {*}$more {*}$problems
     lappend lines [format "pins: %d runs, %d at once on %s cores, wall %.1f s" \
                        [dict size $seconds] $count [dict get $run cores] $wall]
@@ -651,12 +726,24 @@ proc tumble::pins::report {cells} {
 #-----------------------------------------------------------------------
 
 proc tumble::pins::main {argv} {
-    foreach word $argv {
-        if {[string match -* $word]} {
-            error "pins: unknown option $word; usage: pin_report.tcl ?CELL ...?"
+    set usage "usage: pin_report.tcl ?-lefs FOLDER? ?CELL ...?"
+    set abstracts ""
+    set cells {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        if {$word eq "-lefs"} {
+            incr i
+            if {$i >= [llength $argv]} {
+                error "pins: option -lefs has no folder; $usage"
+            }
+            set abstracts [lindex $argv $i]
+        } elseif {[string match -* $word]} {
+            error "pins: unknown option $word; $usage"
+        } else {
+            lappend cells $word
         }
     }
-    lassign [report $argv] status lines
+    lassign [report $cells $abstracts] status lines
     puts [join $lines \n]
     return $status
 }

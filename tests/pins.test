@@ -188,6 +188,67 @@ test pins-25 {a log of another cell fails} -body {
     list $status [lindex $lines end-1]
 } -match glob -result {1 {pins: */swapped/runs/case_at/pin_access.log: the log is of case_short, not case_at}}
 
+# A copy of a case log with its CPU time and one count changed
+proc timed_log {path name seconds {count 3}} {
+    set text [read_text [file join $::cases pin_$name.log]]
+    regsub {cpu \d+\.\d\d\n} $text "cpu $seconds\n" text
+    regsub {placement 5 pin A points 3} $text "placement 5 pin A points $count" text
+    file mkdir [file dirname $path]
+    write_text $path $text
+    return $path
+}
+
+test pins-32 {median CPU time of three runs, in either order} -body {
+    set median {}
+    foreach order {{5.00 7.00 9.00} {9.00 5.00 7.00} {7.00 9.00 5.00}} {
+        set logs {}
+        set round 0
+        foreach seconds $order {
+            lappend logs [tumble::pins::read_log \
+                              [timed_log [file join $folder median [incr round].log] at $seconds]]
+        }
+        lappend median [dict get [tumble::pins::combine $logs] cpu]
+    }
+    set median
+} -result {7.00 7.00 7.00}
+
+test pins-33 {runs whose counts differ cannot be combined} -body {
+    tumble::pins::combine [list \
+        [tumble::pins::read_log [timed_log [file join $folder differ 1.log] at 7.00]] \
+        [tumble::pins::read_log [timed_log [file join $folder differ 2.log] at 7.00 4]]]
+} -returnCodes error -result {pins: case_at: runs differ in counts}
+
+test pins-34 {the median of the rounds is judged, just past and at the limit} -body {
+    set result {}
+    foreach {name times} {past {7.00 14.01 15.00} at {7.00 14.00 15.00}} {
+        set runs [file join $folder rounds_$name runs]
+        file delete -force $runs
+        set round 0
+        foreach seconds $times {
+            timed_log [tumble::pins::log_path $runs case_at [incr round]] at $seconds
+        }
+        set round 0
+        foreach seconds {7.00 6.00 8.00} {
+            timed_log [tumble::pins::log_path $runs case_reference [incr round]] reference $seconds
+        }
+        lassign [tumble::pins::summarise {case_at case_reference} $runs \
+                     [file join $folder rounds_$name pin_access.rst] $run \
+                     {case_at 3 case_reference 3}] status lines
+        lappend result $status [lsearch -inline -glob $lines *time_ratio*]
+    }
+    set result
+} -result {1 {case_at_time_ratio = 2.01} 0 {case_at_time_ratio = 2.00}}
+
+test pins-35 {a missing round fails the summary} -body {
+    set runs [file join $folder rounds_missing runs]
+    file delete -force $runs
+    timed_log [tumble::pins::log_path $runs case_at 1] at 7.00
+    timed_log [tumble::pins::log_path $runs case_reference 1] reference 7.00
+    lassign [tumble::pins::summarise {case_at case_reference} $runs \
+                 [file join $folder rounds_missing pin_access.rst] $run {case_at 2}] status lines
+    list $status [lindex $lines end-1]
+} -match glob -result {1 {pins: */rounds_missing/runs/case_at/pin_access.2.log: no such log}}
+
 test pins-26 {flip-flops take sg13g2_dfrbp_1, other cells sg13g2_nand2_1} -body {
     lmap cell {tumble_maj3_1 tumble_tfilt_d1 tumble_tdff_1 tumble_tdfr_1} {
         tumble::pins::reference $cell
