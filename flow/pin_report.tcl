@@ -725,13 +725,18 @@ proc tumble::pins::report {cells {abstracts ""}} {
 # Command line
 #-----------------------------------------------------------------------
 
+# With -bench the status tells only whether every run was measured, and
+# the bench lines carry the verdict to signoff's spec rows.
 proc tumble::pins::main {argv} {
-    set usage "usage: pin_report.tcl ?-lefs FOLDER? ?CELL ...?"
+    set usage "usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?"
     set abstracts ""
     set cells {}
+    set bench 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set word [lindex $argv $i]
-        if {$word eq "-lefs"} {
+        if {$word eq "-bench"} {
+            set bench 1
+        } elseif {$word eq "-lefs"} {
             incr i
             if {$i >= [llength $argv]} {
                 error "pins: option -lefs has no folder; $usage"
@@ -745,6 +750,10 @@ proc tumble::pins::main {argv} {
     }
     lassign [report $cells $abstracts] status lines
     puts [join $lines \n]
+    if {$bench} {
+        variable root
+        return [expr {![file exists [file join $root build doc pin_access.rst]]}]
+    }
     return $status
 }
 

@@ -299,4 +299,12 @@ test pins-31 {a run that cannot start fails and the pool ends} -setup {
     set env(PATH) $path
 } -returnCodes error -match glob -result {pins: sg13g2_nand2_1: openroad could not start: couldn't execute "openroad"*}
 
+test pins-36 {an unknown option fails} -body {
+    tumble::pins::main {-fast}
+} -returnCodes error -result {pins: unknown option -fast; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?}
+
+test pins-37 {-lefs without a folder fails} -body {
+    tumble::pins::main {tumble_maj3_1 -lefs}
+} -returnCodes error -result {pins: option -lefs has no folder; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?}
+
 cleanupTests
