@@ -116,12 +116,17 @@ namespace eval tumble::tdff {
     # Via1 over the p contact of an output node
     variable via_p    2.70
 
-    # Metal2 lanes, over the n row and D over the p row. Cell Metal2
-    # stays within y 0.355 to 3.425 um, clear of the Metal2 pads that the
-    # platform's rail via stacks place at rail centre +-0.145 um, so CLK
-    # crosses copy b and the voter on Metal3 at the level of its track.
+    # Metal3 lanes across the copies, over the n row and D over the p
+    # row; CLK runs on Metal3 at level 4. Cell Metal2 and Metal3 stay
+    # within y 0.355 to 3.425 um, clear of the pads that the platform's
+    # rail via stacks place at rail centre +-0.145 um.
     variable lane     {0.515 0.715}
     variable lane_d   {3.055 3.255}
+
+    # Pin bay at the left edge, three sites, with the Metal1 strips of D
+    # and CLK
+    variable bay      1.44
+    variable strips   {0.33 0.93}
 
     # Poly crossing of a clock pair, and the voter's pin row
     variable crossing 1.60
@@ -169,6 +174,17 @@ proc tumble::tdff::metal2 {x y1 y2} {
         [expr {$x + 0.10}] [expr {max($y1, $y2)}]
 }
 
+# Via1 and Via2 stacked on a pin strip, the Metal2 pad from below to
+# above the stack's centre and as wide as its least area (M2.d) needs
+proc tumble::tdff::pin_stack {x y below above} {
+    set half_width [expr {max(0.10, 0.144 / ($above - $below) / 2.0)}]
+    set half_width [expr {ceil($half_width * 200.0 - 1e-6) / 200.0}]
+    via $x $y tall
+    paint metal2 [expr {$x - $half_width}] [expr {$y + $below}] \
+        [expr {$x + $half_width}] [expr {$y + $above}]
+    via2 $x $y
+}
+
 # Via1 and Via2 stacked on the CLK track. The Metal2 pad is grown
 # down the rail strap column to the least Metal2 area (M2.d).
 proc tumble::tdff::clock_drop {x y} {
@@ -178,8 +194,16 @@ proc tumble::tdff::clock_drop {x y} {
 }
 
 proc tumble::tdff::lane_wire {x1 x2 range} {
-    paint metal2 [expr {min($x1, $x2) - 0.10}] [lindex $range 0] \
-        [expr {max($x1, $x2) + 0.10}] [lindex $range 1]
+    paint metal3 [expr {min($x1, $x2) - 0.145}] [lindex $range 0] \
+        [expr {max($x1, $x2) + 0.145}] [lindex $range 1]
+}
+
+# Drop from a Metal3 lane: Via2 at the lane's middle and Metal2 from
+# there to level y
+proc tumble::tdff::lane_drop {x range y} {
+    set middle [middle $range]
+    metal2 $x [expr {min($y, $middle - 0.145)}] [expr {max($y, $middle + 0.145)}]
+    via2 $x $middle
 }
 
 proc tumble::tdff::poly {x y1 y2} {
@@ -412,7 +436,7 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
             paint metal1 [expr {$gate($i) - 0.20}] [expr {$pin_row - 0.115}] \
                 [expr {$gate($i) + 0.20}] [expr {$pin_row + 0.115}]
             via $gate($i) $pin_row
-            metal2 $gate($i) [lindex $lane 0] $pin_row
+            lane_drop $gate($i) $lane $pin_row
         } else {
             track $from $gate($i) $pin_row
         }
@@ -455,7 +479,7 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
         [expr {$x_y + 0.145}] [lindex $track_p 1]
     via $x_y [middle $track_n]
     via $x_y [middle $track_p]
-    metal2 $x_y [lindex $lane 0] [expr {[middle $track_p] + 0.145}]
+    lane_drop $x_y $lane [expr {[middle $track_p] + 0.145}]
     net vote_y metal1 $node(4) [middle $track_n]
     return $x_y
 }
@@ -488,7 +512,7 @@ proc tumble::tdff::output_stage {width x_y} {
     paint metal1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.15}] \
         [expr {$contact_x + 0.20}] [expr {$contact_y + 0.12}]
     via $contact_x $contact_y
-    metal2 $contact_x [lindex $lane 0] $contact_y
+    lane_drop $contact_x $lane $contact_y
     lane_wire $x_y $contact_x $lane
 
     pin Q output signal [expr {$x_out - 0.13}] [expr {[lindex $out_n 0] + 0.07}] \
@@ -496,30 +520,33 @@ proc tumble::tdff::output_stage {width x_y} {
     return $g_out
 }
 
-# Blocks, left to right: copy c mirrored, copy b, the mirror gate, copy
-# a mirrored, and the output inverter with Q at the right edge. A copy
-# in half pitches from its clkn node (|| is a diffusion break):
+# Blocks, left to right: the pin bay, copy c mirrored, copy b, the
+# mirror gate, copy a mirrored, and the output inverter with Q at the
+# right edge. A copy in half pitches from its clkn node (|| is a
+# diffusion break):
 #   clkn | CLK | VDD | D | mm | clkM | m | clkK | km | mb | VDD | m | mb ||
 #   clkp | clkn | VDD | m | sm | clkS | s | clkT | sk | sb | VDD | s | sb
 # The clock gates beside m and s are split in the gap and crossed in
 # poly. Gap levels: 1 mb, sb and the clkp jumpers, 2 clkn, 3 m, s and
-# D, 4 clkp and CLK. Metal2 lanes: s_c and vote_y over the n row, D over
-# the p row. CLK crosses on Metal3.
+# D, 4 clkp and CLK. Metal3 lanes: s_c and vote_y over the n row, CLK
+# on level 4 and D over the p row.
 proc tumble::tdff::layout {drive} {
     variable levels
     variable lane
     variable lane_d
     variable pin_row
     variable half
+    variable bay
+    variable strips
 
-    set width [sites 56]
+    set width [sites 59]
     lassign $levels level1 level2 level3 level4
 
     # Voter inputs: the slave node on A, B and C of the mirror gate
     set inputs {s_a s_b s_c}
 
     # Copies c and b, and the voter
-    set origin_c [expr {0.29 + [position 26]}]
+    set origin_c [expr {$bay + 0.29 + [position 26]}]
     set origin_b [expr {$origin_c + 2 * $half}]
     set origin_v [expr {$origin_b + [position 26] + 2 * $half}]
     set step_b   [expr {$origin_v - 0.30}]
@@ -543,35 +570,42 @@ proc tumble::tdff::layout {drive} {
     track $step_a $column(a,25) $pin_row
 
     # Net s_c into the voter on the lane
-    metal2 $column(c,s) [lindex $lane 0] $level1
+    lane_drop $column(c,s) $lane $level1
     lane_wire $column(c,s) [expr {$origin_v + 2.5 * 0.51}] $lane
 
-    # D comes down from the lane over the p row, as s_c and vote_y hold
-    # the lane over the n row, and CLK from Metal3. Copies c and b share
-    # both where they meet.
+    # D and CLK down from their lanes. Copies c and b share both where
+    # they meet.
     track $column(c,4) $column(b,4) $level3
+    paint metal1 [expr {$column(c,4) - 0.145}] [expr {$level3 - 0.145}] \
+        [expr {$column(c,4) + 0.145}] [expr {$level3 + 0.145}]
     via $column(b,4) $level3
-    metal2 $column(b,4) $level3 [lindex $lane_d 1]
+    lane_drop $column(b,4) $lane_d $level3
     track $column(c,2) $column(b,2) $level4
+    paint metal1 [expr {$column(b,2) - 0.165}] [expr {$level4 - 0.12}] \
+        [expr {$column(b,2) + 0.165}] [expr {$level4 + 0.16}]
     clock_drop $column(c,2) $level4
     track $column(a,3) $column(a,4) $level3
     via $column(a,4) $level3
-    metal2 $column(a,4) $level3 [lindex $lane_d 1]
+    lane_drop $column(a,4) $lane_d $level3
     track $column(a,1) $column(a,2) $level4
     clock_drop $column(a,2) $level4
-    lane_wire $column(b,4) $column(a,4) $lane_d
-    paint metal3 $column(c,2) [expr {$level4 - 0.10}] $column(a,2) [expr {$level4 + 0.10}]
 
     set g_out [output_stage $width $x_y]
 
-    # Pins
-    pin D input signal [expr {$column(c,4) - 0.145}] [expr {$level3 - 0.145}] \
-        [expr {$column(c,4) + 0.145}] [expr {$level3 + 0.145}]
-    pin CLK input signal [expr {$column(b,2) - 0.165}] [expr {$level4 - 0.12}] \
-        [expr {$column(b,2) + 0.165}] [expr {$level4 + 0.16}]
+    # Pins in the bay, each on a Metal1 strip below its own stack. The
+    # Metal2 pad of D is square and that of CLK runs up, so the router
+    # lands on the strips below them.
+    lassign $strips strip_d strip_clk
+    lane_wire $strip_d $column(a,4) $lane_d
+    lane_wire $strip_clk $column(a,2) [list [expr {$level4 - 0.10}] [expr {$level4 + 0.10}]]
+    set y_d [middle $lane_d]
+    pin_stack $strip_d $y_d -0.19 0.19
+    pin D input signal [expr {$strip_d - 0.13}] 1.60 [expr {$strip_d + 0.13}] [expr {$y_d + 0.145}]
+    pin_stack $strip_clk $level4 -0.145 0.575
+    pin CLK input signal [expr {$strip_clk - 0.13}] 0.50 [expr {$strip_clk + 0.13}] \
+        [expr {$level4 + 0.145}]
 
-    # pSD band at both sides
-    side_band 0.14 [expr {$column(c,25) - 0.135}]
+    # pSD band at the right side; copy c lies past the bay
     side_band [expr {$g_out + 0.135}] [expr {$width - 0.14}]
 
     frame $width

@@ -98,11 +98,6 @@ namespace eval tumble::tdfr {
     variable riser_shift 0.05
 }
 
-# Vertical Metal1 strip of a pin
-proc tumble::tdfr::strip {x y1 y2} {
-    paint metal1 [expr {$x - 0.105}] $y1 [expr {$x + 0.105}] $y2
-}
-
 proc tumble::tdfr::position {k} {
     variable steps
     variable ::tumble::tdff::half
@@ -344,7 +339,7 @@ proc tumble::tdfr::flipflop {copy origin direction} {
 
     # D from the lane over the p row, down to level 1
     via $x(20) $level1
-    metal2 $x(20) [expr {$level1 - 0.145}] [lindex $lane_d 1]
+    lane_drop $x(20) $lane_d [expr {$level1 - 0.145}]
     track $x(19) $x(20) $level1
 
     # RN down from its Metal3 lane to both reset gates, the keeper's pad
@@ -367,8 +362,8 @@ proc tumble::tdfr::flipflop {copy origin direction} {
 #   clkp | clkn | VDD | D | mm | clkM | m | clkK | k | mb | kr/VDD | RN | VSS/k | m/- | mb | -/m | -/VDD
 # Copies c and b share the VDD node at their master ends. Gap levels: 1
 # sb, mb, CLK, D and the clkp jumpers, 2 RN and clkn, 3 s and m, 4 clkp
-# and node k. Metal2 lanes: s_c and vote_y over the n row, D over the p
-# row. CLK and RN cross on Metal3.
+# and node k. Metal3 lanes: s_c and vote_y over the n row, RN on
+# level 2, CLK on level 4 and D over the p row.
 proc tumble::tdfr::layout {drive} {
     variable ::tumble::tdff::levels
     variable ::tumble::tdff::lane
@@ -401,7 +396,7 @@ proc tumble::tdfr::layout {drive} {
     }
 
     # Net s_c into the voter on the lane
-    metal2 $column(c,8) [lindex $lane 0] $level1
+    lane_drop $column(c,8) $lane $level1
     lane_wire $column(c,8) [expr {$origin_v + 2.5 * 0.51}] $lane
 
     # D, CLK and RN across the copies
@@ -414,25 +409,18 @@ proc tumble::tdfr::layout {drive} {
 
     set g_out [output_stage $width $x_y]
 
-    # Pins in the bay at the left edge, each on a Metal1 strip that comes
-    # down from its lane. The drops into the copies leave the router no
-    # way down to Metal1 there, and the strips reach below their own
-    # Metal2 pads, where the router can land.
-    via $strip_d [middle $lane_d]
-    strip $strip_d 2.20 [expr {[middle $lane_d] + 0.105}]
-    pin D input signal [expr {$strip_d - 0.105}] 2.20 [expr {$strip_d + 0.105}] 2.90
-
-    via $strip_clk $level4 tall
-    metal2 $strip_clk [expr {$level4 - 0.575}] [expr {$level4 + 0.145}]
-    via2 $strip_clk $level4
-    strip $strip_clk 1.20 [expr {$level4 + 0.105}]
-    pin CLK input signal [expr {$strip_clk - 0.105}] 1.20 [expr {$strip_clk + 0.105}] 1.55
-
-    via $strip_rn $reset_lane tall
-    metal2 $strip_rn [expr {$reset_lane - 0.145}] [expr {$reset_lane + 0.575}]
-    via2 $strip_rn $reset_lane
-    strip $strip_rn 0.60 [expr {$reset_lane + 0.105}]
-    pin RN input signal [expr {$strip_rn - 0.105}] 0.60 [expr {$strip_rn + 0.105}] 1.10
+    # Pins in the bay at the left edge, each on a Metal1 strip below its
+    # own stack. The Metal2 pad of D is square and those of CLK and RN
+    # run up, so the router lands on the strips below them.
+    pin_stack $strip_d [middle $lane_d] -0.19 0.19
+    pin D input signal [expr {$strip_d - 0.105}] 1.70 [expr {$strip_d + 0.105}] \
+        [expr {[middle $lane_d] + 0.145}]
+    pin_stack $strip_clk $level4 -0.145 0.43
+    pin CLK input signal [expr {$strip_clk - 0.105}] 1.00 [expr {$strip_clk + 0.105}] \
+        [expr {$level4 + 0.145}]
+    pin_stack $strip_rn $reset_lane -0.145 0.575
+    pin RN input signal [expr {$strip_rn - 0.105}] 0.45 [expr {$strip_rn + 0.105}] \
+        [expr {$reset_lane + 0.145}]
 
     # pSD band at the right side; copy c lies past the bay
     side_band [expr {$g_out + 0.135}] [expr {$width - 0.14}]
