@@ -593,13 +593,13 @@ proc tumble::tdff::layout {drive} {
     set g_out [output_stage $width $x_y]
 
     # Pins in the bay, each on a Metal1 strip below its own stack. The
-    # Metal2 pad of D is square and that of CLK runs up, so the router
-    # lands on the strips below them.
+    # Metal2 pad of D runs down only as far as its least area needs and
+    # that of CLK runs up, so the router lands on the strips below them.
     lassign $strips strip_d strip_clk
     lane_wire $strip_d $column(a,4) $lane_d
     lane_wire $strip_clk $column(a,2) [list [expr {$level4 - 0.10}] [expr {$level4 + 0.10}]]
     set y_d [middle $lane_d]
-    pin_stack $strip_d $y_d -0.19 0.19
+    pin_stack $strip_d $y_d -0.415 0.145
     pin D input signal [expr {$strip_d - 0.13}] 1.60 [expr {$strip_d + 0.13}] [expr {$y_d + 0.145}]
     pin_stack $strip_clk $level4 -0.145 0.575
     pin CLK input signal [expr {$strip_clk - 0.13}] 0.50 [expr {$strip_clk + 0.13}] \

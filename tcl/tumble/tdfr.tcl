@@ -410,9 +410,10 @@ proc tumble::tdfr::layout {drive} {
     set g_out [output_stage $width $x_y]
 
     # Pins in the bay at the left edge, each on a Metal1 strip below its
-    # own stack. The Metal2 pad of D is square and those of CLK and RN
-    # run up, so the router lands on the strips below them.
-    pin_stack $strip_d [middle $lane_d] -0.19 0.19
+    # own stack. The Metal2 pad of D runs down only as far as its least
+    # area needs and those of CLK and RN run up, so the router lands on
+    # the strips below them.
+    pin_stack $strip_d [middle $lane_d] -0.415 0.145
     pin D input signal [expr {$strip_d - 0.105}] 1.70 [expr {$strip_d + 0.105}] \
         [expr {[middle $lane_d] + 0.145}]
     pin_stack $strip_clk $level4 -0.145 0.43
