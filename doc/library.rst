@@ -803,6 +803,94 @@ that user flows can source after linking. After routing, each instance's cell
 type in the routed netlist is compared with the source netlist
 (flow/compare_cells.tcl).
 
+10.1 Abstracts
+--------------
+
+Magic's ``lef write`` gives each pin only the area of its label, writes the
+rest of the pin's own Metal1 as OBS that touches it, and adds OBS on GatPoly,
+which the platform never routes. The router reads such OBS as another net's
+metal and checks every GatPoly rectangle at every candidate access point. The
+abstract of each cell is therefore written again from its GDS in KLayout
+(tcl/tumble/abstract.py), with the pin properties and antenna areas that
+Magic gives. The rules below hold for every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - Pin shape
+     - The whole Metal1 shape that carries the pin's label, rails with their
+       straps included
+   * - Metal1 of a pin's net elsewhere
+     - OBS, where it is joined to the pin only through vias and upper metal
+   * - OBS layers
+     - Metal1, Metal2 and Metal3 only
+   * - OBS merging, Metal1
+     - Gaps under 1.20 um filled, except within 0.40 um of a signal pin and
+       0.18 um of a rail pin
+   * - OBS merging, Metal2 and Metal3
+     - Gaps under 0.62 um (a wire and its two spacings) filled, except within
+       0.40 um of a signal pin
+
+An input of a flip-flop reaches its three copies through Metal2 and Metal3
+lanes. In one run on tdfr_1 with the Metal1 of every copy in the pin, pin
+access had not ended after five minutes, against 43 s with the Metal1 shape
+in the bay alone, so those shapes are OBS.
+
+10.2 Pin access
+---------------
+
+A cell routes in a user's block only where the router can reach its pins on
+the platform's own tracks, which miss the site grid: the 0.42 um Metal2 track
+pitch and the 0.48 um site meet again after 7 sites. ``make pins`` and
+signoff's pin_access bench (flow/pin_report.tcl) place each row cell at the 7
+site offsets in rows R0 and MX, run OpenROAD's pin access in one thread on the
+platform's make_tracks.tcl, and count the access points of every pin at its
+worst placement and the CPU time per instance. The flip-flops are measured
+against sg13g2_dfrbp_1 and the other cells against sg13g2_nand2_1. A cell
+must have no pin with fewer access points than the worst pin of its reference,
+and at most twice its CPU time per instance; each of the eight figures is a
+spec row of the sign-off.
+
+The table below gives the abstracts of main e38b589 (Magic's abstracts, with
+the layouts of that commit), measured by ``tclsh flow/pin_report.tcl -lefs``
+on 2026-12-21 at de0a7f0, 4 runs at once on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fewest points (pin)
+     - Reference, fewest points
+     - CPU per instance
+     - Reference CPU per instance
+     - Ratio
+   * - tumble_maj3_1
+     - 5 (X)
+     - sg13g2_nand2_1, 3
+     - 6.979 s
+     - 0.283 s
+     - 24.68
+   * - tumble_tfilt_d1
+     - 3 (A, X)
+     - sg13g2_nand2_1, 3
+     - 0.314 s
+     - 0.283 s
+     - 1.12
+   * - tumble_tdff_1
+     - 3 (Q)
+     - sg13g2_dfrbp_1, 3
+     - 61.531 s
+     - 3.446 s
+     - 17.86
+   * - tumble_tdfr_1
+     - 3 (Q, D, RN)
+     - sg13g2_dfrbp_1, 3
+     - 48.399 s
+     - 3.446 s
+     - 14.05
+
 11 Single-event hardening
 =========================
 
