@@ -364,21 +364,32 @@ on s_a, s_b and s_c to vote_y, and the output inverter drives Q. The cell has
 5.3 Layout
 ----------
 
-The cell is 56 sites wide (26.88 um). From the left it holds copy c mirrored,
-copy b, the mirror gate, copy a mirrored, and the output inverter with Q on
-its outer column. Copies c and b meet at their clock ends and share the D and
-CLK pins there. Inside a copy every output node runs from its n contact to
-its p contact on a Metal2 column, so only two Metal2 lanes can cross a copy:
-one over the n row, which carries s_c to the voter and vote_y to the output
-inverter, and one over the p row, which carries D to copy a.
+The cell is 59 sites wide (28.32 um). From the left it holds a pin bay of
+three sites, copy c mirrored, copy b, the mirror gate, copy a mirrored, and
+the output inverter with Q on its outer column. Copies c and b meet at their
+clock ends. Inside a copy every output node runs from its n contact to its p
+contact on a short Metal2 column. The nets that cross the copies run on
+Metal3, the platform's horizontal layer: s_c to the voter and vote_y to the
+output inverter over the n row, CLK at the height of the clock track, and D
+over the p row. Each drops to its gates through Via2 and a Metal2 column, and
+no cell Metal2 runs across the cell, so vertical Metal2 routes can pass over
+it. The Metal3 lanes depart from the plan's inner wiring of GatPoly, Metal1
+and Metal2.
 
-Cell Metal2 stays between y = 0.355 and 3.425 um. The platform's power grid
-places Metal2 pads of its rail via stacks at each rail centre +-0.145 um
-wherever a TopMetal1 stripe crosses a row, and a cell lane nearer than
-0.21 um to them shorts in a routed block. CLK therefore crosses copy b and
-the voter to copy a on Metal3, at the height of the clock track. This departs
-from the plan's inner wiring of GatPoly, Metal1 and Metal2. Metal2 and Metal3
-are covered by OBS in the LEF. Every inner node carries a label with its
+Cell Metal2 and Metal3 stay between y = 0.355 and 3.425 um. The platform's
+power grid places Metal2 pads of its rail via stacks at each rail centre
++-0.145 um wherever a TopMetal1 stripe crosses a row, and a cell shape nearer
+than 0.21 um to them shorts in a routed block.
+
+The bay takes D and CLK down from their lanes to vertical Metal1 strips
+0.26 um wide, D at x = 0.33 um from y = 1.60 to 3.30 um and CLK at
+x = 0.93 um from y = 0.50 to 2.48 um. Each lane lands through a Via1 and Via2
+stack at the top of its strip, and the Metal2 pad of the stack runs away from
+the strip's lower part, which the router reaches with no cell Metal2 above
+it. The lanes take horizontal Metal3 tracks over the cell: of about seven
+between the rails, one or two stay free for routes across the cell,
+depending on the row's offset against the track grid (counted from the
+geometry, not by a router). Every inner node carries a label with its
 schematic name.
 
 5.4 Figures
@@ -490,21 +501,26 @@ keepers (0.30 um nMOS, 0.45 um pMOS). The cell has 96 transistors.
 ----------
 
 The cell is 68 sites wide (32.64 um). From the left it holds a bay of three
-sites for the input pins, copy c, copy b mirrored, the mirror gate, copy a
-and the output inverter. The parallel pMOS
-of the clocked NAND needs a node of its own, so the copy is ordered afresh
-from tdff_1: slave NAND, slave keeper, slave, clock inverters, master and
-master keeper, with the clock nets confined to the middle of the copy. The
-master's output inverter is split, its nMOS past the keeper and its pMOS past
-node mb, with the gates joined in poly. Copies c and b share the VDD node at
-their master ends. Cell Metal2 stays between y = 0.515 and 3.255 um, as for
-tdff_1 (section 5.3), and CLK and RN cross the copies on Metal3 lanes of
-their own. The Metal2 of the drop into each copy leaves the router no way
-down to a Metal1 pin beside it (the first routed block stopped with no
-access point for CLK, and then for D). The bay therefore takes each lane
-down to a Metal1 strip, and the pin is the part of the strip that lies
-clear of the Metal2 above it. Every inner node carries a label with its
-schematic name.
+sites for the input pins, copy c, copy b mirrored, the mirror gate of tdff_1,
+copy a and the output inverter. The parallel pMOS of the clocked NAND needs a
+node of its own, so the copy is ordered afresh from tdff_1: slave NAND, slave
+keeper, slave, clock inverters, master and master keeper, with the clock nets
+confined to the middle of the copy. The master's output inverter is split,
+its nMOS past the keeper and its pMOS past node mb, with the gates joined in
+poly. Copies c and b share the VDD node at their master ends.
+
+As in tdff_1 (section 5.3), D, CLK, s_c and vote_y cross the copies on
+Metal3 lanes, and RN has a Metal3 lane of its own below the clock track. Cell
+Metal2 lies between y = 0.47 and 3.30 um and Metal3 between y = 0.515 and
+3.255 um. The bay takes each lane down to a vertical Metal1 strip 0.21 um
+wide on a 0.48 um pitch: D at x = 0.30 um from y = 1.70 to 3.30 um, CLK at
+x = 0.78 um from 1.00 to 2.48 um and RN at x = 1.26 um from 0.45 to 1.67 um,
+each with its via stack at one end and the stack's Metal2 pad running away
+from the rest of the strip. The five lanes
+leave at most one horizontal Metal3 track over the cell free between the
+rails, and none at some row offsets (counted from the geometry), so routes
+across a row of tdfr_1 cells go up to Metal5. Every inner node carries a
+label with its schematic name.
 
 6.4 Figures
 -----------
