@@ -9,9 +9,10 @@ namespace eval tumble::maj3 {
     variable output_n 0.74
     variable output_p 1.12
 
-    # Mirror gate
-    variable mirror_n 0.48
-    variable mirror_p 0.70
+    # Mirror gate, narrowed from 0.48 and 0.70 um so that the gap between
+    # the rows holds a track level on either side of the input pins
+    variable mirror_n 0.32
+    variable mirror_p 0.46
     variable length   0.13
 }
 
@@ -54,7 +55,8 @@ proc tumble::maj3::circuit {drive} {
 #   mirror gate       rails 1.48 | B | n_stack 1.99 | A | y 2.50 | C |
 #                     n_pair 3.01 | B | rails 3.52 | A | n_pair 4.03
 # A is joined in poly above the p row, B below the n row.
-# Tracks in the gap: y and n_pair at 1.30, pins at 1.64, y and p_pair at 2.10.
+# Gap, bottom to top: tracks of y and n_pair, pins B, C and A on the
+# first, third and fifth gates, tracks of y and p_pair.
 proc tumble::maj3::layout {drive} {
     variable output_n
     variable output_p
@@ -66,17 +68,23 @@ proc tumble::maj3::layout {drive} {
     set width [sites 9]
     set half_gate [expr {$length / 2.0}]
     set half_metal 0.13
+    set half_pin 0.165
 
     # Rows (um)
     set out_n   {0.59 1.33}
     set out_p   {2.18 3.30}
-    set row_n   {0.71 1.19}
-    set row_p   {2.37 3.07}
-    set track_n {1.30 1.46}
-    set track_p {2.10 2.26}
-    set pin_row {1.64 1.92}
+    set row_n   {0.71 1.03}
+    set row_p   {2.61 3.07}
+    set track_n {1.14 1.30}
+    set track_p {2.34 2.50}
     set bar_b   {0.22 0.35}
     set bar_a   {3.43 3.56}
+
+    # Pins clear the tracks by 0.285 um, so a Via1 pad centred on a pin
+    # edge keeps the 0.18 um Metal1 spacing, and stand 0.47 um tall, so
+    # that nearly every row's Metal1 tracks and half-tracks cross them
+    # twice. Shorter or closer pins multiply the router's pin-access time.
+    set pin_row {1.585 2.055}
 
     # Columns
     set x_out    0.29
@@ -128,13 +136,13 @@ proc tumble::maj3::layout {drive} {
     paint poly [expr {$gate(2) - $half_gate}] [lindex $bar_a 0] \
         [expr {$gate(5) + $half_gate}] [lindex $bar_a 1]
 
-    # Input contacts and pins
+    # Input contacts and pins, one gate apart
     set contact_y [middle $pin_row]
-    foreach i {2 3 4} {
+    foreach i {1 3 5} {
         gate_contact $gate($i) $contact_y
         pin $input($i) input signal \
-            [expr {$gate($i) - 0.165}] [lindex $pin_row 0] \
-            [expr {$gate($i) + 0.165}] [lindex $pin_row 1]
+            [expr {$gate($i) - $half_pin}] [lindex $pin_row 0] \
+            [expr {$gate($i) + $half_pin}] [lindex $pin_row 1]
     }
 
     # Output inverter input, left of its gate
@@ -165,9 +173,14 @@ proc tumble::maj3::layout {drive} {
         stub $node($i) $row_p $track_p
     }
 
-    # n_stack pad, grown to the least Metal1 area
-    paint metal1 [expr {$node(1) - $half_metal}] [expr {[lindex $row_n 0] + 0.03}] \
-        [expr {$node(1) + $half_metal}] [expr {[lindex $row_n 1] - 0.07}]
+    # Stack pads, grown to the least Metal1 area
+    set pad 0.355
+    set n_top [expr {[lindex $row_n 1] - 0.07}]
+    set p_bottom [expr {[lindex $row_p 0] + 0.07}]
+    paint metal1 [expr {$node(1) - $half_metal}] [expr {$n_top - $pad}] \
+        [expr {$node(1) + $half_metal}] $n_top
+    paint metal1 [expr {$node(1) - $half_metal}] $p_bottom \
+        [expr {$node(1) + $half_metal}] [expr {$p_bottom + $pad}]
 
     # Rail straps
     foreach {x lower upper} [list \
