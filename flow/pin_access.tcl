@@ -5,6 +5,10 @@
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 set cell     $::env(TUMBLE_PIN_CELL)
 set lefs     [expr {[info exists ::env(TUMBLE_PIN_LEFS)] ? $::env(TUMBLE_PIN_LEFS) : ""}]
+set phases   [expr {[info exists ::env(TUMBLE_PIN_PHASES)] ? $::env(TUMBLE_PIN_PHASES) : 1}]
+if {![string is integer -strict $phases] || $phases < 1 || $phases > 8} {
+    error "TUMBLE_PIN_PHASES must be a whole number from 1 to 8, not '$phases'"
+}
 
 # Platform and cell abstracts
 read_lef [file join $platform lef sg13g2_tech.lef]
@@ -25,7 +29,11 @@ if {$master eq "NULL"} {
 #-----------------------------------------------------------------------
 
 # The 0.42 um Metal2 tracks and the 0.48 um site meet again after 7
-# sites, so offsets 0 to 6 in rows R0 and MX give every placement.
+# sites, so offsets 0 to 6 in rows R0 and MX give every placement along
+# a row. Rows lie 3.78 um apart and the Metal1 and Metal3 tracks 0.48 um,
+# so eight rows in turn meet those tracks at eight phases; a block has
+# them all. Phases 1 gives rows 0 (R0) and 1 (MX), 8 gives rows 0 to 7
+# in R0 and rows 8 to 15, the same phases, in MX.
 set offsets 7
 set flips   {R0 MX}
 
@@ -43,7 +51,7 @@ set chip  [odb::dbChip_create $db $tech]
 set block [odb::dbBlock_create $chip pin_access]
 $block setDefUnits [$tech getDbUnitsPerMicron]
 $block setDieArea [odb::new_Rect 0 0 [expr {$sites * $pitch}] \
-                       [expr {[llength $flips] * $height}]]
+                       [expr {[llength $flips] * $phases * $height}]]
 
 # Each placement gets its own in-memory copy of the master. Access points
 # are stored on the master's pins, and a copy keeps every point tied to
@@ -81,24 +89,30 @@ set row_index 0
 set placement 0
 set nets      0
 foreach flip $flips {
-    set y [expr {$row_index * $height}]
-    odb::dbRow_create $block row$row_index $site 0 $y $flip HORIZONTAL $sites $pitch
-    for {set offset 0} {$offset < $offsets} {incr offset} {
-        set copy [copy_master $master ${cell}__$placement]
-        set instance [odb::dbInst_create $block $copy p$placement]
-        $instance setOrient $flip
-        $instance setLocation [expr {$offset * $stride}] $y
-        $instance setPlacementStatus PLACED
-        foreach iterm [$instance getITerms] {
-            if {[[$iterm getMTerm] getSigType] in {POWER GROUND}} {
-                continue
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set y [expr {$row_index * $height}]
+        odb::dbRow_create $block row$row_index $site 0 $y $flip HORIZONTAL $sites $pitch
+        for {set offset 0} {$offset < $offsets} {incr offset} {
+            set copy [copy_master $master ${cell}__$placement]
+            set instance [odb::dbInst_create $block $copy p$placement]
+            $instance setOrient $flip
+            $instance setLocation [expr {$offset * $stride}] $y
+            $instance setPlacementStatus PLACED
+            foreach iterm [$instance getITerms] {
+                if {[[$iterm getMTerm] getSigType] in {POWER GROUND}} {
+                    continue
+                }
+                $iterm connect [odb::dbNet_create $block n[incr nets]]
             }
-            $iterm connect [odb::dbNet_create $block n[incr nets]]
+            set line "pin_access: placement $placement offset $offset flip $flip"
+            if {$phases > 1} {
+                append line " row $row_index"
+            }
+            puts $line
+            incr placement
         }
-        puts "pin_access: placement $placement offset $offset flip $flip"
-        incr placement
+        incr row_index
     }
-    incr row_index
 }
 
 #-----------------------------------------------------------------------

@@ -7,7 +7,10 @@ package require Tcl 8.6
 namespace eval tumble::pins {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Placements of one run: 7 offsets in each of two flips
+    # Placements of one run: 7 offsets in each of two flips, at each of
+    # the row phases against the Metal1 and Metal3 tracks
+    variable offsets    14
+    variable phases     1
     variable placements 14
 
     # Kit references
@@ -62,13 +65,16 @@ proc tumble::pins::read_log {path} {
             }
             lappend stopped [scan $index %d] $pin
         } elseif {[string match {pin_access:*} $line]} {
-            if {[regexp {^pin_access: placement (\d+) offset (\d+) flip (R0|MX)$} \
-                     $line -> index offset flip]} {
+            if {[regexp {^pin_access: placement (\d+) offset (\d+) flip (R0|MX)(?: row (\d+))?$} \
+                     $line -> index offset flip row]} {
                 set index [scan $index %d]
                 if {[dict exists $where $index]} {
                     error "pins: $path: line $number repeats placement $index"
                 }
                 dict set where $index [dict create offset [scan $offset %d] flip $flip]
+                if {$row ne ""} {
+                    dict set where $index row [scan $row %d]
+                }
             } elseif {[regexp {^pin_access: placement (\d+) pin (\S+) points (\S+)$} \
                            $line -> index pin points]} {
                 if {![regexp {^\d+$} $points]} {
@@ -285,7 +291,11 @@ proc tumble::pins::per_instance {cpu} {
 
 proc tumble::pins::placement_text {placements index} {
     set where [dict get $placements $index]
-    return "p$index, offset [dict get $where offset] [dict get $where flip]"
+    set text "p$index, offset [dict get $where offset] [dict get $where flip]"
+    if {[dict exists $where row]} {
+        append text " row [dict get $where row]"
+    }
+    return $text
 }
 
 # Table rows, one for each pin, with the cell's figures on its first row
@@ -330,6 +340,7 @@ proc tumble::pins::heading {} {
 
 proc tumble::pins::rst {verdicts run} {
     variable placements
+    variable phases
     variable logic_rounds
     set text {}
     lappend text "=============================="
@@ -344,7 +355,9 @@ proc tumble::pins::rst {verdicts run} {
     lappend text "runs on the ihp-sg13g2 platform's own tracks with Metal2 to Metal5 as routing"
     lappend text "layers, in one thread. Each pin is quoted at its worst placement, the one with"
     lappend text "the fewest access points. The CPU time of pin access is divided by the number"
-    lappend text "of instances ($placements). The flip-flops are measured against sg13g2_dfrbp_1"
+    lappend text "of instances ($placements). The rows meet the 0.48 um Metal1 and Metal3 tracks at"
+    lappend text "$phases [expr {$phases == 1 ? "phase" : "phases"}] in each flip, of the 8 that the rows of a block meet."
+    lappend text "The flip-flops are measured against sg13g2_dfrbp_1"
     lappend text "and the other cells against sg13g2_nand2_1. The short runs of these cells and"
     lappend text "of sg13g2_nand2_1 scatter most, so each of them runs $logic_rounds times and the median"
     lappend text "CPU time stands."
@@ -624,10 +637,16 @@ proc tumble::pins::run_name {jobs} {
                 commit $commit cores $cores jobs $jobs]
 }
 
-proc tumble::pins::report {cells {abstracts ""}} {
+proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
     variable root
     variable flip_flop_reference
     variable logic_rounds
+    variable offsets
+    variable phases
+    variable placements
+    set phases $row_phases
+    set placements [expr {$offsets * $phases}]
+    set ::env(TUMBLE_PIN_PHASES) $phases
     if {$abstracts eq ""} {
         set abstracts [file join $root build cells]
     }
@@ -728,27 +747,35 @@ proc tumble::pins::report {cells {abstracts ""}} {
 # With -bench the status tells only whether every run was measured, and
 # the bench lines carry the verdict to signoff's spec rows.
 proc tumble::pins::main {argv} {
-    set usage "usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?"
+    set usage "usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?"
     set abstracts ""
     set cells {}
     set bench 0
+    set row_phases 1
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set word [lindex $argv $i]
         if {$word eq "-bench"} {
             set bench 1
-        } elseif {$word eq "-lefs"} {
+        } elseif {$word in {-lefs -phases}} {
             incr i
             if {$i >= [llength $argv]} {
-                error "pins: option -lefs has no folder; $usage"
+                error "pins: option $word has no value; $usage"
             }
-            set abstracts [lindex $argv $i]
+            if {$word eq "-lefs"} {
+                set abstracts [lindex $argv $i]
+            } else {
+                set row_phases [lindex $argv $i]
+                if {![regexp {^[1-8]$} $row_phases]} {
+                    error "pins: -phases takes a whole number from 1 to 8, not '$row_phases'"
+                }
+            }
         } elseif {[string match -* $word]} {
             error "pins: unknown option $word; $usage"
         } else {
             lappend cells $word
         }
     }
-    lassign [report $cells $abstracts] status lines
+    lassign [report $cells $abstracts $row_phases] status lines
     puts [join $lines \n]
     if {$bench} {
         variable root

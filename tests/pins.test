@@ -299,12 +299,27 @@ test pins-31 {a run that cannot start fails and the pool ends} -setup {
     set env(PATH) $path
 } -returnCodes error -match glob -result {pins: sg13g2_nand2_1: openroad could not start: couldn't execute "openroad"*}
 
+test pins-38 {placements with their rows read, and the row is named} -body {
+    set text [read_text [file join $cases pin_at.log]]
+    regsub -all {flip R0\n} $text "flip R0 row 0\n" text
+    regsub -all {flip MX\n} $text "flip MX row 9\n" text
+    set path [file join $folder rows.log]
+    write_text $path $text
+    set log [tumble::pins::read_log $path]
+    list [tumble::pins::placement_text [dict get $log placements] 3] \
+        [tumble::pins::placement_text [dict get $log placements] 10]
+} -result {{p3, offset 3 R0 row 0} {p10, offset 3 MX row 9}}
+
+test pins-39 {more than eight row phases fail} -body {
+    tumble::pins::main {-phases 9}
+} -returnCodes error -result {pins: -phases takes a whole number from 1 to 8, not '9'}
+
 test pins-36 {an unknown option fails} -body {
     tumble::pins::main {-fast}
-} -returnCodes error -result {pins: unknown option -fast; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?}
+} -returnCodes error -result {pins: unknown option -fast; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
 
 test pins-37 {-lefs without a folder fails} -body {
     tumble::pins::main {tumble_maj3_1 -lefs}
-} -returnCodes error -result {pins: option -lefs has no folder; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?CELL ...?}
+} -returnCodes error -result {pins: option -lefs has no value; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
 
 cleanupTests
