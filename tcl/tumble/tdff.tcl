@@ -15,7 +15,8 @@ namespace eval tumble::tdff {
     variable keep_n   0.30
     variable keep_p   0.45
 
-    # Voter, as tumble_maj3_1
+    # Voter: the mirror gate at the widths maj3_1 had before its pins
+    # were opened up, since the voter's inputs are inner nets
     variable mirror_n 0.48
     variable mirror_p 0.70
     variable output_n 0.74
@@ -380,7 +381,7 @@ proc tumble::tdff::flipflop {copy origin direction} {
     net clkp_$c metal1 $x(10) $level4
 }
 
-# Mirror gate of tumble_maj3_1, mirrored, from origin at 0.51 um:
+# Mirror gate in the order of tumble_maj3_1, mirrored, from origin at 0.51 um:
 #   n_pair | A | VSS | B | n_pair | C | vote_y | A | n_stack | B | VSS
 # A is joined in poly above the p row, B below the n row, and the B, C
 # and A contacts sit on the pin row. inputs names the slave node on A,
@@ -400,7 +401,7 @@ proc tumble::tdff::voter_layout {origin inputs arrival} {
         set gate($i) [expr {$origin + ($i - 0.5) * 0.51}]
     }
 
-    # Rows (um), as tumble_maj3_1
+    # Rows (um)
     set row_n   {0.71 1.19}
     set row_p   {2.37 3.07}
     set track_n {1.30 1.46}
