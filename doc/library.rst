@@ -96,8 +96,8 @@ inverter sized as the kit's _1 cells drives X.
      - pMOS
      - Inner nodes
    * - Mirror gate
-     - five of 0.48 um
-     - five of 0.70 um
+     - five of 0.32 um
+     - five of 0.46 um
      - y, n_pair, n_stack, p_pair, p_stack
    * - Output inverter
      - 0.74 um
@@ -105,16 +105,26 @@ inverter sized as the kit's _1 cells drives X.
      - none
 
 All channels are 0.13 um long. Every inner node carries a label with its
-schematic name.
+schematic name. The mirror gate drives only the output inverter, and its
+devices were narrowed from 0.48 um and 0.70 um to open the gap between the
+rows for the input pins (section 3.3). The delays rose by about an eighth
+(section 3.4), and the input capacitances fell by about a third.
 
 3.3 Layout
 ----------
 
-The output inverter sits at the left edge with X on its outer column. The mirror
-gate follows in one diffusion strip per row, gates in the order B A C B A. The
-two A gates are joined in poly above the p row and the two B gates below the n
-row, so the gap between the rows holds only the inner nets and the three input
-pins. The cell is 9 sites wide.
+The output inverter sits at the left edge with X on its outer column. The
+mirror gate follows in one diffusion strip per row, gates in the order
+B A C B A. The two A gates are joined in poly above the p row and the two B
+gates below the n row. In any order of the mirror gate, C lies between the y
+node and a pair node, whose Metal1 runs into the gap from both rows, so the
+inputs lie between two levels of inner tracks: y and n_pair at y = 1.14 to
+1.30 um above the n row (0.71 to 1.03 um), and y and p_pair at 2.34 to
+2.50 um below the p row (2.61 to 3.07 um). The input contacts sit on the
+first (B), third (C) and fifth (A) gates, 0.69 um apart, and each pin is
+0.33 um by 0.47 um (y = 1.585 to 2.055 um) with 0.285 um of clear Metal1
+above and below it, so a Via1 pad on any edge of a pin keeps its spacing. The
+cell is 9 sites wide.
 
 3.4 Figures
 -----------
