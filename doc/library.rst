@@ -107,8 +107,8 @@ inverter sized as the kit's _1 cells drives X.
 All channels are 0.13 um long. Every inner node carries a label with its
 schematic name. The mirror gate drives only the output inverter, and its
 devices were narrowed from 0.48 um and 0.70 um to open the gap between the
-rows for the input pins (section 3.3). The delays rose by about an eighth
-(section 3.4), and the input capacitances fell by about a third.
+rows for the input pins (section 3.3). The delays rose by 10 to 15% and the
+input capacitances fell by a quarter to a third (section 3.4).
 
 3.3 Layout
 ----------
@@ -129,11 +129,12 @@ cell is 9 sites wide.
 3.4 Figures
 -----------
 
-The figures below come from the ``make ci`` run of 2026-12-20 on 2 cores
-(``signoff run signoff/tumble.toml`` and the characteriser, tt at 1.20 V and ss
-at 1.08 V, both at 25 C). Delays are the Liberty tables' values at an input
-slew of 0.0966 ns and a load of 0.0234 pF, the point that the Verilog model's
-specify delays are read at.
+The figures below come from the characteriser's run of 2026-12-21 on the
+redrawn cell (``tumble::views``, 2 jobs, tt at 1.20 V and ss at 1.08 V, both
+at 25 C), with the figures of the 0.48 um and 0.70 um mirror gate from the
+``make ci`` run of 2026-12-20 in brackets. Delays are the Liberty tables'
+values at an input slew of 0.0966 ns and a load of 0.0234 pF, the point that
+the Verilog model's specify delays are read at.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +143,23 @@ specify delays are read at.
      - tt
      - ss
    * - Delay A to X, X rising / falling
-     - 192 / 208 ps
-     - 289 / 318 ps
+     - 212 / 235 ps (192 / 208)
+     - 325 / 367 ps (289 / 318)
    * - Delay B to X, X rising / falling
-     - 191 / 205 ps
-     - 290 / 316 ps
+     - 213 / 236 ps (191 / 205)
+     - 330 / 370 ps (290 / 316)
    * - Delay C to X, X rising / falling
-     - 181 / 195 ps
-     - 273 / 297 ps
+     - 201 / 223 ps (181 / 195)
+     - 308 / 346 ps (273 / 297)
    * - Capacitance of A, B, C
-     - 4.28, 3.91, 2.17 fF
-     - 4.11, 3.73, 2.10 fF
+     - 3.07, 3.04, 1.53 fF (4.28, 3.91, 2.17)
+     - 2.95, 2.92, 1.48 fF (4.11, 3.73, 2.10)
    * - Leakage, mean of the eight input states
-     - 121.0 pW
-     - 11.1 pW
+     - 98.7 pW (121.0)
+     - 8.6 pW (11.1)
    * - Area
      - 16.33 um2
      - 16.33 um2
-   * - Wiring capacitance (pex)
-     - 4.51 fF
-     - 4.51 fF
 
 drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
 in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
