@@ -16,9 +16,9 @@ module tumble_maj3_1 (X, A, B, C);
     assign X = (A&B)|(A&C)|(B&C);
 
     specify
-        (A => X) = (0.192, 0.208);
-        (B => X) = (0.191, 0.205);
-        (C => X) = (0.181, 0.195);
+        (A => X) = (0.212, 0.235);
+        (B => X) = (0.213, 0.236);
+        (C => X) = (0.201, 0.223);
     endspecify
 
 endmodule

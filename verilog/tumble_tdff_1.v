@@ -26,7 +26,7 @@ module tumble_tdff_1 (Q, CLK, D);
     assign Q = (copy_a & copy_b) | (copy_a & copy_c) | (copy_b & copy_c);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.352, 0.400);
+        (posedge CLK => (Q +: D)) = (0.345, 0.391);
         $setuphold(posedge CLK, D, 0.086, 0.010);
         $width(posedge CLK, 0.154);
         $width(negedge CLK, 0.183);

@@ -34,12 +34,12 @@ module tumble_tdfr_1 (Q, CLK, D, RN);
     assign Q = (copy_a & copy_b) | (copy_a & copy_c) | (copy_b & copy_c);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.367, 0.414);
-        (negedge RN => (Q : 1'b0)) = 0.489;
-        $setuphold(posedge CLK, D, 0.106, 0.024);
-        $width(posedge CLK, 0.166);
+        (posedge CLK => (Q +: D)) = (0.360, 0.404);
+        (negedge RN => (Q : 1'b0)) = 0.480;
+        $setuphold(posedge CLK, D, 0.104, 0.024);
+        $width(posedge CLK, 0.160);
         $width(negedge CLK, 0.189);
-        $recrem(posedge RN, posedge CLK, -0.104, 0.174);
+        $recrem(posedge RN, posedge CLK, -0.107, 0.171);
         $width(negedge RN, 0.183);
     endspecify
 
