@@ -403,11 +403,12 @@ schematic name.
 5.4 Figures
 -----------
 
-The figures below come from the ``make views`` run of 2026-12-21 (6 jobs on
-6 cores), on the extracted netlist. Delays are at a CLK slew of
-0.0966 ns and a load of 0.0234 pF, constraints at the first point of their
-tables (D and CLK slew 0.0186 ns). The kit's sg13g2_dfrbp_1 is given beside
-them from its typical Liberty, at the same point.
+The figures below come from the characteriser's run of 2026-12-21 on the
+redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted netlist.
+Delays are at a CLK slew of 0.0966 ns and a load of 0.0234 pF, constraints at
+the first point of their tables (D and CLK slew 0.0186 ns). The kit's
+sg13g2_dfrbp_1 is given beside them from its typical Liberty, at the same
+point.
 
 .. list-table::
    :header-rows: 1
@@ -417,12 +418,12 @@ them from its typical Liberty, at the same point.
      - ss
      - sg13g2_dfrbp_1, typical
    * - CLK to Q, Q rising / falling
-     - 352 / 400 ps
-     - 558 / 633 ps
+     - 345 / 391 ps
+     - 546 / 619 ps
      - 287 / 262 ps
    * - Setup, D rising / falling
-     - 85.9 / 59.6 ps
-     - 150.4 / 103.5 ps
+     - 85.9 / 56.6 ps
+     - 147.5 / 100.6 ps
      - 112.5 ps (D rising)
    * - Hold, D rising / falling
      - -57.6 / 9.8 ps
@@ -430,22 +431,26 @@ them from its typical Liberty, at the same point.
      -
    * - Least CLK pulse, high / low
      - 153.9 / 183.0 ps
-     - 264.5 / 316.8 ps
+     - 258.6 / 311.0 ps
      -
    * - Capacitance of CLK / D
-     - 8.69 / 9.88 fF
-     - 8.49 / 9.57 fF
+     - 10.44 / 10.94 fF
+     - 10.25 / 10.62 fF
      - 2.80 / 1.55 fF
    * - Leakage, mean of the eight states
      - 721.9 pW
      - 63.4 pW
      - 567.0 pW
    * - Area
-     - 101.61 um2
-     - 101.61 um2
+     - 107.05 um2
+     - 107.05 um2
      - 48.99 um2
 
-Q is about 70 ps (rising) and 140 ps (falling) later than the kit's
+The pin bay and the Metal3 lanes from it raised the capacitance of CLK by
+1.75 fF and of D by 1.06 fF at tt (from 8.69 and 9.88 fF), and CLK to Q
+fell by 7 to 14 ps.
+
+Q is about 60 ps (rising) and 130 ps (falling) later than the kit's
 flip-flop, which is the delay of the mirror gate and the output inverter
 after the slave. Each input drives three copies, so CLK and D load their
 drivers about three and six times as much.
@@ -533,10 +538,10 @@ label with its schematic name.
 6.4 Figures
 -----------
 
-The figures below come from the ``make views`` run of 2026-12-21 (6 jobs on
-6 cores), on the extracted netlist, at the points of section 5.4. Recovery
-and removal are given at the first point of their tables (RN and CLK slew
-0.0186 ns).
+The figures below come from the characteriser's run of 2026-12-21 on the
+redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted
+netlist, at the points of section 5.4. Recovery and removal are given at the
+first point of their tables (RN and CLK slew 0.0186 ns).
 
 .. list-table::
    :header-rows: 1
@@ -545,26 +550,26 @@ and removal are given at the first point of their tables (RN and CLK slew
      - tt
      - ss
    * - CLK to Q, Q rising / falling
-     - 367 / 414 ps
-     - 587 / 657 ps
+     - 361 / 404 ps
+     - 576 / 641 ps
    * - RN to Q, Q falling
-     - 489 ps
-     - 801 ps
+     - 480 ps
+     - 786 ps
    * - Setup, D rising / falling
-     - 106.4 / 44.9 ps
-     - 182.6 / 83.0 ps
+     - 103.5 / 44.9 ps
+     - 179.7 / 80.1 ps
    * - Hold, D rising / falling
      - -69.3 / 24.4 ps
-     - -113.3 / 56.6 ps
+     - -110.4 / 53.7 ps
    * - Recovery / removal of RN
-     - -104.5 / 173.8 ps
-     - -148.4 / 285.2 ps
+     - -107.4 / 170.9 ps
+     - -151.4 / 279.3 ps
    * - Least pulse, CLK high / CLK low / RN low
-     - 165.5 / 188.8 / 183.0 ps
-     - 281.9 / 322.7 / 311.0 ps
+     - 159.7 / 188.8 / 183.0 ps
+     - 270.3 / 316.8 / 311.0 ps
    * - Capacitance of CLK / D / RN
-     - 11.30 / 12.87 / 13.32 fF
-     - 11.11 / 12.55 / 13.02 fF
+     - 11.94 / 12.23 / 13.56 fF
+     - 11.75 / 11.92 / 13.26 fF
    * - Leakage, mean of the twelve states
      - 773.4 pW
      - 67.5 pW
@@ -577,7 +582,7 @@ keeper sets m and the open slave passes it; with CLK low the slave keeper
 clears s directly (377 ps and 96 ps at tt in an earlier run with CLK low
 only, which signoff's arcs check failed). Removal is
 positive: RN must
-stay low for about 174 ps (tt) after the CLK edge, because a copy whose
+stay low for about 171 ps (tt) after the CLK edge, because a copy whose
 master keeper releases m before the edge has passed captures D. The removal search counts such a copy as failing even
 where the voter keeps Q at 0. The nearest construction of kit cells, three
 sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2, so the cell
