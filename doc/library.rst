@@ -920,6 +920,59 @@ on 2026-12-21 at de0a7f0, 4 runs at once on 8 cores.
      - 3.446 s
      - 14.05
 
+The table below gives the redrawn cells with the abstracts of section 10.1,
+measured by ``make pins`` on 2026-12-21 at e3098bb, 4 runs at once on 8
+cores. Every pin of every cell has at least 3 access points at its worst
+placement; the output X of maj3_1 has 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fewest points (pin)
+     - Reference, fewest points
+     - CPU per instance
+     - Reference CPU per instance
+     - Ratio
+   * - tumble_maj3_1
+     - 3 (A, B, C)
+     - sg13g2_nand2_1, 3
+     - 0.184 s
+     - 0.304 s
+     - 0.61
+   * - tumble_tfilt_d1
+     - 3 (A, X)
+     - sg13g2_nand2_1, 3
+     - 0.151 s
+     - 0.304 s
+     - 0.50
+   * - tumble_tdff_1
+     - 3 (Q, CLK, D)
+     - sg13g2_dfrbp_1, 3
+     - 1.142 s
+     - 3.613 s
+     - 0.32
+   * - tumble_tdfr_1
+     - 3 (Q, CLK, D, RN)
+     - sg13g2_dfrbp_1, 3
+     - 1.580 s
+     - 3.613 s
+     - 0.44
+
+The 14 placements meet the 0.48 um Metal1 and Metal3 tracks at two phases,
+the rows of a block at all eight (3.78 um against 0.48 um), and on an earlier
+drawing of maj3_1 the time per instance changed up to ninefold from one
+phase to another. ``tclsh flow/pin_report.tcl -phases 8`` places each cell in
+all eight phases in both flips (112 placements). In its run of 2026-12-21 at
+46f41ff (6 runs at once on 8 cores) every pin kept at least 3 access points,
+and the ratios were 0.58 (maj3_1), 0.46 (tfilt_d1), 0.34 (tdff_1) and 0.48
+(tdfr_1). That run takes about eight times as long and is not part of CI.
+
+A planted fault (maj3_pins_crowded) shrinks the inputs of maj3_1 back to
+0.28 um between inner tracks 0.18 um away, as the first drawing had them. It
+stays clean in drc and lvs, took 4.12 times the time of sg13g2_nand2_1 in a
+run of 2026-12-21, and must fail the time row in signoff's faults check.
+
 11 Single-event hardening
 =========================
 
