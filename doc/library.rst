@@ -960,9 +960,9 @@ placement; the output X of maj3_1 has 5.
      - 0.44
 
 The 14 placements meet the 0.48 um Metal1 and Metal3 tracks at two phases,
-the rows of a block at all eight (3.78 um against 0.48 um), and on an earlier
-drawing of maj3_1 the time per instance changed up to ninefold from one
-phase to another. ``tclsh flow/pin_report.tcl -phases 8`` places each cell in
+while the rows of a block of eight rows or more meet all eight (3.78 um
+against 0.48 um), and on a trial drawing of maj3_1 with 0.40 um pins the time
+changed up to ninefold from one row offset to another. ``tclsh flow/pin_report.tcl -phases 8`` places each cell in
 all eight phases in both flips (112 placements). In its run of 2026-12-21 at
 46f41ff (6 runs at once on 8 cores) every pin kept at least 3 access points,
 and the ratios were 0.58 (maj3_1), 0.46 (tfilt_d1), 0.34 (tdff_1) and 0.48
