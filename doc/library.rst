@@ -873,7 +873,7 @@ in the bay alone, so those shapes are OBS.
 A cell routes in a user's block only where the router can reach its pins on
 the platform's own tracks, which miss the site grid: the 0.42 um Metal2 track
 pitch and the 0.48 um site meet again after 7 sites. ``make pins`` and
-signoff's pin_access bench (flow/pin_report.tcl) place each row cell at the 7
+signoff's pin_access benches (flow/pin_report.tcl) place each row cell at the 7
 site offsets in rows R0 and MX, run OpenROAD's pin access in one thread on the
 platform's make_tracks.tcl, and count the access points of every pin at its
 worst placement and the CPU time per instance. The flip-flops are measured

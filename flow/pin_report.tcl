@@ -637,7 +637,7 @@ proc tumble::pins::run_name {jobs} {
                 commit $commit cores $cores jobs $jobs]
 }
 
-proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
+proc tumble::pins::report {cells {abstracts ""} {row_phases 1} {folder ""} {page ""}} {
     variable root
     variable flip_flop_reference
     variable logic_rounds
@@ -683,7 +683,12 @@ proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
     # end. The others and their reference run several times.
     set jobs {}
     set rounds [dict create]
-    set folder [file join $root build pins]
+    if {$folder eq ""} {
+        set folder [file join $root build pins]
+    }
+    if {$page eq ""} {
+        set page [file join $root build doc pin_access.rst]
+    }
     foreach heavy {1 0} {
         dict for {name lefs} $runs {
             set flip_flop [expr {$name eq $flip_flop_reference || ([dict exists $pairs $name]
@@ -732,7 +737,7 @@ proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
         lappend lines [format "pins: run %-18s wall %6.1f s  cpu %s" \
                            $label [dict get $seconds $label] $cpu]
     }
-    lassign [summarise $pairs $folder [file join $root build doc pin_access.rst] \
+    lassign [summarise $pairs $folder $page \
                  $run $rounds] verdict more
     lappend lines {*}$more {*}$problems
     lappend lines [format "pins: %d runs, %d at once on %s cores, wall %.1f s" \
@@ -775,11 +780,20 @@ proc tumble::pins::main {argv} {
             lappend cells $word
         }
     }
-    lassign [report $cells $abstracts $row_phases] status lines
+    # A signoff bench runs in a folder of its own
+    set folder ""
+    set page ""
+    if {$bench} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "pins: -bench runs under signoff, which sets SIGNOFF_DIR"
+        }
+        set folder [file join $::env(SIGNOFF_DIR) pins]
+        set page [file join $::env(SIGNOFF_DIR) pin_access.rst]
+    }
+    lassign [report $cells $abstracts $row_phases $folder $page] status lines
     puts [join $lines \n]
     if {$bench} {
-        variable root
-        return [expr {![file exists [file join $root build doc pin_access.rst]]}]
+        return [expr {![file exists $page]}]
     }
     return $status
 }
