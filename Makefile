@@ -9,7 +9,7 @@ SOURCES  := tumble.magicrc tcl/build.tcl \
 CHAR     := tcl/views.tcl $(wildcard char/*.tcl)
 LOGS     := build/log
 
-.PHONY: all cells extracted views area copy-views test block seu ci pending clean
+.PHONY: all cells extracted views area pins copy-views test block seu ci pending clean
 
 all: cells extracted views area
 
@@ -43,7 +43,6 @@ area: cells
 	tclsh char/area.tcl
 
 # Router pin access against the kit's cells
-.PHONY: pins
 pins: cells
 	tclsh flow/pin_report.tcl
 
@@ -83,6 +82,8 @@ ci:
 	    echo "area report $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); $(MAKE) --no-print-directory test && \
 	    echo "own tests $$(( $$(date +%s) - start )) s" >> $(STAGES)
+	@start=$$(date +%s); $(MAKE) --no-print-directory pins && \
+	    echo "pin access $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); $(MAKE) --no-print-directory block && \
 	    echo "block $$(( $$(date +%s) - start )) s" >> $(STAGES)
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

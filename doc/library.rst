@@ -872,15 +872,16 @@ in the bay alone, so those shapes are OBS.
 
 A cell routes in a user's block only where the router can reach its pins on
 the platform's own tracks, which miss the site grid: the 0.42 um Metal2 track
-pitch and the 0.48 um site meet again after 7 sites. ``make pins`` and
-signoff's pin_access benches (flow/pin_report.tcl) place each row cell at the 7
-site offsets in rows R0 and MX, run OpenROAD's pin access in one thread on the
-platform's make_tracks.tcl, and count the access points of every pin at its
-worst placement and the CPU time per instance. The flip-flops are measured
+pitch and the 0.48 um site meet again after 7 sites. ``make pins``
+(flow/pin_report.tcl) places each row cell at the 7 site offsets in rows R0
+and MX, runs OpenROAD's pin access in one thread on the platform's
+make_tracks.tcl, and counts the access points of every pin at its worst
+placement and the CPU time per instance. The small cells and sg13g2_nand2_1,
+whose runs scatter most, run three times and the median time stands. The flip-flops are measured
 against sg13g2_dfrbp_1 and the other cells against sg13g2_nand2_1. A cell
 must have no pin with fewer access points than the worst pin of its reference,
-and at most twice its CPU time per instance; each of the eight figures is a
-spec row of the sign-off.
+and at most twice its CPU time per instance. ``make ci`` runs ``make pins``
+as a stage of its own, which fails when a cell misses either bound.
 
 The table below gives the abstracts of main e38b589 (Magic's abstracts, with
 the layouts of that commit), measured by ``tclsh flow/pin_report.tcl -lefs``
@@ -971,7 +972,8 @@ and the ratios were 0.58 (maj3_1), 0.46 (tfilt_d1), 0.34 (tdff_1) and 0.48
 A planted fault (maj3_pins_crowded) shrinks the inputs of maj3_1 back to
 0.28 um between inner tracks 0.18 um away, as the first drawing had them. It
 stays clean in drc and lvs, took 4.12 times the time of sg13g2_nand2_1 in a
-run of 2026-12-21, and must fail the time row in signoff's faults check.
+run of 2026-12-21, and the report of maj3_1 must fail on its time in
+signoff's faults check.
 
 11 Single-event hardening
 =========================

@@ -400,7 +400,7 @@ proc tumble::pins::rst {verdicts run} {
     return "[join $text \n]\n"
 }
 
-# Lines for the console and for a signoff bench
+# Console lines, the figures of each cell last
 proc tumble::pins::lines {verdicts} {
     set lines {}
     foreach row [rows $verdicts] {
@@ -637,7 +637,7 @@ proc tumble::pins::run_name {jobs} {
                 commit $commit cores $cores jobs $jobs]
 }
 
-proc tumble::pins::report {cells {abstracts ""} {row_phases 1} {folder ""} {page ""}} {
+proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
     variable root
     variable flip_flop_reference
     variable logic_rounds
@@ -683,12 +683,8 @@ proc tumble::pins::report {cells {abstracts ""} {row_phases 1} {folder ""} {page
     # end. The others and their reference run several times.
     set jobs {}
     set rounds [dict create]
-    if {$folder eq ""} {
-        set folder [file join $root build pins]
-    }
-    if {$page eq ""} {
-        set page [file join $root build doc pin_access.rst]
-    }
+    set folder [file join $root build pins]
+    set page [file join $root build doc pin_access.rst]
     foreach heavy {1 0} {
         dict for {name lefs} $runs {
             set flip_flop [expr {$name eq $flip_flop_reference || ([dict exists $pairs $name]
@@ -749,19 +745,14 @@ proc tumble::pins::report {cells {abstracts ""} {row_phases 1} {folder ""} {page
 # Command line
 #-----------------------------------------------------------------------
 
-# With -bench the status tells only whether every run was measured, and
-# the bench lines carry the verdict to signoff's spec rows.
 proc tumble::pins::main {argv} {
-    set usage "usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?"
+    set usage "usage: pin_report.tcl ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?"
     set abstracts ""
     set cells {}
-    set bench 0
     set row_phases 1
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set word [lindex $argv $i]
-        if {$word eq "-bench"} {
-            set bench 1
-        } elseif {$word in {-lefs -phases}} {
+        if {$word in {-lefs -phases}} {
             incr i
             if {$i >= [llength $argv]} {
                 error "pins: option $word has no value; $usage"
@@ -780,21 +771,8 @@ proc tumble::pins::main {argv} {
             lappend cells $word
         }
     }
-    # A signoff bench runs in a folder of its own
-    set folder ""
-    set page ""
-    if {$bench} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "pins: -bench runs under signoff, which sets SIGNOFF_DIR"
-        }
-        set folder [file join $::env(SIGNOFF_DIR) pins]
-        set page [file join $::env(SIGNOFF_DIR) pin_access.rst]
-    }
-    lassign [report $cells $abstracts $row_phases $folder $page] status lines
+    lassign [report $cells $abstracts $row_phases] status lines
     puts [join $lines \n]
-    if {$bench} {
-        return [expr {![file exists $page]}]
-    }
     return $status
 }
 

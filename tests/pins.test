@@ -314,21 +314,12 @@ test pins-39 {more than eight row phases fail} -body {
     tumble::pins::main {-phases 9}
 } -returnCodes error -result {pins: -phases takes a whole number from 1 to 8, not '9'}
 
-test pins-40 {-bench outside signoff fails} -setup {
-    set saved [array get env SIGNOFF_DIR]
-    unset -nocomplain env(SIGNOFF_DIR)
-} -body {
-    tumble::pins::main {-bench tumble_maj3_1}
-} -cleanup {
-    array set env $saved
-} -returnCodes error -result {pins: -bench runs under signoff, which sets SIGNOFF_DIR}
-
 test pins-36 {an unknown option fails} -body {
     tumble::pins::main {-fast}
-} -returnCodes error -result {pins: unknown option -fast; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
+} -returnCodes error -result {pins: unknown option -fast; usage: pin_report.tcl ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
 
 test pins-37 {-lefs without a folder fails} -body {
     tumble::pins::main {tumble_maj3_1 -lefs}
-} -returnCodes error -result {pins: option -lefs has no value; usage: pin_report.tcl ?-bench? ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
+} -returnCodes error -result {pins: option -lefs has no value; usage: pin_report.tcl ?-lefs FOLDER? ?-phases 1-8? ?CELL ...?}
 
 cleanupTests
