@@ -231,11 +231,12 @@ brings it, and the part stands in signoff/pending.
      - Plain fill cells; the cells' pin-access time per instance at most
        twice that of the kit reference, with no pin short of the reference's
        access points.
-     - The pin-access bench (flow/pin_report.tcl, tests/pins.test) and its
-       spec rows in signoff's run in CI, with the table in datasheet section
-       10.2; plain fill cells in the block (flow/block/config.mk). The block
-       on the platform's own tracks and defaults comes with the flow include
-       issue; the block's stage time is in every closing note.
+     - The pin-access stage of CI (``make pins``, flow/pin_report.tcl, with
+       tests/pins.test and the planted fault maj3_pins_crowded), with the
+       table in datasheet section 10.2; plain fill cells in the block
+       (flow/block/config.mk). The block on the platform's own tracks and
+       defaults comes with the flow include issue; the block's stage time is
+       in every closing note.
    * - DR-13
      - The injection bench drives CLK, D and RN from ideal sources, so a
        strike on the cell that drives a shared input (40 fC on a
