@@ -5,7 +5,7 @@
 
 import argparse
 
-import klayout.db as db
+import case_drawing
 
 GATPOLY    = (5, 0)
 METAL1     = (8, 0)
@@ -73,19 +73,9 @@ END LIBRARY
 """
 
 
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
-
-    def label(self, text, x, y):
-        index = self.layout.layer(*METAL1_TEXT)
-        self.cell.shapes(index).insert(db.DText(text, x, y))
+class Drawing(case_drawing.Drawing):
+    def label(self, name, x, y):
+        self.text(METAL1_TEXT, name, x, y)
 
     def pin(self, name, left, bottom, right, top, mark):
         self.box(METAL1, left, bottom, right, top)

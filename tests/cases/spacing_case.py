@@ -5,7 +5,7 @@
 
 import sys
 
-import klayout.db as db
+import case_drawing
 
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
@@ -19,16 +19,7 @@ METAL3  = (30, 0)
 TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
-
+class Drawing(case_drawing.Drawing):
     def square(self, layer, x, y, size):
         half = size / 2
         self.box(layer, x - half, y - half, x + half, y + half)
@@ -43,8 +34,7 @@ class Drawing:
         if metal == METAL3:
             self.square(VIA2, x, y, 0.19)
             self.square(METAL3, x, y, 0.40)
-        index = self.layout.layer(*TEXT[metal])
-        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        self.text(TEXT[metal], name, x, y)
 
 
 def draw(path, gap, offset_x, offset_y):
