@@ -346,9 +346,11 @@ and clkp from CLK, so no node is shared between copies. The master is a
 clocked inverter from D to m, transparent while CLK is low, with an inverter
 from m to mb and a clocked keeper from mb back to m. The slave is a clocked
 inverter from m to s, transparent while CLK is high, with an inverter to sb
-and a clocked keeper back to s. The voter is the mirror gate of tumble_maj3_1
-on s_a, s_b and s_c to vote_y, and the output inverter drives Q. The cell has
-84 transistors, all of length 0.13 um, with the widths below.
+and a clocked keeper back to s. The voter is a mirror majority gate in the
+order of tumble_maj3_1 on s_a, s_b and s_c to vote_y, and the output inverter
+drives Q. Its inputs are inner nets, so it keeps the wider devices that
+maj3_1 gave up for its pins (section 3.2). The cell has 84 transistors, all
+of length 0.13 um, with the widths below.
 
 .. list-table::
    :header-rows: 1
