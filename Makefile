@@ -9,7 +9,7 @@ SOURCES  := tumble.magicrc tcl/build.tcl \
 CHAR     := tcl/views.tcl $(wildcard char/*.tcl)
 LOGS     := build/log
 
-.PHONY: all cells extracted views area pins copy-views test block seu ci pending clean
+.PHONY: all cells extracted views area pins copy-views test block seu ci release pending clean
 
 all: cells extracted views area
 
@@ -91,6 +91,14 @@ ci:
 	    $(MAKE) --no-print-directory pending; \
 	    echo "Stage times on $$(nproc) cores:"; sed 's/^/  /' $(STAGES); \
 	    exit $$status
+
+# Everything CI runs, then what does not fit in it: the critical charge
+# study, pin access at all eight row phases, and the release bars, which
+# fail while signoff/pending holds a row
+release: ci
+	$(MAKE) --no-print-directory seu
+	tclsh flow/pin_report.tcl -phases 8
+	signoff run $(CONFIG) --release
 
 # Critical charge and storage node spacing of the flip-flops, into doc/
 seu: extracted

@@ -969,7 +969,8 @@ changed up to ninefold from one row offset to another. ``tclsh flow/pin_report.t
 all eight phases in both flips (112 placements). In its run of 2026-12-21 at
 46f41ff (6 runs at once on 8 cores) every pin kept at least 3 access points,
 and the ratios were 0.58 (maj3_1), 0.46 (tfilt_d1), 0.34 (tdff_1) and 0.48
-(tdfr_1). That run takes about eight times as long and is not part of CI.
+(tdfr_1). That run takes about eight times as long, so it belongs to
+``make release`` and not to CI.
 
 A planted fault (maj3_pins_crowded) shrinks the inputs of maj3_1 back to
 0.28 um between inner tracks 0.18 um away, as the first drawing had them. It
