@@ -161,14 +161,18 @@ the Verilog model's specify delays are read at.
      - 16.33 um2
      - 16.33 um2
 
-drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass
-in that run. The nearest construction of kit cells (two sg13g2_nand2_1 and an
+In the ``make ci`` run of 2026-12-21 on 2 cores (fresh clone, SIGNOFF PASS)
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and
+routed pass with the redrawn cell, and it meets the pin-access bounds
+(section 10.2). The nearest construction of kit cells (two sg13g2_nand2_1 and an
 sg13g2_o21ai_1) covers 23.59 um2, so the cell meets the target of least area
 (section 9).
 
 A planted fault exchanges pins A and C in the layout procedure. The majority
 is symmetric, so logic passes on it, and lvs must catch it; signoff's faults
-check applies it to a copy on every run.
+check applies it to a copy on every run. A second one squeezes the pins
+between their tracks again, and the pin-access report must fail
+(section 10.2).
 
 4 tumble_tfilt_d1
 =================
@@ -457,9 +461,10 @@ flip-flop, which is the delay of the mirror gate and the output inverter
 after the slave. Each input drives three copies, so CLK and D load their
 drivers about three and six times as much.
 
-In the ``signoff run`` of 2026-12-20 drc, abutment, lvs, pex, lef, original,
-logic, liberty, arcs and rebuilt pass for the cell at tt and ss, and the
-block routes with it. The nearest construction of kit cells, three
+In the ``make ci`` run of 2026-12-21 on 2 cores (fresh clone, SIGNOFF PASS)
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and the
+injection row pass for the redrawn cell at tt and ss, the block routes with
+it, and it meets the pin-access bounds (section 10.2). The nearest construction of kit cells, three
 sg13g2_dfrbp_1 and a voter of two sg13g2_nand2_1 and an sg13g2_o21ai_1,
 covers 181.44 um2, so the cell meets
 the target of least area (section 9). Two planted faults guard it in
@@ -579,17 +584,20 @@ first point of their tables (RN and CLK slew 0.0186 ns).
      - 123.38 um2
      - 123.38 um2
 
-RN to Q and the least RN pulse are set by CLK high, where the master
-keeper sets m and the open slave passes it; with CLK low the slave keeper
-clears s directly (377 ps and 96 ps at tt in an earlier run with CLK low
-only, which signoff's arcs check failed). Removal is
-positive: RN must
-stay low for about 171 ps (tt) after the CLK edge, because a copy whose
-master keeper releases m before the edge has passed captures D. The removal search counts such a copy as failing even
-where the voter keeps Q at 0. The nearest construction of kit cells, three
-sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2, so the cell
-meets the target of least area. A planted fault exchanges the D and RN pin
-labels in the layout procedure, and lvs must catch it.
+RN to Q and the least RN pulse are set by CLK high, where the master keeper
+sets m and the open slave passes it; with CLK low the slave keeper clears s
+directly (377 ps and 96 ps at tt in an earlier run with CLK low only, which
+signoff's arcs check failed). Removal is positive: RN must stay low for about
+171 ps (tt) after the CLK edge, because a copy whose master keeper releases m
+before the edge has passed captures D. The removal search counts such a copy
+as failing even where the voter keeps Q at 0. The nearest construction of kit
+cells, three sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2,
+so the cell meets the target of least area. In the ``make ci`` run of
+2026-12-21 on 2 cores (fresh clone, SIGNOFF PASS) the redrawn cell passes drc,
+abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, routed and
+its injection row, and meets the pin-access bounds (section 10.2). A planted
+fault exchanges the D and RN pin labels in the layout procedure, and lvs must
+catch it.
 
 7 Cells not built yet
 =====================
@@ -677,8 +685,9 @@ loops over the grid inside its control block. The method is given below.
 A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
-The ``make views`` run of 2026-12-21 (6 jobs on 6 cores) characterised the
-library in 458.2 s elapsed, with the runs below.
+The characterisation stage of the ``make ci`` run of 2026-12-21 on 2 cores
+(a fresh clone with the redrawn cells, ``taskset -c 0,1``, 2 jobs)
+characterised the library in 2153.6 s elapsed, with the runs below.
 
 .. list-table::
    :header-rows: 1
@@ -691,30 +700,30 @@ library in 458.2 s elapsed, with the runs below.
    * - tumble_maj3_1
      - 302
      - 4
-     - 80.5 s
-     - 75.5 s
+     - 105.1 s
+     - 116.6 s
    * - tumble_tdff_1
      - 490
      - 5
-     - 473.0 s
-     - 470.7 s
+     - 681.4 s
+     - 662.7 s
    * - tumble_tdfr_1
      - 808
      - 10
-     - 790.3 s
-     - 811.5 s
+     - 1335.3 s
+     - 1365.6 s
    * - tumble_tfilt_d1
      - 51
      - 2
-     - 12.5 s
-     - 13.6 s
+     - 18.8 s
+     - 16.8 s
 
-The simulation adds up to 2728 s, or about 23 minutes of 2 cores, against
-17 minutes for all nine cells in the budget of the plan ("tumble:
-triple-redundant cells for IHP SG13G2", section 12). This stage is over its
-budget. The two flip-flops take 42 of the 45 CPU-minutes, and their
-constraint searches most of that, so fewer and shorter searches come before
-tdffsc_1 is added.
+The simulation adds up to 4302 s, or about 36 minutes of 2 cores, against
+11 minutes for the four built cells and 22 minutes for all nine in the
+budget of the plan ("tumble: triple-redundant cells for IHP SG13G2",
+section 12). This stage is over its budget. The two flip-flops take 67 of
+the 72 CPU-minutes, and their constraint searches most of that, so the
+searches are redesigned before another cell is added.
 
 A flip-flop is characterised by the ngspice processes below at each corner.
 Every run starts from a stored value held by ``.nodeset`` on the masters and
