@@ -1031,7 +1031,8 @@ run of 2026-12-20 with 2 ns of settling). With the clock nodes of the three
 copies joined (one clock inverter for all copies), a strike on clkn_a or
 clkp_a moves every copy at once (6 strikes in the same kind of run).
 
-``make seu`` (the run of 2026-12-21, 1616 strikes in 165 s on 4 jobs) finds
+``make seu`` (the run of 2026-12-21 on the redrawn cells, 1616 strikes in
+190 s on 6 jobs) finds
 the critical charge of every storage node (m, mb, s and sb
 of each copy) in every state by bisection from 0 to 100 fC in 12 steps, at
 tt and ss, with the kit's sg13g2_dfrbp_1 beside it as the unhardened
@@ -1054,9 +1055,9 @@ charges of that run are given below, in fC.
      - 8.1
      - m_c, CLK high, stored 0
    * - tumble_tdfr_1
-     - 9.5
-     - 7.3
-     - sb_b, CLK low, stored 1
+     - 9.4 (sb_c)
+     - 7.2 (sb_b)
+     - CLK low, stored 1
    * - sg13g2_dfrbp_1
      - 9.2
      - 7.3
