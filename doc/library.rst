@@ -888,7 +888,10 @@ pitch and the 0.48 um site meet again after 7 sites. ``make pins``
 and MX, runs OpenROAD's pin access in one thread on the platform's
 make_tracks.tcl, and counts the access points of every pin at its worst
 placement and the CPU time per instance. The small cells and sg13g2_nand2_1,
-whose runs scatter most, run three times and the median time stands. The flip-flops are measured
+whose runs scatter most, run three times and the median time stands. On a
+real run of sg13g2_nand2_1 (tests/pins.test) the counts add up to the
+router's own count of valid access points, and the CPU time agrees with the
+router's own to the second. The flip-flops are measured
 against sg13g2_dfrbp_1 and the other cells against sg13g2_nand2_1. A cell
 must have no pin with fewer access points than the worst pin of its reference,
 and at most twice its CPU time per instance. ``make ci`` runs ``make pins``

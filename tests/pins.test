@@ -289,6 +289,33 @@ test pins-30 {sg13g2_nand2_1 reads whole, 3 points at worst} -body {
         [tumble::pins::fewest [tumble::pins::worst $log]]
 } -result {{} {Y A B} 3}
 
+# Second readings of the same real run: the router's own summary counts
+# every valid access point, and its own clock times the pin access to the
+# second, so a count or time read wrongly, halved or doubled shows here.
+test pins-41 {points of the real run add up to the router's own count} -body {
+    set path [file join $pool_folder nand2 pin_access.log]
+    set text [read_text $path]
+    regexp {#stdCellValidViaAp\s+= (\d+)} $text -> via
+    regexp {#stdCellValidPlanarAp\s+= (\d+)} $text -> planar
+    set total 0
+    dict for {pin found} [dict get [tumble::pins::read_log $path] counts] {
+        dict for {index points} $found {
+            incr total $points
+        }
+    }
+    list [expr {$total > 0}] [expr {$total == $via + $planar}]
+} -result {1 1}
+
+test pins-42 {CPU time of the real run agrees with the router's own to a second} -body {
+    set path [file join $pool_folder nand2 pin_access.log]
+    set text [read_text $path]
+    regexp {Complete pin access\.\n\[INFO DRT-0267\] cpu time = (\d+):(\d+):(\d+)} \
+        $text -> hours minutes seconds
+    set router [expr {[scan $hours %d] * 3600 + [scan $minutes %d] * 60 + [scan $seconds %d]}]
+    set own [dict get [tumble::pins::read_log $path] cpu]
+    list [expr {$router >= 1}] [expr {$own >= $router - 0.5 && $own <= $router + 1.5}]
+} -result {1 1}
+
 test pins-31 {a run that cannot start fails and the pool ends} -setup {
     set path $env(PATH)
     set env(PATH) [file join $folder empty]
