@@ -297,7 +297,7 @@ proc seu::main {args} {
         }
     }
     set start [clock seconds]
-    set pool [::tumble::char::run_pool $jobs [::tumble::char::job_count]]
+    set pool [::tumble::char::run_pool $jobs [::tumble::job_count]]
     set elapsed [expr {[clock seconds] - $start}]
 
     # Results and page
@@ -322,7 +322,7 @@ proc seu::main {args} {
         }
     }
     set run "The tables come from the make seu run of [clock format $start -format %Y-%m-%d -gmt 1]\
-with $total strikes in $elapsed s on [::tumble::char::job_count] jobs."
+with $total strikes in $elapsed s on [::tumble::job_count] jobs."
     ::tumble::char::write_file doc/seu.rst [page [concat $cells [list $kit_cell]] $corners $results $run]
     puts "seu: $total strikes in $elapsed s, wrote doc/seu.rst"
 

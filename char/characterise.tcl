@@ -615,20 +615,6 @@ proc tumble::char::collect {channel job} {
     incr pool(done)
 }
 
-proc tumble::char::job_count {} {
-    if {[info exists ::env(TUMBLE_JOBS)]} {
-        set count $::env(TUMBLE_JOBS)
-        if {![string is integer -strict $count] || $count < 1} {
-            error "char: TUMBLE_JOBS must be a whole number of at least 1, not '$count'"
-        }
-        return $count
-    }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
-        error "char: nproc gave no core count"
-    }
-    return $count
-}
-
 #-----------------------------------------------------------------------
 # Cells
 #-----------------------------------------------------------------------
@@ -732,7 +718,7 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
     }
 
     # Simulation
-    set count [job_count]
+    set count [::tumble::job_count]
     set start [clock milliseconds]
     set results [run_pool $jobs $count]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]

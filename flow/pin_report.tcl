@@ -494,20 +494,6 @@ proc tumble::pins::summarise {pairs runs out run {rounds {}}} {
 # Runs
 #-----------------------------------------------------------------------
 
-proc tumble::pins::job_count {} {
-    if {[info exists ::env(TUMBLE_JOBS)]} {
-        set count $::env(TUMBLE_JOBS)
-        if {![string is integer -strict $count] || $count < 1} {
-            error "pins: TUMBLE_JOBS must be a whole number of at least 1, not '$count'"
-        }
-        return $count
-    }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
-        error "pins: nproc gave no core count"
-    }
-    return $count
-}
-
 # Jobs are dicts of name, lefs and folder, each one OpenROAD run with
 # its log in its folder (pin_access.log unless log names another) and a
 # label (the name unless given). Runs end only on their own. Returns a
@@ -707,7 +693,7 @@ proc tumble::pins::report {cells {abstracts ""} {row_phases 1}} {
     }
 
     # Runs
-    set count [job_count]
+    set count [::tumble::job_count]
     set run [run_name $count]
     set start [clock milliseconds]
     set status [catch {run_pool $jobs $count} seconds]

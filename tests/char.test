@@ -273,15 +273,15 @@ test char-pool-2 {an ngspice error fails the pool} -body {
 test char-pool-3 {TUMBLE_JOBS of 0 fails} -setup {
     set ::env(TUMBLE_JOBS) 0
 } -body {
-    tumble::char::job_count
+    tumble::job_count
 } -cleanup {
     unset ::env(TUMBLE_JOBS)
-} -returnCodes error -result {char: TUMBLE_JOBS must be a whole number of at least 1, not '0'}
+} -returnCodes error -result {tumble: TUMBLE_JOBS must be a whole number of at least 1, not '0'}
 
 test char-pool-4 {TUMBLE_JOBS of 1 is taken} -setup {
     set ::env(TUMBLE_JOBS) 1
 } -body {
-    tumble::char::job_count
+    tumble::job_count
 } -cleanup {
     unset ::env(TUMBLE_JOBS)
 } -result 1
@@ -289,10 +289,10 @@ test char-pool-4 {TUMBLE_JOBS of 1 is taken} -setup {
 test char-pool-5 {TUMBLE_JOBS that is no number fails} -setup {
     set ::env(TUMBLE_JOBS) two
 } -body {
-    tumble::char::job_count
+    tumble::job_count
 } -cleanup {
     unset ::env(TUMBLE_JOBS)
-} -returnCodes error -result {char: TUMBLE_JOBS must be a whole number of at least 1, not 'two'}
+} -returnCodes error -result {tumble: TUMBLE_JOBS must be a whole number of at least 1, not 'two'}
 
 #-----------------------------------------------------------------------
 # Liberty and Verilog writers

@@ -123,6 +123,22 @@ proc tumble::check_folder {dir} {
     return $dir
 }
 
+# Processes at once for the characteriser, the benches and pin access:
+# TUMBLE_JOBS where it is set, else the core count
+proc tumble::job_count {} {
+    if {[info exists ::env(TUMBLE_JOBS)]} {
+        set count $::env(TUMBLE_JOBS)
+        if {![string is integer -strict $count] || $count < 1} {
+            error "tumble: TUMBLE_JOBS must be a whole number of at least 1, not '$count'"
+        }
+        return $count
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        error "tumble: nproc gave no core count"
+    }
+    return $count
+}
+
 #-----------------------------------------------------------------------
 # SPICE schematic
 #-----------------------------------------------------------------------
