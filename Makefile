@@ -93,12 +93,14 @@ ci:
 	    exit $$status
 
 # Everything CI runs, then what does not fit in it: the critical charge
-# study, pin access at all eight row phases, and the release bars, which
-# fail while signoff/pending holds a row
+# study, the joined-copy cases against the injection bench, pin access at
+# all eight row phases, and the release bars with every node struck at the
+# CLK edges, which fail while signoff/pending holds a row
 release: ci
 	$(MAKE) --no-print-directory seu
+	tclsh benches/joins.tcl -edges all
 	tclsh flow/pin_report.tcl -phases 8
-	signoff run $(CONFIG) --release
+	signoff run $(CONFIG) --release -D edges=all
 
 # Critical charge and storage node spacing of the flip-flops, into doc/
 seu: extracted

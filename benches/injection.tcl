@@ -16,6 +16,12 @@ namespace eval injection {
     variable settle_ns  1.5
     variable step_ps    10
 
+    # Edge strikes: start of the CLK edge and its ramp, and strike
+    # starts counted from the start of the edge
+    variable edge_ns         0.4
+    variable edge_ramp_ps    50
+    variable edge_offsets_ps {-150 -50 50}
+
     # Q counts as wrong farther than this share of VDD from its value
     variable wrong_share 0.1
 
@@ -99,6 +105,116 @@ proc injection::schematic_nodes {path cell output} {
     return [concat [lsort $nodes] [list $output]]
 }
 
+# Channel terminals and gate of every transistor of a schematic body,
+# as {drain gate source}
+proc injection::transistors {body} {
+    set devices {}
+    foreach words $body {
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind ni {x m} || [llength $words] < 6} {
+            error "injection: element '[lindex $words 0]' is no transistor"
+        }
+        lappend devices [lrange $words 1 3]
+    }
+    return $devices
+}
+
+# Clock nets: the clock port and every net that only inverters of a
+# clock net drive
+proc injection::clock_nets {devices clock} {
+    set clocks [list $clock]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set drivers [dict create]
+        foreach device $devices {
+            lassign $device drain gate source
+            foreach {node other} [list $drain $source $source $drain] {
+                dict lappend drivers $node [list $gate $other]
+            }
+        }
+        dict for {node driven} $drivers {
+            if {$node in $clocks || $node in {VDD VSS}} continue
+            set inverter 1
+            foreach pair $driven {
+                lassign $pair gate other
+                if {$gate ni $clocks || $other ni {VDD VSS}} {
+                    set inverter 0
+                }
+            }
+            if {$inverter} {
+                lappend clocks $node
+                set changed 1
+            }
+        }
+    }
+    return $clocks
+}
+
+# Inner series nodes of the clocked stages: nets that drive no gate,
+# grouped by the transistors that join two of them, in a group where
+# some transistor on a clock net touches them
+proc injection::series_nodes {path cell clock} {
+    lassign [subcircuit $path $cell] ports body
+    if {$clock ni $ports} {
+        error "injection: $clock is no port of $cell in $path"
+    }
+    set devices [transistors $body]
+    set clocks [clock_nets $devices $clock]
+    set gates {}
+    foreach device $devices {
+        lappend gates [lindex $device 1]
+    }
+    set series {}
+    foreach device $devices {
+        lassign $device drain gate source
+        foreach node [list $drain $source] {
+            if {$node ni $ports && $node ni $gates && $node ni $series} {
+                lappend series $node
+            }
+        }
+    }
+
+    # Groups joined through series transistors, then those with a clock
+    foreach node $series {
+        set group($node) $node
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach device $devices {
+            lassign $device drain gate source
+            if {$drain in $series && $source in $series
+                && $group($drain) ne $group($source)} {
+                set low [lindex [lsort [list $group($drain) $group($source)]] 0]
+                set group($drain) $low
+                set group($source) $low
+                set changed 1
+            }
+        }
+    }
+    set clocked {}
+    foreach device $devices {
+        lassign $device drain gate source
+        if {$gate ni $clocks} continue
+        foreach node [list $drain $source] {
+            if {$node in $series} {
+                dict set clocked $group($node) 1
+            }
+        }
+    }
+    set nodes {}
+    foreach node $series {
+        if {[dict exists $clocked $group($node)]} {
+            lappend nodes $node
+        }
+    }
+    if {$nodes eq ""} {
+        error "injection: $cell in $path has no series node in a clocked stage"
+    }
+    return [lsort $nodes]
+}
+
 # Every struck node must be a net of the netlist that is simulated
 proc injection::check_nodes {nodes path cell} {
     lassign [subcircuit $path $cell] ports body
@@ -128,12 +244,15 @@ proc injection::amplitude {charge_fc rise_ps fall_ps} {
 }
 
 # EXP source values of a strike; amplitude 0 leaves the source idle
-proc injection::exp_values {amplitude} {
+proc injection::exp_values {amplitude {start_ns ""}} {
     variable rise_ps
     variable fall_ps
     variable strike_ns
-    return [format "0 %.6g %.6gn %.6gp %.6gn %.6gp" $amplitude $strike_ns $rise_ps \
-                $strike_ns $fall_ps]
+    if {$start_ns eq ""} {
+        set start_ns $strike_ns
+    }
+    return [format "0 %.6g %.6gn %.6gp %.6gn %.6gp" $amplitude $start_ns $rise_ps \
+                $start_ns $fall_ps]
 }
 
 # The netlist with two idle sources on every node, one that discharges
@@ -174,21 +293,53 @@ proc injection::judge {q stored vdd} {
     return [expr {abs($q - $stored * $vdd) > $wrong_share * $vdd ? "wrong" : "held"}]
 }
 
+# Outcome of one edge strike: wrong when Q ends farther than the share
+# of VDD from Q of the same deck without a strike
+proc injection::judge_edge {q reference vdd} {
+    variable wrong_share
+    foreach value [list $q $reference] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "injection: Q = '$value' is no number"
+        }
+    }
+    return [expr {abs($q - $reference) > $wrong_share * $vdd ? "wrong" : "held"}]
+}
+
 #-----------------------------------------------------------------------
 # Bench
 #-----------------------------------------------------------------------
 
 # Deck of one state: the stored value with CLK at its level, D at the
-# complement and the reset inactive
-proc injection::state_deck {header netlist cell ports sequential stored clock_level vdd} {
+# complement and the reset inactive. With an edge, CLK leaves that
+# level at edge_ns for the other one.
+proc injection::state_deck {header netlist cell ports sequential stored clock_level vdd {edge ""}} {
+    variable edge_ns
+    variable edge_ramp_ps
     set clock [string tolower [dict get $sequential clock]]
     set data  [string tolower [dict get $sequential data]]
     set out   [string tolower [dict get $sequential output]]
     set data_level [expr {!$stored}]
-    set lines [list "* injection bench: $cell, stored $stored, CLK $clock_level" \
+    set before [expr {$clock_level ? $vdd : 0}]
+    switch -- $edge {
+        "" {
+            set title "CLK $clock_level"
+            set source $before
+        }
+        rising - falling {
+            if {($edge eq "rising") == $clock_level} {
+                error "injection: a $edge edge cannot start with CLK at $clock_level"
+            }
+            set after [expr {$clock_level ? 0 : $vdd}]
+            set title "CLK $edge"
+            set source [format "PWL(0 %s %.4gn %s %.4gn %s)" $before $edge_ns $before \
+                            [expr {$edge_ns + $edge_ramp_ps / 1000.0}] $after]
+        }
+        default {error "injection: unknown edge '$edge'"}
+    }
+    set lines [list "* injection bench: $cell, stored $stored, $title" \
         ".include $header" ".include $netlist" "" \
         "VDD vdd 0 $vdd" "VSS vss 0 0" \
-        "V$clock $clock 0 [expr {$clock_level ? $vdd : 0}]" \
+        "V$clock $clock 0 $source" \
         "V$data $data 0 [expr {$data_level ? $vdd : 0}]"]
     if {[dict exists $sequential reset]} {
         set reset [string tolower [dict get $sequential reset]]
@@ -200,19 +351,25 @@ proc injection::state_deck {header netlist cell ports sequential stored clock_le
     return [join $lines \n]
 }
 
-# Strike one node in a session, then idle its source again
-proc injection::strike {channel index direction amplitude out} {
+# Strike one node in a session, then idle its source again. Amplitude 0
+# gives the run without a strike.
+proc injection::strike {channel index direction amplitude out {start_ns ""} {stop_ns ""}} {
     variable strike_ns
     variable settle_ns
     variable step_ps
     variable runs
     incr runs
     set source [expr {$direction eq "discharge" ? "i.xdut.idischarge_$index" : "i.xdut.icharge_$index"}]
-    set stop [expr {$strike_ns + $settle_ns}]
+    if {$start_ns eq ""} {
+        set start_ns $strike_ns
+    }
+    if {$stop_ns eq ""} {
+        set stop_ns [expr {$start_ns + $settle_ns}]
+    }
     set values [::tumble::char::session_run $channel [list \
-        "alter @$source\[exp\] = \[ [exp_values $amplitude] \]" \
-        "tran ${step_ps}p [format %.4g $stop]n 0 ${step_ps}p" \
-        "meas tran q_end find v($out) at=[format %.4g [expr {$stop - 0.01}]]n" \
+        "alter @$source\[exp\] = \[ [exp_values $amplitude $start_ns] \]" \
+        "tran ${step_ps}p [format %.4g $stop_ns]n 0 ${step_ps}p" \
+        "meas tran q_end find v($out) at=[format %.4g [expr {$stop_ns - 0.01}]]n" \
         "alter @$source\[exp\] = \[ [exp_values 0] \]" \
         "destroy all"]]
     foreach name {q_end} {
@@ -223,12 +380,102 @@ proc injection::strike {channel index direction amplitude out} {
     return $values
 }
 
-proc injection::main {cell} {
-    variable here
+# Strike starts of one state: the fixed strike time when the clock
+# rests, else each offset from the start of the edge
+proc injection::starts {edge} {
+    variable strike_ns
+    variable edge_ns
+    variable edge_offsets_ps
+    if {$edge eq ""} {
+        return [list $strike_ns]
+    }
+    return [lmap offset $edge_offsets_ps {format %.4g [expr {$edge_ns + $offset / 1000.0}]}]
+}
+
+# One state in its own ngspice session: the levels before any strike
+# set each strike's sense, then every listed node is struck at every
+# start. Prints the counts and a line for each strike that leaves Q
+# wrong.
+proc injection::job {job} {
     variable charge_fc
     variable rise_ps
     variable fall_ps
-    variable runs
+    variable edge_ns
+    variable edge_ramp_ps
+    variable settle_ns
+    dict with job {}
+    set out [string tolower [dict get $sequential output]]
+    set deck [state_deck $header $netlist $cell $ports $sequential $stored $clock_level $vdd $edge]
+    set channel [::tumble::char::session_open [file join $folder session] $deck]
+
+    # Levels before the strike
+    set commands [list "op"]
+    foreach index $indices {
+        set node [lindex $nodes $index-1]
+        set probe [expr {$node eq [dict get $sequential output] ? $out : "xdut.$node"}]
+        lappend commands "let level_$index = v($probe)" "print level_$index"
+    }
+    lappend commands "destroy all"
+    set levels [::tumble::char::session_run $channel $commands]
+
+    # Q without a strike, for an edge: the stored value after a falling
+    # edge and D after a rising one
+    set stop ""
+    set reference ""
+    if {$edge ne ""} {
+        set stop [expr {$edge_ns + $edge_ramp_ps / 1000.0 + $settle_ns}]
+        set values [strike $channel [lindex $indices 0] discharge 0 $out $edge_ns $stop]
+        set reference [dict get $values q_end]
+        set expected [expr {$edge eq "rising" ? !$stored : $stored}]
+        if {[judge $reference $expected $vdd] eq "wrong"} {
+            error "injection: without a strike Q ends at $reference V after the $edge edge with stored $stored"
+        }
+    }
+
+    set amplitude [amplitude $charge_fc $rise_ps $fall_ps]
+    set label [expr {$edge eq "" ? "CLK $clock_level" : "CLK $edge"}]
+    set strikes 0
+    set upsets 0
+    foreach index $indices {
+        set node [lindex $nodes $index-1]
+        if {![dict exists $levels level_$index]} {
+            error "injection: ngspice printed no level of $node"
+        }
+        set level [dict get $levels level_$index]
+        set direction [expr {$level > $vdd / 2.0 ? "discharge" : "charge"}]
+        foreach start [starts $edge] {
+            set values [strike $channel $index $direction $amplitude $out $start $stop]
+            incr strikes
+            set q [dict get $values q_end]
+            if {$edge eq ""} {
+                set outcome [judge $q $stored $vdd]
+            } else {
+                set outcome [judge_edge $q $reference $vdd]
+            }
+            if {$outcome eq "wrong"} {
+                incr upsets
+                puts "injection: $node ($direction at [format %.3f $start] ns) with stored $stored,\
+                    $label leaves [dict get $sequential output] at $q V"
+            }
+        }
+    }
+    ::tumble::char::session_close $channel
+    puts "strikes = $strikes"
+    puts "upsets = $upsets"
+}
+
+# Every state as a job of the pool: four with the clock at rest, on
+# every node, and four at its edges, on the edge set (the series nodes
+# of the clocked stages, or every node)
+proc injection::main {cell args} {
+    variable here
+    set edge_set series
+    foreach {option value} $args {
+        if {$option ne "-edges" || $value ni {series all}} {
+            error "injection: usage: injection.tcl CELL ?-edges series|all?"
+        }
+        set edge_set $value
+    }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "injection: $name is not set"
@@ -254,66 +501,96 @@ proc injection::main {cell} {
     set output [dict get $sequential output]
 
     # Nodes from the schematic, present in the netlist simulated
-    set nodes [schematic_nodes [file join $root build cells $cell.spice] $cell $output]
+    set schematic [file join $root build cells $cell.spice]
+    set nodes [schematic_nodes $schematic $cell $output]
     check_nodes $nodes $::env(SIGNOFF_NETLIST) $cell
+    if {$edge_set eq "all"} {
+        set edge_nodes $nodes
+    } else {
+        set edge_nodes [series_nodes $schematic $cell [dict get $sequential clock]]
+    }
     set netlist [struck_netlist $::env(SIGNOFF_NETLIST) $cell $nodes \
                      [file join $::env(SIGNOFF_DIR) struck.spice]]
-    set amplitude [amplitude $charge_fc $rise_ps $fall_ps]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-
-    set upsets 0
-    set strikes 0
-    foreach stored {0 1} {
-        foreach clock_level {0 1} {
-            set folder [file join $::env(SIGNOFF_DIR) state_${stored}_$clock_level]
-            set deck [state_deck $::env(SIGNOFF_HEADER) $netlist $cell $ports \
-                          $sequential $stored $clock_level $vdd]
-            set channel [::tumble::char::session_open $folder $deck]
-
-            # Levels before the strike
-            set commands [list "op"]
-            set index 0
-            foreach node $nodes {
-                incr index
-                set probe [expr {$node eq $output ? [string tolower $output] : "xdut.$node"}]
-                lappend commands "let level_$index = v($probe)" "print level_$index"
-            }
-            lappend commands "destroy all"
-            set levels [::tumble::char::session_run $channel $commands]
-
-            set index 0
-            foreach node $nodes {
-                incr index
-                if {![dict exists $levels level_$index]} {
-                    error "injection: ngspice printed no level of $node"
-                }
-                set level [dict get $levels level_$index]
-                set direction [expr {$level > $vdd / 2.0 ? "discharge" : "charge"}]
-                set values [strike $channel $index $direction $amplitude \
-                                [string tolower $output]]
-                incr strikes
-                set outcome [judge [dict get $values q_end] $stored $vdd]
-                if {$outcome eq "wrong"} {
-                    incr upsets
-                    puts "injection: $node ($direction) with stored $stored, CLK $clock_level\
-                        leaves $output at [dict get $values q_end] V"
-                }
-            }
-            ::tumble::char::session_close $channel
+    set every {}
+    set edge_indices {}
+    for {set index 1} {$index <= [llength $nodes]} {incr index} {
+        lappend every $index
+        if {[lindex $nodes $index-1] in $edge_nodes} {
+            lappend edge_indices $index
         }
     }
+
+    # Jobs, the edge states first since they take longest
+    set states {}
+    foreach stored {0 1} {
+        lappend states [list $stored 0 rising $edge_indices] [list $stored 1 falling $edge_indices]
+    }
+    foreach stored {0 1} {
+        foreach clock_level {0 1} {
+            lappend states [list $stored $clock_level "" $every]
+        }
+    }
+    set jobs {}
+    set keys {}
+    foreach state $states {
+        lassign $state stored clock_level edge indices
+        set key [expr {$edge eq "" ? "${stored}_$clock_level" : "${stored}_$edge"}]
+        set folder [file normalize [file join $::env(SIGNOFF_DIR) state_$key]]
+        set input [dict create cell $cell ports $ports sequential $sequential \
+            header [file normalize $::env(SIGNOFF_HEADER)] netlist [file normalize $netlist] \
+            nodes $nodes indices $indices stored $stored clock_level $clock_level edge $edge \
+            vdd $vdd folder $folder]
+        lappend jobs [dict create key injection/$key folder $folder input $input runs 0 \
+            expected {strikes upsets} \
+            command [list [info nameofexecutable] [file join $here injection.tcl] job.dict]]
+        lappend keys $key $edge
+    }
+    set results [::tumble::char::run_pool $jobs [::tumble::job_count]]
+
+    # Counts, the edges apart
+    set counts [dict create strikes 0 settled 0 rising 0 falling 0 edge_strikes 0]
+    foreach {key edge} $keys {
+        set values [dict get $results injection/$key values]
+        set folder [file join $::env(SIGNOFF_DIR) state_$key]
+        foreach line [split [::tumble::char::read_file [file join $folder run.log]] \n] {
+            if {[string match "injection: *" $line]} {
+                puts $line
+            }
+        }
+        dict incr counts strikes [expr {int([dict get $values strikes])}]
+        if {$edge ne ""} {
+            dict incr counts edge_strikes [expr {int([dict get $values strikes])}]
+        }
+        dict incr counts [expr {$edge eq "" ? "settled" : $edge}] [expr {int([dict get $values upsets])}]
+    }
     puts "nodes = [llength $nodes]"
-    puts "strikes = $strikes"
-    puts "upsets = $upsets"
+    puts "edge_nodes = [llength $edge_nodes]"
+    puts "strikes = [dict get $counts strikes]"
+    puts "edge_strikes = [dict get $counts edge_strikes]"
+    puts "settled_upsets = [dict get $counts settled]"
+    puts "rising_upsets = [dict get $counts rising]"
+    puts "falling_upsets = [dict get $counts falling]"
+    puts "upsets = [expr {[dict get $counts settled] + [dict get $counts rising] + [dict get $counts falling]}]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh benches/injection.tcl CELL"
+    if {[llength $::argv] == 1 && [file tail [lindex $::argv 0]] eq "job.dict"} {
+        set status [catch {
+            lappend ::auto_path [file join [file dirname $::injection::here] tcl]
+            package require tumble
+            ::tumble::load_char
+            set handle [open [lindex $::argv 0] r]
+            set job [read $handle]
+            close $handle
+            injection::job $job
+        } message]
+    } elseif {[llength $::argv] < 1} {
+        puts stderr "usage: tclsh benches/injection.tcl CELL ?-edges series|all?"
         exit 2
+    } else {
+        set status [catch {injection::main {*}$::argv} message]
     }
-    if {[catch {injection::main [lindex $::argv 0]} message]} {
+    if {$status} {
         puts stderr $message
         exit 1
     }

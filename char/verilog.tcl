@@ -17,7 +17,10 @@ namespace eval tumble::char {
 # and groups (list of groups). Complex attributes keep their argument
 # list as the value.
 proc tumble::char::read_liberty {path} {
-    set text [read_file $path]
+    return [parse_liberty [read_file $path] $path]
+}
+
+proc tumble::char::parse_liberty {text path} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
     set tokens [regexp -all -inline {"[^"]*"|[A-Za-z0-9_.!&|*+\-]+|[(){}:;,]} $text]

@@ -258,3 +258,65 @@ brings it, and the part stands in signoff/pending.
        release 1, and the structures are signed off after it, outside CI.
      - Not built: ``make corners`` and signoff/corners.toml (pending row
        release:program:corners).
+
+4 Findings of the third plan review
+===================================
+
+A seeded random draw of faults that keep the function and remove the
+hardening left five faults at 0 upsets in the injection bench, each joining
+two copies at an inner node, and the plan added strikes at the clock edges.
+The change was reviewed once, and four faults were found with ngspice runs at
+ss on the extracted flip-flops. The table below gives each fault, its fix, and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - With D held at the complement, a rising edge makes Q take D, so a
+       judge against the stored value counts every strike at that edge as an
+       upset, and a join that leaves Q at the old value as held.
+     - high
+     - Each edge strike is judged against Q of the same deck without a
+       strike, and rising and falling edges are counted apart.
+     - benches/injection.tcl (``injection::judge_edge``), with its rows
+       injection_*_rising_upsets and injection_*_falling_upsets at 0 on the
+       correct cells; tests/injection.test, injection-edge-sim-1, shows on
+       the extracted tdff_1 that Q without a strike takes D at the rising
+       edge and keeps its value at the falling one.
+   * - DR-16
+     - A join of slave_b_p and slave_c_p drawn in the layout alone extracts
+       as one net while the schematic lists both, so the bench stops on a
+       missing struck node, and a crash is no catch.
+     - high
+     - The planted fault joins them in the schematic and the layout
+       together, keeping one name.
+     - The [[fault]] tdff_joined_slave_stack (tests/faults), which must fail
+       spec:injection_tdff_1_upsets in signoff's faults check.
+   * - DR-17
+     - slave_out_x_n of tdfr_1 is the series node of NAND(s, RN), held at
+       VSS while RN is inactive, and no clocked stage. Its join left Q right
+       at every strike time around both edges.
+     - medium
+     - The plan no longer claims that the edge strikes close every survivor.
+       A join there is a layout fault that lvs catches.
+     - The case stays a listed miss in tests/cases/injection_joins.txt, run
+       by ``make release`` (benches/joins.tcl), with the pending row
+       review:tdfr_1:slave_out_join.
+   * - DR-18
+     - A window taken from each copy's clock-to-stage delays is not needed
+       for the catch: the master join is caught from -300 to +200 ps around
+       the rising edge, because the floating stack node is charged above
+       VDD + abs(Vtp) after the edge.
+     - medium
+     - A fixed grid of strike starts at -150, -50 and +50 ps from the start
+       of each CLK edge.
+     - The edge strikes of benches/injection.tcl (tests/injection.test,
+       injection-edge-3), and the cases of tests/cases/injection_joins.txt:
+       the two joins of tdff_1 and the two slave joins of tdfr_1 are caught.

@@ -413,8 +413,10 @@ The figures below come from the characteriser's run of 2026-12-21 on the
 redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted netlist.
 Delays are at a CLK slew of 0.0966 ns and a load of 0.0234 pF, constraints at
 the first point of their tables (D and CLK slew 0.0186 ns). The kit's
-sg13g2_dfrbp_1 is given beside them from its typical Liberty, at the same
-point.
+sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
+from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
+points. Its leakage there is the cell's ``cell_leakage_power``, the mean of
+its twelve states.
 
 .. list-table::
    :header-rows: 1
@@ -430,15 +432,15 @@ point.
    * - Setup, D rising / falling
      - 85.9 / 56.6 ps
      - 147.5 / 100.6 ps
-     - 112.5 ps (D rising)
+     - 112.5 / 114.9 ps
    * - Hold, D rising / falling
      - -57.6 / 9.8 ps
      - -92.8 / 30.3 ps
-     -
+     - -56.2 / -31.8 ps
    * - Least CLK pulse, high / low
      - 153.9 / 183.0 ps
      - 258.6 / 311.0 ps
-     -
+     - 111.8 / 131.1 ps
    * - Capacitance of CLK / D
      - 10.44 / 10.94 fF
      - 10.25 / 10.62 fF
@@ -450,7 +452,7 @@ point.
    * - Area
      - 107.05 um2
      - 107.05 um2
-     - 48.99 um2
+     - 52.62 um2
 
 The pin bay and the Metal3 lanes from it raised the capacitance of CLK by
 1.75 fF and of D by 1.06 fF at tt (from 8.69 and 9.88 fF), and CLK to Q
@@ -459,7 +461,7 @@ fell by 7 to 14 ps.
 Q is about 60 ps (rising) and 130 ps (falling) later than the kit's
 flip-flop, which is the delay of the mirror gate and the output inverter
 after the slave. Each input drives three copies, so CLK and D load their
-drivers about three and six times as much.
+drivers about 3.7 and 7.1 times as much.
 
 In the ``make ci`` run of 2026-12-21 on 2 cores (fresh clone, SIGNOFF PASS)
 drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and the
@@ -548,7 +550,10 @@ label with its schematic name.
 The figures below come from the characteriser's run of 2026-12-21 on the
 redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted
 netlist, at the points of section 5.4. Recovery and removal are given at the
-first point of their tables (RN and CLK slew 0.0186 ns).
+first point of their tables (RN and CLK slew 0.0186 ns). The kit's
+sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
+from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
+points, with RESET_B in the place of RN.
 
 .. list-table::
    :header-rows: 1
@@ -556,33 +561,43 @@ first point of their tables (RN and CLK slew 0.0186 ns).
    * - Figure
      - tt
      - ss
+     - sg13g2_dfrbp_1, typical
    * - CLK to Q, Q rising / falling
      - 361 / 404 ps
      - 576 / 641 ps
+     - 287 / 262 ps
    * - RN to Q, Q falling
      - 480 ps
      - 786 ps
+     - 337 ps
    * - Setup, D rising / falling
      - 103.5 / 44.9 ps
      - 179.7 / 80.1 ps
+     - 112.5 / 114.9 ps
    * - Hold, D rising / falling
      - -69.3 / 24.4 ps
      - -110.4 / 53.7 ps
+     - -56.2 / -31.8 ps
    * - Recovery / removal of RN
      - -107.4 / 170.9 ps
      - -151.4 / 279.3 ps
+     - 119.8 / -102.7 ps
    * - Least pulse, CLK high / CLK low / RN low
      - 159.7 / 188.8 / 183.0 ps
      - 270.3 / 316.8 / 311.0 ps
+     - 111.8 / 131.1 / 111.8 ps
    * - Capacitance of CLK / D / RN
      - 11.94 / 12.23 / 13.56 fF
      - 11.75 / 11.92 / 13.26 fF
+     - 2.80 / 1.55 / 5.13 fF
    * - Leakage, mean of the twelve states
      - 773.4 pW
      - 67.5 pW
+     - 567.0 pW
    * - Area
      - 123.38 um2
      - 123.38 um2
+     - 52.62 um2
 
 RN to Q and the least RN pulse are set by CLK high, where the master keeper
 sets m and the open slave passes it; with CLK low the slave keeper clears s
@@ -997,42 +1012,80 @@ Hardening is shown by simulation of the extracted cells. The injection bench
 (benches/injection.tcl, one signoff bench for each flip-flop) strikes one
 node at a time with a double-exponential current of 5 ps rise and 50 ps fall
 carrying 100 fC. A node at 1 is discharged to VSS and a node at 0 is charged
-from VDD. The struck nodes are every inner net of the schematic and Q, and
-the bench fails when one of them is missing from the netlist it simulates.
-Each stored value is struck with CLK low and with CLK high, D held at the
-complement of the stored value and RN high. A strike counts when Q ends
-farther than 10% of VDD from the stored value 1.5 ns after the strike. The
-specification allows no such strike, and the row runs at ss in CI, the
-corner with the weakest restoring drive, because one strike per node and
-state costs one to two minutes a cell.
+from VDD, by its level before the strike. The struck nodes are every inner
+net of the schematic and Q, and the bench fails when one of them is missing
+from the netlist it simulates. Each stored value is struck with CLK low and
+with CLK high, D held at the complement of the stored value and RN high. A
+strike counts when Q ends farther than 10% of VDD from the stored value
+1.5 ns after the strike.
 
-The counts of the ``signoff sim`` runs of 2026-12-21 at ss (under
-``taskset -c 2,3``) are given below.
+Two copies joined at an inner series node of a clocked stage move together
+only around a clock edge, so the bench also strikes at the edges. CLK rises
+or falls in 50 ps, and the strike starts 150 ps and 50 ps before and 50 ps
+after the start of the edge, for both stored values with D at the
+complement. At a rising edge a correct cell takes D, so each edge strike is
+judged against Q of the same deck without a strike, 1.5 ns after the end of
+the edge, and the deck without a strike must show Q at D after a rising edge
+and at the stored value after a falling one. Rising and falling edges are
+counted apart. The nodes struck at the edges are a set of their own. In CI
+it holds the inner series nodes of the clocked stages, found in the
+schematic as the nets that drive no gate and share a stack with a device
+whose gate is a clock net (24 nodes of tdff_1, 27 of tdfr_1). ``make
+release`` strikes every node at the edges (``-D edges=all``).
+
+The specification allows no strike that leaves Q wrong, in the whole count
+and at each edge. The rows run at ss in CI, the corner with the weakest
+restoring drive, because one strike per node, state and edge offset costs
+two to three CPU-minutes a cell. The bench runs its eight states as
+single-threaded ngspice sessions in the job pool of the characteriser.
+
+The counts of the ``signoff run`` stage of the ``make ci`` run of 2026-12-21
+on 2 cores (a fresh clone of this change, ``taskset -c 0,1``) are given
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Nodes
-     - Strikes
-     - Strikes that leave Q wrong
-     - Time on 2 cores
+     - Nodes (edge set)
+     - Strikes (at the edges)
+     - Q wrong, CLK at rest
+     - Q wrong, rising edge
+     - Q wrong, falling edge
    * - tumble_tdff_1
-     - 48
-     - 192
+     - 48 (24)
+     - 480 (288)
      - 0
-     - 62 s
+     - 0
+     - 0
    * - tumble_tdfr_1
-     - 54
-     - 216
+     - 54 (27)
+     - 540 (324)
      - 0
-     - 97 s
+     - 0
+     - 0
 
-Two planted faults must fail the row for tdff_1. With the voter reading
+Three planted faults must fail the row for tdff_1. With the voter reading
 copy a twice, a strike on s_a reaches Q (20 strikes in a ``signoff sim``
 run of 2026-12-20 with 2 ns of settling). With the clock nodes of the three
 copies joined (one clock inverter for all copies), a strike on clkn_a or
-clkp_a moves every copy at once (6 strikes in the same kind of run).
+clkp_a moves every copy at once (6 strikes in the same kind of run). With
+the p-side series nodes of the slaves of copies b and c joined in the
+schematic and the layout (tdff_joined_slave_stack), lvs passes and only the
+edge strikes see it: charging slave_b_p at every start around the falling
+edge with stored 0 leaves Q at 1, 3 strikes in a run of the bench at ss on
+2026-12-21.
+
+The five survivors of a seeded draw of hardening faults, each two copies'
+nets joined through 1 ohm in the extracted netlist, are cases in
+tests/cases/injection_joins.txt, which ``make release`` runs against the
+bench at ss (benches/joins.tcl). In its run of 2026-12-21 with the CI edge
+set, the joins of slave_b_p and slave_c_p and of master_b_p and master_c_p
+in tdff_1, and of slave_b_p with slave_c_p and of slave_a_p with slave_c_p
+in tdfr_1, left 10 strikes each with Q wrong. The join of slave_out_b_n and
+slave_out_c_n in tdfr_1 left none and stays a listed miss: that node is the
+series node of NAND(s, RN), held at VSS while RN is inactive and in no
+clocked stage, and a join there is a layout fault that lvs catches.
 
 ``make seu`` (the run of 2026-12-21 on the redrawn cells, 1616 strikes in
 190 s on 6 jobs) finds

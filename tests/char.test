@@ -386,4 +386,76 @@ test char-views-4 {no cell given} -body {
     try_views empty
 } -result [list 1 "tumble::views: no cell given; library cells: [join [tumble::cellnames] {, }]" {signoff/tumble.limits.toml signoff/tumble.toml}]
 
+#-----------------------------------------------------------------------
+# Kit reference figures
+#-----------------------------------------------------------------------
+
+set kit_liberty [tumble::char::kit_liberty]
+
+test char-kit-1 {areas of the two kit flip-flops from the kit's Liberty} -body {
+    list [tumble::char::attribute [tumble::char::kit_cell $kit_liberty sg13g2_dfrbp_1] area] \
+         [tumble::char::attribute [tumble::char::kit_cell $kit_liberty sg13g2_dfrbpq_1] area]
+} -result {52.6176 48.9888}
+
+test char-kit-2 {a cell the kit lacks fails} -body {
+    tumble::char::kit_cell $kit_liberty nokit_dfrbp_1
+} -returnCodes error -match glob -result {char: *typ_1p20V_25C.lib has no cell nokit_dfrbp_1}
+
+test char-kit-3 {a cell group cut short fails} -body {
+    write_text [file join $folder cut.lib] "library (cut) \{\n  cell (sg13g2_dfrbp_1) \{\n    area : 52.6176;\n"
+    tumble::char::kit_cell [file join $folder cut.lib] sg13g2_dfrbp_1
+} -returnCodes error -match glob -result {char: cell sg13g2_dfrbp_1 of *cut.lib has no closing brace}
+
+test char-kit-4 {a row with no kit figure fails} -body {
+    tumble::char::kit_column {area 52.6176} {"Width of the keeper"}
+} -returnCodes error -result {char: no kit figure for the row 'Width of the keeper'}
+
+test char-kit-5 {a figure the kit cell lacks fails} -body {
+    tumble::char::kit_column {area 52.6176} {"RN to Q, Q falling"}
+} -returnCodes error -result {char: the kit cell has no figure reset_fall for the row 'RN to Q, Q falling'}
+
+# The kit column of the flip-flop tables of the datasheet, sections 5.4
+# and 6.4, row by row against the kit's typical Liberty
+proc kit_rows {path section} {
+    set text [read_text $path]
+    set start [string first "\n$section Figures\n" $text]
+    if {$start < 0} {
+        error "no section $section in $path"
+    }
+    set text [string range $text $start end]
+    set table [string first ".. list-table::" $text]
+    set end [string first "\n\n" $text [string first "   * -" $text $table]]
+    set rows {}
+    foreach block [lrange [split [string range $text $table $end] "*"] 1 end] {
+        set cells {}
+        foreach line [split $block \n] {
+            if {[regexp {^\s*-\s+(.*)$} $line -> value]} {
+                lappend cells [string trim $value]
+            } elseif {[llength $cells] && [string trim $line] ne ""} {
+                lset cells end "[lindex $cells end] [string trim $line]"
+            }
+        }
+        lappend rows $cells
+    }
+    return $rows
+}
+
+foreach {section flop reset} {5.4 tdff_1 {} 6.4 tdfr_1 RESET_B} {
+    test char-kit-datasheet-$section "kit column of the $flop figures" -body {
+        set rows [kit_rows [file join $root doc library.rst] $section]
+        if {[lindex $rows 0 end] ne "sg13g2_dfrbp_1, typical"} {
+            error "the table of section $section has no kit column"
+        }
+        set figures [tumble::char::kit_flop $kit_liberty sg13g2_dfrbp_1 CLK D Q $reset]
+        set column [tumble::char::kit_column $figures [lmap row [lrange $rows 1 end] {lindex $row 0}]]
+        set differences {}
+        foreach row [lrange $rows 1 end] {label value} $column {
+            if {[lindex $row end] ne $value} {
+                lappend differences "$label: [lindex $row end], the kit gives $value"
+            }
+        }
+        set differences
+    } -result {}
+}
+
 cleanupTests

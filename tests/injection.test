@@ -62,6 +62,48 @@ test injection-nodes-7 {the strike sources go inside the subcircuit} -body {
 } -result {1 1}
 
 #-----------------------------------------------------------------------
+# Edge set
+#-----------------------------------------------------------------------
+
+test injection-series-1 {series nodes of the clocked stages of tdff_1} -body {
+    set nodes [injection::series_nodes $schematic tumble_tdff_1 CLK]
+    list [llength $nodes] [lsearch -all -inline $nodes *_a_*] \
+        [llength [lsearch -all -inline -regexp $nodes {^(vote|clk|m_|s_)}]]
+} -result {24 {master_a_n master_a_p master_keep_a_n master_keep_a_p slave_a_n slave_a_p slave_keep_a_n slave_keep_a_p} 0}
+
+# The reset leg of the master keeper hangs below its clocked device, and
+# the slave's output NAND has no clocked device at all.
+test injection-series-2 {tdfr_1 keeps the keeper's reset leg, not the NAND node} -body {
+    set nodes [injection::series_nodes [file join $root build cells tumble_tdfr_1.spice] tumble_tdfr_1 CLK]
+    list [llength $nodes] [expr {"master_keep_b_r" in $nodes}] [expr {"slave_out_b_n" in $nodes}]
+} -result {27 1 0}
+
+test injection-series-3 {clock nets of tdff_1} -body {
+    lassign [injection::subcircuit $schematic tumble_tdff_1] ports body
+    lsort [injection::clock_nets [injection::transistors $body] CLK]
+} -result {CLK clkn_a clkn_b clkn_c clkp_a clkp_b clkp_c}
+
+test injection-series-4 {a cell with no clocked series node fails} -body {
+    write_text [file join $folder buffer.spice] [join {
+        ".subckt nokit_buffer X A CLK VDD VSS"
+        "Xp1 mid A VDD VDD sg13_lv_pmos w=1u l=0.13u"
+        "Xn1 mid A VSS VSS sg13_lv_nmos w=1u l=0.13u"
+        "Xp2 X mid VDD VDD sg13_lv_pmos w=1u l=0.13u"
+        "Xn2 X mid stack VSS sg13_lv_nmos w=1u l=0.13u"
+        "Xn3 stack mid VSS VSS sg13_lv_nmos w=1u l=0.13u"
+        ".ends" ""} \n]
+    injection::series_nodes [file join $folder buffer.spice] nokit_buffer CLK
+} -returnCodes error -match glob -result {injection: nokit_buffer in *buffer.spice has no series node in a clocked stage}
+
+test injection-series-5 {a clock that is no port fails} -body {
+    injection::series_nodes $schematic tumble_tdff_1 CK
+} -returnCodes error -match glob -result {injection: CK is no port of tumble_tdff_1 in *}
+
+test injection-series-6 {an element that is no transistor fails} -body {
+    injection::transistors {{R1 a b 1}}
+} -returnCodes error -result {injection: element 'R1' is no transistor}
+
+#-----------------------------------------------------------------------
 # Strike
 #-----------------------------------------------------------------------
 
@@ -83,6 +125,40 @@ test injection-judge-1 {Q just inside the share holds, just past it is wrong} -b
 test injection-judge-2 {a garbled Q fails} -body {
     injection::judge nan 0 1.08
 } -returnCodes error -result {injection: Q = 'nan' is no number}
+
+# Edge strikes against Q of the same deck without a strike, 0.108 V
+# either way at 1.08 V
+test injection-edge-1 {Q just inside the share of the reference holds, just past it is wrong} -body {
+    list [injection::judge_edge 0.9721 1.08 1.08] [injection::judge_edge 0.9719 1.08 1.08] \
+        [injection::judge_edge 0.1079 0.0 1.08] [injection::judge_edge 0.1081 0.0 1.08]
+} -result {held wrong held wrong}
+
+test injection-edge-2 {a garbled Q or reference fails} -body {
+    list [catch {injection::judge_edge garbled 1.08 1.08} first] $first \
+         [catch {injection::judge_edge 1.08 nan 1.08} second] $second
+} -result {1 {injection: Q = 'garbled' is no number} 1 {injection: Q = 'nan' is no number}}
+
+test injection-edge-3 {strike starts around the edge and at rest} -body {
+    list [injection::starts ""] [injection::starts rising]
+} -result {0.2 {0.25 0.35 0.45}}
+
+test injection-edge-4 {edge decks move CLK from its level to the other} -body {
+    set sequential {clock CLK data D output Q copies {a b c}}
+    set rising  [injection::state_deck h.spice n.spice tumble_tdff_1 {Q CLK D VDD VSS} $sequential 0 0 1.08 rising]
+    set falling [injection::state_deck h.spice n.spice tumble_tdff_1 {Q CLK D VDD VSS} $sequential 1 1 1.08 falling]
+    list [lindex [regexp -inline -line {^Vclk .*$} $rising] 0] \
+        [lindex [regexp -inline -line {^Vclk .*$} $falling] 0] \
+        [lindex [regexp -inline -line {^Vd .*$} $rising] 0]
+} -result {{Vclk clk 0 PWL(0 0 0.4n 0 0.45n 1.08)} {Vclk clk 0 PWL(0 1.08 0.4n 1.08 0.45n 0)} {Vd d 0 1.08}}
+
+test injection-edge-5 {a rising edge from CLK high fails} -body {
+    injection::state_deck h.spice n.spice tumble_tdff_1 {Q CLK D VDD VSS} \
+        {clock CLK data D output Q copies {a b c}} 0 1 1.08 rising
+} -returnCodes error -result {injection: a rising edge cannot start with CLK at 1}
+
+test injection-edge-6 {an option the bench does not know fails} -body {
+    injection::main tumble_tdff_1 -edges some
+} -returnCodes error -result {injection: usage: injection.tcl CELL ?-edges series|all?}
 
 #-----------------------------------------------------------------------
 # Critical charge search
@@ -173,5 +249,30 @@ test injection-sense-1 {a strike of the opposite sense does not flip the node} -
     tumble::char::session_close $channel
     set outcomes
 } -result {held upset}
+
+# tdff_1 at tt, stored 0 with D at 1 and no strike: after the rising
+# edge Q has taken D, which the stored value alone would count as an
+# upset, and after the falling edge Q keeps 0. Each edge strike is
+# judged against this run of its own deck.
+test injection-edge-sim-1 {Q of an edge deck without a strike} -body {
+    set sequential {clock CLK data D output Q copies {a b c}}
+    set netlist [injection::struck_netlist $extracted tumble_tdff_1 {s_a} \
+                     [file join $folder edge.spice]]
+    set header [file join $folder header_tt.spice]
+    write_text $header [join [list "* tt" \
+        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ""] \n]
+    set outcomes {}
+    foreach {clock_level edge} {0 rising 1 falling} {
+        set deck [injection::state_deck $header $netlist tumble_tdff_1 {Q CLK D VDD VSS} \
+                      $sequential 0 $clock_level 1.2 $edge]
+        set channel [tumble::char::session_open [file join $folder edge_$edge] $deck]
+        set values [injection::strike $channel 1 discharge 0 q 0.4 1.95]
+        tumble::char::session_close $channel
+        set q [dict get $values q_end]
+        lappend outcomes [injection::judge $q 0 1.2] [injection::judge_edge $q $q 1.2]
+    }
+    set outcomes
+} -result {wrong held held held}
 
 cleanupTests

@@ -44,7 +44,7 @@ and the tests and sign-off are run with
 
     make ci
 
-`make` draws every cell, extracts it, characterises it (`make views`) and writes the area report build/doc/area.rst (`make area`), which sets each cell beside its nearest construction of kit cells. `make test` runs the own tests (tcltest suites and the Icarus tally bench). `make pins` places every row cell at the 7 site offsets of the ihp-sg13g2 platform's tracks in both flips, runs OpenROAD's pin access beside sg13g2_dfrbp_1 (for the flip-flops) and sg13g2_nand2_1 (for the others), and writes the access points of every pin at its worst placement and the CPU time per instance into build/doc/pin_access.rst; `make ci` runs it as a stage of its own, which fails when a cell has a pin with fewer access points than its reference's worst pin or more than twice its reference's time. `make block` writes a register to register block of every row cell (`tumble::block`, build/block/tumble_block.v) and places and routes it with OpenROAD flow scripts on the ihp-sg13g2 platform (flow/block/config.mk), for signoff's routed check. The tumble cells in it are dont_touch from the first repair step on (flow/dont_touch.tcl, which user flows can source as well), and after routing each instance's cell type is compared with the source netlist. The committed views are lef/*.lef, lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v, and signoff holds each equal to the one just built. `make copy-views` copies the built views over them. `make release` runs `make ci`, then `make seu`, pin access at all eight row phases against the platform's tracks, and `signoff run --release`, which fails while signoff/pending holds a row. `make seu` finds the critical charge of every storage node of the flip-flops and the diffusion spacing of their copies, with the kit's sg13g2_dfrbp_1 as the reference, and writes doc/seu.rst and doc/spacing.rst; it is not part of `make ci`. The injection benches (benches/injection.tcl) are signoff benches, run by `signoff run`.
+`make` draws every cell, extracts it, characterises it (`make views`) and writes the area report build/doc/area.rst (`make area`), which sets each cell beside its nearest construction of kit cells. `make test` runs the own tests (tcltest suites and the Icarus tally bench). `make pins` places every row cell at the 7 site offsets of the ihp-sg13g2 platform's tracks in both flips, runs OpenROAD's pin access beside sg13g2_dfrbp_1 (for the flip-flops) and sg13g2_nand2_1 (for the others), and writes the access points of every pin at its worst placement and the CPU time per instance into build/doc/pin_access.rst; `make ci` runs it as a stage of its own, which fails when a cell has a pin with fewer access points than its reference's worst pin or more than twice its reference's time. `make block` writes a register to register block of every row cell (`tumble::block`, build/block/tumble_block.v) and places and routes it with OpenROAD flow scripts on the ihp-sg13g2 platform (flow/block/config.mk), for signoff's routed check. The tumble cells in it are dont_touch from the first repair step on (flow/dont_touch.tcl, which user flows can source as well), and after routing each instance's cell type is compared with the source netlist. The committed views are lef/*.lef, lib/tumble_tt.lib, lib/tumble_ss.lib and verilog/*.v, and signoff holds each equal to the one just built. `make copy-views` copies the built views over them. `make release` runs `make ci`, then `make seu`, the joined-copy cases of tests/cases/injection_joins.txt against the injection bench (benches/joins.tcl), pin access at all eight row phases against the platform's tracks, and `signoff run --release -D edges=all`, which strikes every node at the clock edges and fails while signoff/pending holds a row. `make seu` finds the critical charge of every storage node of the flip-flops and the diffusion spacing of their copies, with the kit's sg13g2_dfrbp_1 as the reference, and writes doc/seu.rst and doc/spacing.rst; it is not part of `make ci`. The injection benches (benches/injection.tcl) are signoff benches, run by `signoff run`: every node is struck with the clock at rest, and in CI the series nodes of the clocked stages are struck around both clock edges as well.
 
 ## 4 Tools
 
