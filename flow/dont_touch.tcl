@@ -33,6 +33,75 @@ proc tumble_clock_release {} {
     puts "dont_touch: lifted from $count tumble flip-flops for clock tree synthesis"
 }
 
+# Each input of a tumble cell that a tie cell drives gets a tie cell of
+# its own, made dont_touch, before dont_touch is set on the tumble cells.
+# The floorplan's tie repair moves loads off a shared tie cell, and it
+# cannot disconnect the pin of a dont_touch instance (ODB-1104).
+proc tumble_tie_inputs {} {
+    set block [ord::get_db_block]
+    if {$block eq "NULL"} {
+        error "dont_touch: no design is loaded"
+    }
+    set ties {}
+    foreach name {TIEHI_CELL_AND_PORT TIELO_CELL_AND_PORT} {
+        if {![info exists ::env($name)] || [llength $::env($name)] != 2} {
+            error "dont_touch: $name is not set as a cell and its port"
+        }
+        lappend ties {*}$::env($name)
+    }
+
+    set count 0
+    foreach instance [$block getInsts] {
+        if {![string match tumble_* [[$instance getMaster] getName]]} {
+            continue
+        }
+        foreach iterm [$instance getITerms] {
+            set net [$iterm getNet]
+            if {$net eq "NULL" || ![$iterm isInputSignal]} {
+                continue
+            }
+            set driver ""
+            foreach other [$net getITerms] {
+                set master [[$other getInst] getMaster]
+                if {[dict exists $ties [$master getName]]
+                    && [[$other getMTerm] getName] eq [dict get $ties [$master getName]]} {
+                    set driver $other
+                }
+            }
+            if {$driver eq ""} {
+                continue
+            }
+            set loads [expr {[llength [$net getITerms]] - 1 + [llength [$net getBTerms]]}]
+            set tie [$driver getInst]
+            if {$loads == 1} {
+                $tie setDoNotTouch 1
+                continue
+            }
+
+            # A new tie cell on a net of its own
+            incr count
+            set name "tumble_tie_${count}_[$instance getName]_[[$iterm getMTerm] getName]"
+            set master [$tie getMaster]
+            set new [odb::dbInst_create $block $master [string map {/ _} $name]]
+            set wire [odb::dbNet_create $block [string map {/ _} $name]]
+            $iterm disconnect
+            $iterm connect $wire
+            [$new findITerm [[$driver getMTerm] getName]] connect $wire
+            foreach supply [$new getITerms] {
+                set type [[$supply getMTerm] getSigType]
+                if {$type in {POWER GROUND}} {
+                    set rail [$block findNet [[$supply getMTerm] getName]]
+                    if {$rail ne "NULL"} {
+                        $supply connect $rail
+                    }
+                }
+            }
+            $new setDoNotTouch 1
+        }
+    }
+    puts "dont_touch: $count tie cells added for tumble inputs"
+}
+
 proc tumble_dont_touch {} {
     set block [ord::get_db_block]
     if {$block eq "NULL"} {
@@ -76,5 +145,6 @@ proc tumble_dont_touch {} {
 if {[info exists ::env(TUMBLE_CLOCK_RELEASE)]} {
     tumble_clock_release
 } else {
+    tumble_tie_inputs
     tumble_dont_touch
 }
