@@ -56,7 +56,8 @@ copy-views: views
 test: cells extracted views
 	tclsh tests/all.tcl
 
-# Placed and routed block of every row cell
+# Placed and routed block of every row cell, synthesised through
+# flow/tumble.mk
 BLOCK  := build/block
 ROUTED := $(BLOCK)/results/ihp-sg13g2/tumble_block/base
 
@@ -66,8 +67,10 @@ block: views
 	tclsh tcl/block.tcl
 	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
 	    > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
+	@awk '/^Log +Elapsed/ {table = ""} /^Log +Elapsed/,/^Total/ {table = table "  " $$0 "\n"} \
+	    END {printf "block: flow steps\n%s", table}' $(BLOCK)/flow.log
 	cp $(ROUTED)/6_final.odb $(ROUTED)/6_final.gds $(BLOCK)/
-	tclsh flow/compare_cells.tcl $(BLOCK)/tumble_block.v $(ROUTED)/6_final.v
+	tclsh flow/compare_cells.tcl $(ROUTED)/1_2_yosys.v $(ROUTED)/6_final.v
 
 # Tests, library and sign-off, each stage timed
 STAGES := $(LOGS)/stages

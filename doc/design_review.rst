@@ -167,10 +167,13 @@ routed block's flow.
      - handled
      - dont_touch on every tumble instance before the first repair step
        (flow/dont_touch.tcl as POST_SYNTH_TCL), and each instance's cell type
-       in the routed netlist compared with the source by ``make block``
-       (flow/compare_cells.tcl, tests/block.test). The flow has not been seen
-       swapping a cell on the present block without dont_touch, so the
-       compare step is proven on case netlists only (section 10).
+       in the routed netlist compared with the synthesised netlist by
+       ``make block`` (flow/compare_cells.tcl). tests/block.test runs the
+       compare on case netlists and on the netlists kept from a flow run of
+       the block, where a reset flip-flop swapped for tumble_tdff_1 and a
+       filter swapped for sg13g2_buf_1 must fail (compare-12, compare-13).
+       Without dont_touch and with footprint matching off, the floorplan's
+       repair turned a filter into sg13g2_buf_1 (tests/flow.test, flow-10).
    * - SR-6
      - tdff_1 ran CLK on a Metal2 lane over its VDD rail. In the routed block
        the power grid's rail via stacks put Metal2 pads there, so CLK shorted
@@ -208,10 +211,10 @@ brings it, and the part stands in signoff/pending.
      - Every tumble cell stands in DONT_USE_CELLS by default in the flow
        include, and a user names the flip-flops that mapping may use
        (TUMBLE_MAP).
-     - Not built: the flow include and its synthesis tests of plain and reset
-       registers, with and without TUMBLE_MAP, come with the issue "flow/tumble.mk
-       for users' flows, and the project's block synthesised on the platform's
-       tracks" (pending row release:program:flow_include).
+     - flow/tumble.mk, with the synthesis runs of tests/flow.test: plain and
+       reset registers map onto kit flip-flops by default (flow-1), onto
+       tumble_tdff_1 and tumble_tdfr_1 with TUMBLE_MAP (flow-2), and every
+       register onto tumble_tdfr_1 with it alone (flow-3).
    * - DR-11
      - The floorplan's tie repair and timing repair run before
        POST_FLOORPLAN_TCL, and a resize checks dont_use only on the new cell,
@@ -219,10 +222,15 @@ brings it, and the part stands in signoff/pending.
      - high
      - dont_touch stays in POST_SYNTH_TCL, after the same hook has given each
        tie-driven tumble input a tie cell of its own, made dont_touch.
-     - dont_touch in POST_SYNTH_TCL is in place for the project's block
-       (flow/dont_touch.tcl). The tie cells and the OpenROAD tests of a
-       failing path through a filter and of a tie-driven input come with the
-       flow include issue (pending row release:program:flow_include).
+     - flow/dont_touch.tcl as POST_SYNTH_TCL of flow/tumble.mk, with the
+       floorplan runs of tests/flow.test: a filter on a failing path stays a
+       filter (flow-7, flow-9), and with footprint matching off and the
+       dont_touch step removed in a copy it becomes sg13g2_buf_1 (flow-10);
+       with the platform's footprint matching it stays even then (flow-8). A
+       tie-driven tumble input passes the floorplan on a tie cell of its own,
+       dont_touch and on the rails (flow-11 to flow-13). On this OpenROAD the
+       tie repair left dont_touch loads alone in a trial without the tie step,
+       so ODB-1104 was not seen again.
    * - DR-12
      - Decap cells break M1.b, and on the platform's tracks, which miss the
        site grid, the pin access of the cells as drawn would take the block
@@ -234,9 +242,11 @@ brings it, and the part stands in signoff/pending.
      - The pin-access stage of CI (``make pins``, flow/pin_report.tcl, with
        tests/pins.test and the planted fault maj3_pins_crowded), with the
        table in datasheet section 10.2; plain fill cells in the block
-       (flow/block/config.mk). The block on the platform's own tracks and
-       defaults comes with the flow include issue; the block's stage time is
-       in every closing note.
+       (flow/tumble.mk). The project's block is synthesised from RTL through
+       flow/tumble.mk and routed on the platform's own tracks and global
+       routing adjustment at a utilisation of 20% (flow/block/config.mk),
+       and passes signoff's routed check; the block's stage time is in every
+       closing note.
    * - DR-13
      - The injection bench drives CLK, D and RN from ideal sources, so a
        strike on the cell that drives a shared input (40 fC on a

@@ -839,24 +839,55 @@ are fixed as below.
      - 228.61 um2
 
 10 Block rules
-=============
+==============
 
-The routed block that signoff's routed check reads is written by
-``tumble::block`` in the register to register transfer pattern of Introduction
-to LSI Systems (ch. 3, Register to Register Transfer). Its inputs are
-registered in kit flip-flops (sg13g2_dfrbp_1), each library cell forms a stage
-of four instances between banks of registers, and the last bank drives the
-outputs. Adding a cell to the library adds it to the block. OpenROAD flow
-scripts place and route it on the ihp-sg13g2 platform with the cells' LEF, GDS
-and tt Liberty added (flow/block/config.mk).
+The routed block that signoff's routed check reads is RTL that
+``tumble::block`` writes in the register to register transfer pattern of
+Introduction to LSI Systems (ch. 3, Register to Register Transfer). An input
+bank of twelve plain registers feeds a twelve-bit accumulator whose registers
+have an asynchronous reset, and every row cell that is not a mapped
+flip-flop is placed four times by name, reading bits of both banks, with its
+outputs registered again. OpenROAD flow scripts synthesise the block through
+flow/tumble.mk with TUMBLE_MAP = tumble_tdff_1 tumble_tdfr_1, so the 20 plain
+registers become tumble_tdff_1 and the 12 reset registers tumble_tdfr_1, and
+place and route it on the ihp-sg13g2 platform's own make_tracks.tcl,
+fastroute.tcl and placement density at a utilisation of 20%
+(flow/block/config.mk). Adding a cell to the library adds it to the block.
+After routing, each tumble instance's cell type in the routed netlist is
+compared with the synthesised netlist (flow/compare_cells.tcl).
 
-The flows of the block, the chain and the array set dont_touch on every
-hardened instance (voters, filters and flip-flops) before any repair step,
-because the flow's buffer removal and cell swaps see tfilt cells as buffers and
-tdffsc_1 as an equal of tdff_1. flow/dont_touch.tcl does this and is the script
-that user flows can source after linking. After routing, each instance's cell
-type in the routed netlist is compared with the source netlist
-(flow/compare_cells.tcl).
+The same RTL was run once with the kit's flip-flops (TUMBLE_MAP empty), where
+every register becomes sg13g2_dfrbpq_1 and each plain one takes an
+sg13g2_tiehi on its reset. The table below gives both runs of 2026-12-21,
+each alone on 2 cores (``taskset``, NUM_CORES = 2), with the pin-access CPU
+time that the router reports in global and in detailed routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tumble flip-flops
+     - Kit flip-flops
+   * - Flip-flops
+     - 20 tdff_1, 12 tdfr_1
+     - 32 sg13g2_dfrbpq_1
+   * - Design area (report of the final step)
+     - 5040 um2, 22%
+     - 3244 um2, 25%
+   * - Pin access, global / detailed routing
+     - 82 / 74 s CPU
+     - 86 / 104 s CPU
+   * - Global routing / detailed routing
+     - 43 / 60 s
+     - 44 / 77 s
+   * - Flow, synthesis to GDS
+     - 181 s
+     - 193 s
+
+The flows of the block, the chain and the array keep every hardened instance
+(voters, filters and flip-flops) out of repair, because the flow's buffer
+removal and cell swaps see tfilt cells as buffers and tdffsc_1 as an equal of
+tdff_1. flow/tumble.mk does this for every user flow (section 10.3).
 
 10.1 Abstracts
 --------------
@@ -1004,6 +1035,51 @@ A planted fault (maj3_pins_crowded) shrinks the inputs of maj3_1 back to
 stays clean in drc and lvs, took 4.12 times the time of sg13g2_nand2_1 in a
 run of 2026-12-21, and the report of maj3_1 must fail on its time in
 signoff's faults check.
+
+10.3 Use in a user's flow
+-------------------------
+
+A user's OpenROAD flow scripts design on the ihp-sg13g2 platform takes the
+library by including flow/tumble.mk once ``make`` has built the views. The
+rules below are what the include sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - Views
+     - LEF and GDS of every cell and the tt Liberty from the project's build/
+       folder (TUMBLE_VIEWS); the slow and fast Liberty files of ``make
+       corners`` where they exist
+   * - Free mapping
+     - Every tumble cell stands in DONT_USE_CELLS, so synthesis and repair
+       never take a TMR flip-flop for a plain register, a voter for ordinary
+       logic or a filter for a buffer. Instances that the RTL names stay
+   * - Mapping onto TMR flip-flops
+     - TUMBLE_MAP names the flip-flops that synthesis may use. They leave the
+       dont_use list, and the kit flip-flops that each replaces join it
+       (sg13g2_dfrbp_1, _2 and sg13g2_dfrbpq_1, _2 for tumble_tdfr_1, none
+       for tumble_tdff_1). With tumble_tdfr_1 alone, plain registers become
+       tumble_tdfr_1 with RN tied
+   * - dont_touch
+     - POST_SYNTH_TCL, before the floorplan's tie repair and timing repair.
+       The same hook first gives each tie-driven input of a tumble cell a tie
+       cell of its own, on the rails and dont_touch
+   * - Clock tree
+     - dont_touch is lifted from the flip-flops for clock tree synthesis
+       (PRE_CTS_TCL), whose repair is skipped, and set again after it
+       (POST_CTS_TCL)
+   * - Fill
+     - sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells
+       break M1.b
+   * - Hooks of the design's own
+     - The include stops with an error when POST_SYNTH_TCL, PRE_CTS_TCL or
+       POST_CTS_TCL is set already; such a hook must source the library's
+
+tests/flow.test runs the include to synthesis and the floorplan on small
+designs: plain and reset registers against TUMBLE_MAP, a failing path
+through a filter, and one tie driving several tumble inputs and a kit gate.
 
 11 Single-event hardening
 =========================

@@ -2,6 +2,6 @@
 # clock_release.tcl     flip-flops open to clock tree synthesis
 #-----------------------------------------------------------------------
 
-set ::env(TUMBLE_CLOCK_RELEASE) 1
+set ::env(TUMBLE_HOOK) release
 source [file join [file dirname [file normalize [info script]]] dont_touch.tcl]
-unset ::env(TUMBLE_CLOCK_RELEASE)
+unset ::env(TUMBLE_HOOK)

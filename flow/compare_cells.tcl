@@ -19,6 +19,7 @@ proc compare::instances {path} {
     set text [read $handle]
     close $handle
 
+    regsub -all {\(\*.*?\*\)} $text " " text
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {//[^\n]*} $text " " text
     set text [string trim $text]

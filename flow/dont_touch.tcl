@@ -9,8 +9,9 @@
 
 # Clock tree synthesis must reconnect the clock pins of the library's
 # flip-flops, which dont_touch forbids (ODB-0370). The flow lifts it from
-# them just before the tree is built (tumble_clock_release, PRE_CTS_TCL),
-# skips the repair within that step, and sets it again after (POST_CTS_TCL).
+# them just before the tree is built (clock_release.tcl as PRE_CTS_TCL),
+# skips the repair within that step, and sets it again after
+# (clock_restore.tcl as POST_CTS_TCL).
 proc tumble_clock_release {} {
     set block [ord::get_db_block]
     if {$block eq "NULL"} {
@@ -31,6 +32,25 @@ proc tumble_clock_release {} {
         }
     }
     puts "dont_touch: lifted from $count tumble flip-flops for clock tree synthesis"
+}
+
+# global_connect skips dont_touch instances, so the supply pins are
+# joined here to the nets of their own names.
+proc tumble_connect_supplies {block instance} {
+    foreach iterm [$instance getITerms] {
+        set type [[$iterm getMTerm] getSigType]
+        if {$type ni {POWER GROUND}} {
+            continue
+        }
+        set name [[$iterm getMTerm] getName]
+        set net [$block findNet $name]
+        if {$net eq "NULL"} {
+            set net [odb::dbNet_create $block $name]
+        }
+        $net setSpecial
+        $net setSigType $type
+        $iterm connect $net
+    }
 }
 
 # Each input of a tumble cell that a tie cell drives gets a tie cell of
@@ -74,6 +94,7 @@ proc tumble_tie_inputs {} {
             set loads [expr {[llength [$net getITerms]] - 1 + [llength [$net getBTerms]]}]
             set tie [$driver getInst]
             if {$loads == 1} {
+                tumble_connect_supplies $block $tie
                 $tie setDoNotTouch 1
                 continue
             }
@@ -87,15 +108,7 @@ proc tumble_tie_inputs {} {
             $iterm disconnect
             $iterm connect $wire
             [$new findITerm [[$driver getMTerm] getName]] connect $wire
-            foreach supply [$new getITerms] {
-                set type [[$supply getMTerm] getSigType]
-                if {$type in {POWER GROUND}} {
-                    set rail [$block findNet [[$supply getMTerm] getName]]
-                    if {$rail ne "NULL"} {
-                        $supply connect $rail
-                    }
-                }
-            }
+            tumble_connect_supplies $block $new
             $new setDoNotTouch 1
         }
     }
@@ -112,39 +125,22 @@ proc tumble_dont_touch {} {
         if {![string match tumble_* [[$instance getMaster] getName]]} {
             continue
         }
-
-        # global_connect skips dont_touch instances, so the supply pins
-        # are joined here to the nets of their own names.
-        foreach iterm [$instance getITerms] {
-            set type [[$iterm getMTerm] getSigType]
-            if {$type ni {POWER GROUND}} {
-                continue
-            }
-            set name [[$iterm getMTerm] getName]
-            set net [$block findNet $name]
-            if {$net eq "NULL"} {
-                set net [odb::dbNet_create $block $name]
-            }
-            $net setSpecial
-            $net setSigType $type
-            $iterm connect $net
-        }
-
+        tumble_connect_supplies $block $instance
         $instance setDoNotTouch 1
         if {![$instance isDoNotTouch]} {
             error "dont_touch: [$instance getName] did not take dont_touch"
         }
         incr count
     }
-    if {$count == 0} {
-        error "dont_touch: the design holds no tumble_* instance"
-    }
     puts "dont_touch: $count tumble instances"
 }
 
-if {[info exists ::env(TUMBLE_CLOCK_RELEASE)]} {
-    tumble_clock_release
-} else {
-    tumble_tie_inputs
-    tumble_dont_touch
+# After synthesis the tie cells are split first; around the clock tree
+# dont_touch is lifted and set again, and the tie cells stay as they are.
+set hook [expr {[info exists ::env(TUMBLE_HOOK)] ? $::env(TUMBLE_HOOK) : "synth"}]
+switch -- $hook {
+    synth   {tumble_tie_inputs; tumble_dont_touch}
+    release {tumble_clock_release}
+    restore {tumble_dont_touch}
+    default {error "dont_touch: TUMBLE_HOOK '$hook' is not synth, release or restore"}
 }

@@ -59,8 +59,8 @@ export DONT_USE_CELLS += $(filter-out $(TUMBLE_MAP),$(TUMBLE_CELLS)) \
 # ----------------------------------------------------------------------
 
 # dont_touch is set as the synthesised netlist is loaded, before the
-# floorplan's tie repair and timing repair, which would resize a filter
-# into a buffer. The same hook first gives every tie-driven input of a
+# floorplan's tie repair and timing repair. Where footprint matching is
+# off, that repair resizes a filter on a failing path into a buffer. The same hook first gives every tie-driven input of a
 # tumble cell a tie cell of its own. The clock tree must reach the
 # flip-flops, so it is built with their dont_touch lifted and without the
 # repair of that step, and dont_touch is set again after it.
@@ -70,7 +70,7 @@ $(foreach hook,$(TUMBLE_HOOKS),$(if $(filter-out $(TUMBLE_ROOT)/flow/%,$($(hook)
 
 export POST_SYNTH_TCL         = $(TUMBLE_ROOT)/flow/dont_touch.tcl
 export PRE_CTS_TCL            = $(TUMBLE_ROOT)/flow/clock_release.tcl
-export POST_CTS_TCL           = $(TUMBLE_ROOT)/flow/dont_touch.tcl
+export POST_CTS_TCL           = $(TUMBLE_ROOT)/flow/clock_restore.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 
 # Decap cells break M1.b beside kit logic, so rows take fill cells alone

@@ -80,11 +80,12 @@ proc real_views {} {
     set ::tumble::transfer::views build
 }
 
-# Instances of a generated netlist, one a line: {cell name {pin net ...}}
+# Instances placed by name in the block's RTL, one a line:
+# {cell name {pin net ...}}
 proc instances {path} {
     set found {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^  (\S+) (\S+) \((.*)\);$} $line -> cell name pins]} {
+        if {[regexp {^  (tumble_\S+) (\S+) \((.*)\);$} $line -> cell name pins]} {
             set pairs {}
             foreach {- pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $pins] {
                 lappend pairs $pin $net
@@ -103,38 +104,47 @@ proc count_cells {path} {
     return $counts
 }
 
-# Nets of a generated netlist that float or are never read
-proc loose_nets {path} {
-    set driven {clk rst_n}
-    set read {}
-    set inputs {}
-    set text [read_text $path]
-    regexp {input  \[(\d+):0\] +din;} $text -> high
-    for {set i 0} {$i <= $high} {incr i} {
-        lappend driven din\[$i\]
+# Registers that Yosys infers from the RTL, single bits after techmap:
+# plain and with an active-low asynchronous reset
+proc registers {path} {
+    set script [file join [file dirname $path] registers.ys]
+    write_text $script [join [list \
+        "read_liberty -lib [file join $::root build lib tumble_tt.lib]" \
+        "read_verilog $path" "hierarchy -check -top tumble_block" \
+        "proc" "opt" "techmap" "opt" \
+        "tee -o [file join [file dirname $path] plain.txt] select -count t:\$_DFF_P_" \
+        "tee -o [file join [file dirname $path] reset.txt] select -count t:\$_DFF_PN0_" \
+        "tee -o [file join [file dirname $path] all.txt] select -count t:\$_*DFF* t:\$_*LATCH* t:\$_SR*"] \n]
+    exec yosys -q -s $script 2>@1
+    set counts {}
+    foreach kind {plain reset all} {
+        if {![regexp {(\d+) objects} [read_text [file join [file dirname $path] $kind.txt]] -> count]} {
+            error "registers: yosys counted no $kind registers"
+        }
+        lappend counts $count
     }
+    return $counts
+}
+
+# Inputs of the cells placed by name that no register bit, clock or
+# reset drives, and outputs that no register reads
+proc loose_pins {path} {
+    set text [read_text $path]
+    set loose {}
     foreach instance [instances $path] {
         lassign $instance cell name pins
+        set outputs [dict get $::outputs $cell]
         foreach {pin net} $pins {
-            if {$pin in [dict get $::outputs $cell]} {
-                if {$net ne "" && $pin ne "Q_N"} {
-                    lappend driven $net
+            if {$pin in $outputs} {
+                regexp {^(\w+)\[\d+\]$} $net -> bus
+                if {![info exists bus] || (![regexp "\\m${bus}_q <= $bus;" $text]
+                    && ![regexp "assign dout = \\x7b\[^\\x7d\]*\\m$bus\\M" $text])} {
+                    lappend loose "$name/$pin is not registered"
                 }
-            } else {
-                lappend inputs "$name/$pin" $net
-                lappend read $net
+                unset -nocomplain bus
+            } elseif {![regexp {^(held|sum)\[\d+\]$} $net] && $net ni {clk rst_n}} {
+                lappend loose "$name/$pin reads $net"
             }
-        }
-    }
-    set loose {}
-    foreach {pin net} $inputs {
-        if {$net ni $driven} {
-            lappend loose "$pin floats"
-        }
-    }
-    foreach net $driven {
-        if {$net ni $read && ![string match dout* $net]} {
-            lappend loose "$net is not read"
         }
     }
     return $loose
@@ -175,6 +185,21 @@ routed_variant block_extra.v {" sg13g2_dfrbp_1 bank1_reg1 " " tumble_maj3_1 maj3
     .C(bank0_0));
  sg13g2_dfrbp_1 bank1_reg1 "}
 
+# The flow run's routed netlist with one reset flip-flop swapped for the
+# plain one, and one filter for a kit buffer
+proc final_variant {name edit} {
+    set text [read_text [file join $::cases block_final.v]]
+    set changed [string map $edit $text]
+    if {$changed eq $text} {
+        error "final_variant: the edit '$edit' changes nothing"
+    }
+    file mkdir [file join $::folder variants]
+    write_text [file join $::folder variants $name] $changed
+}
+
+final_variant block_final_flop.v {{tumble_tdfr_1 \sum[0]$_DFF_PN0_ } {tumble_tdff_1 \sum[0]$_DFF_PN0_ }}
+final_variant block_final_buffer.v {{tumble_tfilt_d1 tfilt_d1_2 } {sg13g2_buf_1 tfilt_d1_2 }}
+
 proc compare_cells {source routed} {
     set status 0
     if {[catch {exec [info nameofexecutable] $::compare [case_path $source] \
@@ -207,55 +232,37 @@ proc openroad_script {name text} {
 #-----------------------------------------------------------------------
 
 set library_block [file join $folder library out tumble_block.v]
+set placed [lmap cell [tumble::cellnames] {
+    if {$cell in $::tumble::transfer::mapped} continue
+    set cell
+}]
 
-test block-1 {the block holds every library cell at least four times} -body {
+test block-1 {every library cell but the mapped flip-flops is placed four times by name} -body {
     try_block library
     set counts [count_cells $library_block]
-    list [lsort [lsearch -all -inline [dict keys $counts] tumble_*]] \
-        [lsort -unique [lmap cell [tumble::cellnames] {expr {[dict get $counts $cell] >= 4}}]]
-} -result [list [lsort [tumble::cellnames]] 1]
+    list [lsort [dict keys $counts]] [lsort -unique [dict values $counts]]
+} -result [list [lsort $placed] 4]
 
-test block-2 {every gate input is driven and every gate output is read} -body {
-    loose_nets $library_block
+test block-2 {plain and reset registers for the mapped flip-flops, 30 to 60 in all} -body {
+    lassign [registers $library_block] plain reset all
+    list [expr {$plain >= 12}] [expr {$reset >= 12}] [expr {$plain + $reset == $all}] \
+        [expr {$all >= 30 && $all <= 60}]
+} -result {1 1 1 1}
+
+test block-3 {each cell placed by name reads registers and feeds registers} -body {
+    loose_pins $library_block
 } -result {}
 
-test block-3 {each library cell reads registers and feeds registers, its reset the block reset} -body {
-    # Kit flip-flops and the library's own flip-flops are registers
-    set registers {}
-    foreach instance [instances $library_block] {
-        lassign $instance cell name pins
-        if {$cell eq "sg13g2_dfrbp_1" || [dict exists $pins CLK]} {
-            dict set registers [dict get $pins Q] D
-            dict set registers [dict get $pins D] Q
-        }
-    }
-    set others {}
-    foreach instance [instances $library_block] {
-        lassign $instance cell name pins
-        if {![string match tumble_* $cell]} {
-            continue
-        }
-        foreach {pin net} $pins {
-            if {$pin eq "CLK" || ($pin eq "RN" && $net eq "rst_n")} {
-                continue
-            }
-            if {![dict exists $registers $net]} {
-                lappend others $name/$pin
-            }
-        }
-    }
-    set others
-} -result {}
-
-test block-4 {the same call writes the same netlist} -body {
+test block-4 {the same call writes the same RTL} -body {
     try_block again
     expr {[read_text [file join $folder again out tumble_block.v]] eq [read_text $library_block]}
 } -result 1
 
-test block-5 {the library block compares equal with itself} -body {
-    set status [catch {exec [info nameofexecutable] $compare $library_block $library_block} output]
-    list $status [regsub {\d+ tumble} $output {N tumble}]
-} -result {0 {compare_cells: N tumble instances keep their cells}}
+test block-5 {the block's netlists of a flow run compare equal} -body {
+    set status [catch {exec [info nameofexecutable] $compare [file join $cases block_synth.v] \
+                           [file join $cases block_final.v]} output]
+    list $status $output
+} -result {0 {compare_cells: 40 tumble instances keep their cells}}
 
 #-----------------------------------------------------------------------
 # Cells without views
@@ -352,67 +359,54 @@ test block-18 {folder under a plain file} -setup {
 # Stages of other shapes
 #-----------------------------------------------------------------------
 
-test block-19 {four inputs fit the four registers of a bank} -setup {
-    case_family and4 {X A B C D VDD VSS} {X A&B&C&D}
-    case_views and4 tumble_and4_1
-} -body {
-    try_block and4 -cells tumble_and4_1
-    set path [file join $folder and4 out tumble_block.v]
-    regexp {\[(\d+):0\] +din;} [read_text $path] -> high
-    list $high \
-        [dict get [count_cells $path] tumble_and4_1] [loose_nets $path]
-} -cleanup {
-    forget_families
-    real_views
-} -result {3 4 {}}
-
-test block-20 {five inputs widen the banks to five registers} -setup {
+test block-19 {five inputs read five different register bits in each copy} -setup {
     case_family and5 {X A B C D E VDD VSS} {X A&B&C&D&E}
     case_views and5 tumble_and5_1
 } -body {
     try_block and5 -cells tumble_and5_1
     set path [file join $folder and5 out tumble_block.v]
-    regexp {\[(\d+):0\] +din;} [read_text $path] -> high
-    list $high \
-        [dict get [count_cells $path] tumble_and5_1] [loose_nets $path]
+    set distinct {}
+    foreach instance [instances $path] {
+        lappend distinct [llength [lsort -unique [dict values [lindex $instance 2]]]]
+    }
+    list [dict get [count_cells $path] tumble_and5_1] [lsort -unique $distinct] [loose_pins $path]
 } -cleanup {
     forget_families
     real_views
-} -result {4 5 {}}
+} -result {4 6 {}}
 
-test block-21 {two outputs are both registered, and eight registers take eight copies} -setup {
+test block-21 {two outputs are both registered} -setup {
     case_family split {X Y A VDD VSS} {X A Y !A}
-    case_family single {X A VDD VSS} {X A}
-    case_views split {tumble_split_1 tumble_single_1}
+    case_views split {tumble_split_1}
 } -body {
-    try_block split -cells {tumble_split_1 tumble_single_1}
+    try_block split -cells {tumble_split_1}
     set path [file join $folder split out tumble_block.v]
-    set counts [count_cells $path]
-    list [dict get $counts tumble_split_1] [dict get $counts tumble_single_1] \
-        [dict get $counts sg13g2_dfrbp_1] [loose_nets $path]
+    set text [read_text $path]
+    list [dict get [count_cells $path] tumble_split_1] [regexp {split_1_X_q <= split_1_X;} $text] \
+        [regexp {split_1_Y_q <= split_1_Y;} $text] [loose_pins $path]
 } -cleanup {
     forget_families
     real_views
-} -result {4 8 20 {}}
+} -result {4 1 1 {}}
 
-test block-22 {a flip-flop is a register stage on the block clock and reset} -setup {
-    case_family flop {Q CLK D VDD VSS}
+test block-22 {a flip-flop that is not mapped is placed on the block clock and reset} -setup {
     case_family flopr {Q CLK D RN VDD VSS}
-    case_views flop {tumble_maj3_1 tumble_flop_1 tumble_flopr_1}
+    case_views flop {tumble_maj3_1 tumble_flopr_1}
 } -body {
-    try_block flop -cells {tumble_flop_1 tumble_maj3_1 tumble_flopr_1}
+    try_block flop -cells {tumble_maj3_1 tumble_flopr_1}
     set path [file join $folder flop out tumble_block.v]
     set pins {}
     foreach instance [instances $path] {
-        if {[lindex $instance 1] in {flop_1_0 flopr_1_3}} {
+        if {[lindex $instance 1] eq "flopr_1_3"} {
             lappend pins [lindex $instance 2]
         }
     }
-    list [dict get [count_cells $path] sg13g2_dfrbp_1] $pins [loose_nets $path]
+    list $pins [regexp {assign dout = \{flopr_1_Q, maj3_1_X_q, sum\};} [read_text $path]] \
+        [loose_pins $path]
 } -cleanup {
     forget_families
     real_views
-} -result {8 {{Q flop_1_0_Q CLK clk D bank0_0} {Q {dout[3]} CLK clk D bank2_3 RN rst_n}} {}}
+} -result {{{D {held[3]} CLK clk RN rst_n Q {flopr_1_Q[3]}}} 1 {}}
 
 test block-23 {a gate family without a function fails} -setup {
     case_family mute {X A VDD VSS}
@@ -436,6 +430,16 @@ test compare-2 {a tumble instance swapped for another tumble cell fails} -body {
     compare_cells block_source.v block_swapped.v
 } -result {1 {compare_cells: maj3_1_0 is tumble_maj3_1 in the source but tumble_maj3_2 when routed
 compare_cells: 3 tumble instances in the source, 1 differing}}
+
+test compare-12 {a reset flip-flop of the flow run swapped for the plain one fails} -body {
+    compare_cells block_synth.v block_final_flop.v
+} -result {1 {compare_cells: sum[0]$_DFF_PN0_ is tumble_tdfr_1 in the source but tumble_tdff_1 when routed
+compare_cells: 40 tumble instances in the source, 1 differing}}
+
+test compare-13 {a filter of the flow run swapped for a kit buffer fails} -body {
+    compare_cells block_synth.v block_final_buffer.v
+} -result {1 {compare_cells: tfilt_d1_2 is tumble_tfilt_d1 in the source but sg13g2_buf_1 when routed
+compare_cells: 40 tumble instances in the source, 1 differing}}
 
 test compare-3 {a tumble instance swapped for a kit cell fails} -body {
     compare_cells block_source.v block_swapped_kit.v
@@ -492,6 +496,8 @@ test dont_touch-1 {every tumble instance, and nothing else, is dont_touch and on
         }
         read_verilog %s
         link_design tumble_block
+        set ::env(TIEHI_CELL_AND_PORT) {sg13g2_tiehi L_HI}
+        set ::env(TIELO_CELL_AND_PORT) {sg13g2_tielo L_LO}
         source %s
         foreach instance [[ord::get_db_block] getInsts] {
             set cell [[$instance getMaster] getName]
@@ -503,20 +509,21 @@ test dont_touch-1 {every tumble instance, and nothing else, is dont_touch and on
             }
             puts "RESULT [string match tumble_* $cell] [$instance isDoNotTouch] $rails"
         }
-    } $lefs $library_block [file join $root flow dont_touch.tcl]]] status results
+    } $lefs [file join $cases block_synth.v] [file join $root flow dont_touch.tcl]]] status results
     list $status [lsort -unique $results]
 } -result {0 {{0 0} {1 1 VDD=VDD VSS=VSS}}}
 
-test dont_touch-2 {a design without tumble instances fails} -body {
-    openroad_script no_tumble [format {
+test dont_touch-2 {the synthesis hook needs the platform's tie cells} -body {
+    openroad_script no_tie [format {
         foreach lef {%s} {
             read_lef $lef
         }
         read_verilog %s
         link_design tumble_block
+        unset -nocomplain ::env(TIEHI_CELL_AND_PORT)
         source %s
-    } $lefs [file join $cases block_no_tumble.v] [file join $root flow dont_touch.tcl]]
-} -result {1 {{dont_touch: the design holds no tumble_* instance}}}
+    } $lefs [file join $cases block_synth.v] [file join $root flow dont_touch.tcl]]
+} -result {1 {{dont_touch: TIEHI_CELL_AND_PORT is not set as a cell and its port}}}
 
 test dont_touch-3 {no design loaded fails} -body {
     openroad_script no_design [format {source %s} [file join $root flow dont_touch.tcl]]

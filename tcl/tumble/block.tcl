@@ -4,8 +4,17 @@
 
 namespace eval tumble::transfer {
     variable top          tumble_block
+
+    # Register banks of inferred flip-flops, each this wide
+    variable width        12
+
+    # Instances of each cell placed by name
     variable copies       4
-    variable register     {sg13g2_dfrbp_1 Q Q_N CLK D RESET_B}
+
+    # Flip-flops that synthesis maps the block's registers onto, through
+    # TUMBLE_MAP of flow/block/config.mk: plain registers, then registers
+    # with an asynchronous reset
+    variable mapped       {tumble_tdff_1 tumble_tdfr_1}
 
     # Views are read from the project's root, as tumble::views reads them
     variable views        build
@@ -91,130 +100,95 @@ proc tumble::transfer::pins {cell} {
 }
 
 #-----------------------------------------------------------------------
-# Netlist
+# RTL
 #-----------------------------------------------------------------------
 
-# Instances are {cell name {pin net ...}}.
-proc tumble::transfer::kit_register {name data output} {
-    variable register
-    variable clock_port
-    variable reset_port
-    lassign $register cell q q_n clk d reset_b
-    return [list $cell $name [list $clk $clock_port $reset_b $reset_port $d $data $q $output $q_n {}]]
-}
-
-# Bank 0 registers the data inputs. Each stage reads the bank before it,
-# input j of copy k from register (k * inputs + j) modulo the bank's
-# width, so every register is read once there are enough copies. A gate's
-# outputs are registered in kit flip-flops, and a library flip-flop is
-# its own register. The last bank drives the data outputs.
-proc tumble::transfer::netlist {stages} {
+# Register to register transfer: an input bank of plain registers, an
+# accumulator of reset registers, and a stage for every cell placed by
+# name. Copy k of a cell reads the registers (k * inputs + j + offset)
+# modulo their count, and its outputs are registered again. A flip-flop
+# placed by name is its own register on the block clock and reset.
+proc tumble::transfer::rtl {stages} {
+    variable top
+    variable width
     variable copies
     variable clock_port
     variable reset_port
     variable input_port
     variable output_port
 
-    set widest 0
-    foreach stage $stages {
-        set widest [expr {max($widest, [llength [dict get $stage inputs]])}]
-    }
-    set width [expr {max($copies, $widest)}]
-
-    set instances {}
-    set wires {}
-    set bank {}
+    set sources {}
     for {set i 0} {$i < $width} {incr i} {
-        lappend instances [kit_register bank0_reg$i $input_port\[$i\] bank0_$i]
-        lappend bank bank0_$i
+        lappend sources "held\[$i\]" "sum\[$i\]"
     }
 
-    set number 0
+    set body [list \
+        "  // Input bank" \
+        "  reg  \[[expr {$width - 1}]:0\] held;" \
+        "  always @(posedge $clock_port)" \
+        "    held <= $input_port;" \
+        "" \
+        "  // Accumulator" \
+        "  reg  \[[expr {$width - 1}]:0\] sum;" \
+        "  always @(posedge $clock_port or negedge $reset_port)" \
+        "    if (!$reset_port)" \
+        "      sum <= ${width}'d0;" \
+        "    else" \
+        "      sum <= sum + held;"]
+
+    set outputs {}
+    set offset 0
     foreach stage $stages {
-        incr number
+        set prefix [dict get $stage family]_[dict get $stage drive]
         set data [dict get $stage inputs]
         set count [llength $data]
-        set total [expr {max($copies, $widest, ([llength $bank] + $count - 1) / $count)}]
-        set next {}
-        lappend wires {*}$bank
-        for {set k 0} {$k < $total} {incr k} {
-            set name [dict get $stage family]_[dict get $stage drive]_$k
+        set results {}
+        lappend body "" "  // [dict get $stage cell]"
+        foreach output [dict get $stage outputs] {
+            lappend body "  wire \[[expr {$copies - 1}]:0\] ${prefix}_$output;"
+            lappend results ${prefix}_$output
+        }
+        for {set k 0} {$k < $copies} {incr k} {
             set pins {}
             set j 0
             foreach port $data {
-                lappend pins $port [lindex $bank [expr {($k * $count + $j) % [llength $bank]}]]
+                set index [expr {($k * $count + $j + $offset) % [llength $sources]}]
+                lappend pins ".$port\([lindex $sources $index]\)"
                 incr j
             }
             if {[dict get $stage sequential]} {
-                lappend pins CLK $clock_port
+                lappend pins ".CLK($clock_port)"
                 foreach port [dict get $stage reset] {
-                    lappend pins $port $reset_port
+                    lappend pins ".$port\($reset_port\)"
                 }
             }
-            foreach port [dict get $stage outputs] {
-                lappend pins $port ${name}_$port
-                lappend next ${name}_$port
+            foreach output [dict get $stage outputs] {
+                lappend pins ".$output\(${prefix}_$output\[$k\])"
             }
-            set ordered {}
-            foreach port [dict get $stage ports] {
-                lappend ordered $port [dict get $pins $port]
-            }
-            lappend instances [list [dict get $stage cell] $name $ordered]
+            lappend body "  [dict get $stage cell] ${prefix}_$k ([join $pins {, }]);"
         }
-        if {![dict get $stage sequential]} {
-            set gates $next
-            lappend wires {*}$gates
-            set next {}
-            set i 0
-            foreach net $gates {
-                lappend instances [kit_register bank${number}_reg$i $net bank${number}_$i]
-                lappend next bank${number}_$i
-                incr i
-            }
+        incr offset $count
+        if {[dict get $stage sequential]} {
+            lappend outputs {*}$results
+            continue
         }
-        set bank $next
+        foreach result $results {
+            lappend body "  reg  \[[expr {$copies - 1}]:0\] ${result}_q;" \
+                "  always @(posedge $clock_port)" \
+                "    ${result}_q <= $result;"
+            lappend outputs ${result}_q
+        }
     }
 
-    # Last bank onto the data outputs
-    set rename {}
-    set i 0
-    foreach net $bank {
-        dict set rename $net $output_port\[$i\]
-        incr i
-    }
-    return [verilog $instances $wires $rename $width [llength $bank]]
-}
-
-proc tumble::transfer::verilog {instances wires rename width outputs} {
-    variable top
-    variable clock_port
-    variable reset_port
-    variable input_port
-    variable output_port
-
+    set total [expr {$width + $copies * [llength $outputs]}]
+    lappend body "" "  assign $output_port = {[join [lreverse $outputs] {, }], sum};"
     set lines [list "// $top.v: written by tumble::block" \
-                   "module $top ($clock_port, $reset_port, $input_port, $output_port);" \
-                   [format "  input  %-6s %s;" "" $clock_port] \
-                   [format "  input  %-6s %s;" "" $reset_port] \
-                   [format "  input  %-6s %s;" "\[[expr {$width - 1}]:0\]" $input_port] \
-                   [format "  output %-6s %s;" "\[[expr {$outputs - 1}]:0\]" $output_port] \
-                   ""]
-    foreach wire $wires {
-        lappend lines "  wire $wire;"
-    }
-    lappend lines ""
-    foreach instance $instances {
-        lassign $instance cell name pins
-        set connections {}
-        foreach {pin net} $pins {
-            if {[dict exists $rename $net]} {
-                set net [dict get $rename $net]
-            }
-            lappend connections ".$pin\($net\)"
-        }
-        lappend lines "  $cell $name ([join $connections {, }]);"
-    }
-    lappend lines endmodule
+        "module $top ($clock_port, $reset_port, $input_port, $output_port);" \
+        "  input         $clock_port;" \
+        "  input         $reset_port;" \
+        [format "  input  %-6s %s;" "\[[expr {$width - 1}]:0\]" $input_port] \
+        [format "  output %-6s %s;" "\[[expr {$total - 1}]:0\]" $output_port] \
+        "" {*}$body "endmodule"]
     return "[join $lines \n]\n"
 }
 
@@ -247,11 +221,14 @@ proc tumble::block {args} {
             error "tumble::block: $cell is listed twice"
         }
         lappend seen $cell
-        lappend stages [transfer::pins $cell]
+        set stage [transfer::pins $cell]
         transfer::check_views $cell
+        if {$cell ni $transfer::mapped} {
+            lappend stages $stage
+        }
     }
     set dir [check_folder $dir]
-    set text [transfer::netlist $stages]
+    set text [transfer::rtl $stages]
 
     file mkdir $dir
     set path [file join $dir $transfer::top.v]
