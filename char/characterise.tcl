@@ -503,8 +503,11 @@ proc tumble::char::max {values} {
 #-----------------------------------------------------------------------
 
 # Jobs are dicts with folder, deck and expected. Each runs one
-# single-threaded ngspice in its own folder; at most $jobs at once.
-proc tumble::char::run_pool {jobs count} {
+# single-threaded ngspice in its own folder; at most $jobs at once. With
+# progress, each cell and corner (the first two parts of a job's key) is
+# shown as it starts and ends, with its count of runs done at each tenth
+# of its runs; a job's runs are its count, or its most for a search.
+proc tumble::char::run_pool {jobs count {progress 0}} {
     variable pool
     array unset pool
     set pool(queue) [lsort -command ::tumble::char::heavier $jobs]
@@ -513,6 +516,18 @@ proc tumble::char::run_pool {jobs count} {
     set pool(failed) {}
     set pool(done) 0
     set pool(total) [llength $jobs]
+    set pool(progress) $progress
+    foreach job $jobs {
+        set group [progress_group $job]
+        if {![info exists pool(planned,$group)]} {
+            set pool(planned,$group) 0
+            set pool(finished,$group) 0
+            set pool(jobs,$group) 0
+            set pool(tenth,$group) 0
+        }
+        incr pool(planned,$group) [dict get $job runs]
+        incr pool(jobs,$group)
+    }
 
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
@@ -553,10 +568,39 @@ proc tumble::char::heavier {first second} {
     return [expr {[job_weight $second] - [job_weight $first]}]
 }
 
+proc tumble::char::progress_group {job} {
+    return [join [lrange [split [dict get $job key] /] 0 1] " "]
+}
+
+# Runs of a finished job against the cell's plan, at each new tenth
+proc tumble::char::progress {job runs} {
+    variable pool
+    set group [progress_group $job]
+    incr pool(finished,$group) $runs
+    incr pool(planned,$group) [expr {$runs - [dict get $job runs]}]
+    incr pool(jobs,$group) -1
+    if {!$pool(progress)} {
+        return
+    }
+    set planned [expr {max($pool(planned,$group), 1)}]
+    set tenth [expr {10 * $pool(finished,$group) / $planned}]
+    if {$pool(jobs,$group) == 0} {
+        puts "char: $group ends, $pool(finished,$group) runs"
+    } elseif {$tenth > $pool(tenth,$group)} {
+        puts "char: $group: $pool(finished,$group) of $pool(planned,$group) runs"
+    }
+    set pool(tenth,$group) $tenth
+}
+
 proc tumble::char::start_next {} {
     variable pool
     set job [lindex $pool(queue) 0]
     set pool(queue) [lrange $pool(queue) 1 end]
+    set group [progress_group $job]
+    if {$pool(progress) && ![info exists pool(started,$group)]} {
+        set pool(started,$group) 1
+        puts "char: $group starts, $pool(planned,$group) runs at most"
+    }
     set folder [dict get $job folder]
     file delete -force $folder
     file mkdir $folder
@@ -602,9 +646,10 @@ proc tumble::char::collect {channel job} {
     } else {
         set runs [dict get $job runs]
         if {[dict exists $values runs]} {
-            set runs [dict get $values runs]
+            set runs [expr {int([dict get $values runs])}]
         }
         dict set pool(results) $key [dict create values $values seconds $seconds runs $runs]
+        progress $job $runs
     }
     if {[llength $pool(queue)] && $pool(failed) eq ""} {
         start_next
@@ -666,6 +711,68 @@ proc tumble::char::describe {cell} {
 }
 
 #-----------------------------------------------------------------------
+# ngspice session
+#-----------------------------------------------------------------------
+
+# ngspice in pipe mode, so that a search keeps its models loaded
+proc tumble::char::session_open {folder deck} {
+    variable session
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    write_file [file join $folder session.sp] $deck
+    set here [pwd]
+    cd $folder
+    set channel [open |[list ngspice -p session.sp 2>@1] r+]
+    cd $here
+    fconfigure $channel -buffering line
+    set session(log,$channel) [open [file join $folder session.log] w]
+    set session(count,$channel) 0
+    session_run $channel {"set num_threads=1"} {}
+    return $channel
+}
+
+# Runs commands; returns the named values printed. A measurement listed
+# in optional may fail; any other error fails the session.
+proc tumble::char::session_run {channel commands {optional {}}} {
+    variable session
+    set marker "@@tumble_[incr session(count,$channel)]"
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $marker"
+    set values [dict create]
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "char: ngspice ended before $marker"
+        }
+        puts $session(log,$channel) $line
+        if {[string trim $line] eq $marker} break
+        if {[regexp {^ngspice \d+ ->} $line]} continue
+        set failed ""
+        if {[regexp {meas\S*\s+\S+\s+(\w+)\s.*failed!} $line -> failed]
+            || [regexp {^Error: measure\s+(\w+)} $line -> failed]} {
+            if {[string tolower $failed] in $optional} continue
+            error "char: ngspice reported: [string trim $line]"
+        }
+        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|doAnalyses:} $line]} {
+            error "char: ngspice reported: [string trim $line]"
+        }
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc tumble::char::session_close {channel} {
+    variable session
+    catch {puts $channel quit}
+    catch {close $channel}
+    close $session(log,$channel)
+    unset session(log,$channel) session(count,$channel)
+}
+
+#-----------------------------------------------------------------------
 # Characterise cells at corners
 #-----------------------------------------------------------------------
 
@@ -720,7 +827,7 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
     # Simulation
     set count [::tumble::job_count]
     set start [clock milliseconds]
-    set results [run_pool $jobs $count]
+    set results [run_pool $jobs $count 1]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
     # Tables
@@ -744,6 +851,7 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
                 write_file [file join build char $cell $name tables.dict] "$tables\n"
                 puts [format "char: %s %s: %d ngspice runs in %d processes, %.1f s of simulation" \
                           $cell $name $runs $processes $seconds]
+                print_kinds $results $cell/$name
                 continue
             }
             set leakage [dict create]
@@ -769,10 +877,46 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
             write_file [file join build char $cell $name tables.dict] "$tables\n"
             puts [format "char: %s %s: %d ngspice runs in %d processes, %.1f s of simulation" \
                       $cell $name $runs $processes $seconds]
+            print_kinds $results $cell/$name
         }
     }
     puts [format "char: %d processes on %d jobs at once, %.1f s elapsed" \
               [llength $jobs] $count $wall]
+}
+
+# Kind of a job from the last part of its key
+proc tumble::char::job_kind {key} {
+    set last [lindex [split $key /] end]
+    switch -glob -- $last {
+        clock       {return clock-to-Q}
+        reset_*     {return reset}
+        pulse       -
+        reset_pulse {return "pulse width"}
+        arc_*       {return [join [lrange [split $last _] 1 end] " to "]}
+        default     {return $last}
+    }
+}
+
+# Runs and seconds of one cell and corner by kind, slowest first
+proc tumble::char::print_kinds {results prefix} {
+    set kinds [dict create]
+    foreach key [dict keys $results $prefix/*] {
+        set kind [job_kind $key]
+        if {![dict exists $kinds $kind]} {
+            dict set kinds $kind {0 0.0}
+        }
+        lassign [dict get $kinds $kind] runs seconds
+        dict set kinds $kind [list [expr {$runs + [dict get $results $key runs]}] \
+                                  [expr {$seconds + [dict get $results $key seconds]}]]
+    }
+    set order [lsort -decreasing -real -index 1 [lmap {kind value} $kinds {
+        list $kind [lindex $value 1]
+    }]]
+    foreach entry $order {
+        set kind [lindex $entry 0]
+        lassign [dict get $kinds $kind] runs seconds
+        puts [format "char:   %-12s %5d runs %8.1f s" $kind $runs $seconds]
+    }
 }
 
 # Tables of one cell at one corner, as written by characterise
