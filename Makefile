@@ -32,10 +32,12 @@ build/extracted/.built: build/cells/.built $(CONFIG)
 # Characterisation, Liberty, Verilog and datasheet pages
 views: build/lib/.built
 
+# Progress goes to the terminal as well as the log
 build/lib/.built: build/extracted/.built $(CHAR) signoff/tumble.limits.toml
 	@mkdir -p $(LOGS)
-	tclsh tcl/views.tcl > $(LOGS)/views.log 2>&1 || { tail -20 $(LOGS)/views.log; exit 1; }
-	@grep '^char: ' $(LOGS)/views.log
+	@rm -f $(LOGS)/views.status
+	{ tclsh tcl/views.tcl 2>&1 || echo $$? > $(LOGS)/views.status; } | tee $(LOGS)/views.log | grep '^char: '
+	@test ! -e $(LOGS)/views.status || { tail -20 $(LOGS)/views.log; exit 1; }
 	@touch $@
 
 # Area against the kit's constructions

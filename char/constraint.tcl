@@ -24,6 +24,9 @@ namespace eval tumble::char {
 
     # A removal step fails once Q rises above this share of VDD
     variable removal_share      0.10
+
+    # A pushout within this share of the reference gives no figure
+    variable flat_pushout       0.01
 }
 
 #-----------------------------------------------------------------------
@@ -103,6 +106,47 @@ proc tumble::char::judge {search measured reference new vdd} {
         return [removal_outcome $measured $vdd]
     }
     return [step_outcome $measured $reference $new $vdd]
+}
+
+# Outcome of a step and its figure. Near a setup or hold limit Q's
+# pushout p against the reference grows roughly as 1 + a / (offset - t0),
+# so 1 / (p - 1) runs nearly straight in the offset. The figure is
+# 1 / (share - 1) less that, positive on the failing side and 0 at the
+# limit. For removal it is Q's rise beyond its share of VDD. A step where
+# Q never crossed or a copy did not settle has none, and so has one whose
+# pushout is flat, within flat_pushout of the reference.
+proc tumble::char::assess {search measured reference new vdd} {
+    variable clock_to_q_share
+    variable removal_share
+    variable flat_pushout
+    set outcome [judge $search $measured $reference $new $vdd]
+    if {$search ne "removal" && ![dict exists $measured tq]} {
+        return [list $outcome ""]
+    }
+    if {![copies_settled $measured [expr {$search eq "removal" ? 0 : $new}] $vdd]} {
+        return [list $outcome ""]
+    }
+    if {$search eq "removal"} {
+        return [list $outcome [expr {[dict get $measured qmax] / $vdd - $removal_share}]]
+    }
+    set pushout [expr {([dict get $measured tq] - [dict get $measured edge]) / $reference}]
+    if {$pushout < 1.0 + $flat_pushout} {
+        return [list $outcome ""]
+    }
+    return [list $outcome [expr {1.0 / ($clock_to_q_share - 1.0) - 1.0 / ($pushout - 1.0)}]]
+}
+
+# Every copy's master and slave within the settling band of the value
+# stored: masters hold its complement
+proc tumble::char::copies_settled {measured expected vdd} {
+    variable settled_share
+    dict for {node value} [dict get $measured copies] {
+        set level [expr {[string match m_* $node] ? !$expected : $expected}]
+        if {abs($value - $level * $vdd) > $settled_share * $vdd} {
+            return 0
+        }
+    }
+    return 1
 }
 
 #-----------------------------------------------------------------------
@@ -308,6 +352,139 @@ proc tumble::char::step_measure {channel commands edge nodes} {
 }
 
 #-----------------------------------------------------------------------
+# Clocked start
+#-----------------------------------------------------------------------
+
+# Deck of a constraint session without its initial state. Gear
+# integration and a tight charge tolerance: with the trapezoidal rule
+# the D source's branch current rings at the sharp end of a narrow clock
+# pulse at the slowest CLK slew, and ngspice stops with "timestep too
+# small".
+proc tumble::char::constraint_deck {title cell ports sequential corner netlist clock_level data_level reset_level} {
+    variable constraint_load
+    set vdd [dict get $corner vdd]
+    set clock [string tolower [dict get $sequential clock]]
+    set data  [string tolower [dict get $sequential data]]
+    set out   [string tolower [dict get $sequential output]]
+    set deck [header $title $netlist $corner]
+    lappend deck ".option method=gear chgtol=1e-16" \
+        "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
+        "V$data $data 0 PWL(0 [expr {$data_level ? $vdd : 0}])" \
+        [reset_source $sequential $vdd $reset_level] \
+        "CLOAD $out 0 [number $constraint_load]p" "XDUT [string tolower $ports] $cell"
+    return $deck
+}
+
+# Nets of a subcircuit that are not its ports, from its element lines
+proc tumble::char::inner_nets {path cell} {
+    set text [regsub -all {\n\+} [read_file $path] " "]
+    set ports ""
+    set nets {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq ""} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} {
+            return [lsort $nets]
+        }
+        switch -- [string index $first 0] {
+            x - m   {set terminals [lrange $words 1 4]}
+            c - r   {set terminals [lrange $words 1 2]}
+            *       {continue}
+            default {error "char: element '[lindex $words 0]' of $cell in $path is not known"}
+        }
+        foreach net $terminals {
+            if {$net ni $ports && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    error "char: $path holds no complete subcircuit $cell"
+}
+
+# Levels of every inner net and Q once the stored value has been clocked
+# in and CLK, D and RN have come to the session's start. With CLK low
+# some series nodes of the clocked stages float, and an operating point
+# leaves them where no clocked cycle does: the master keeper's pull-up
+# node sat near VDD, and the setup of a falling D came out 20% short.
+proc tumble::char::clocked_start {folder cell ports sequential corner netlist start} {
+    variable step_ps
+    variable lead
+    variable settle_after_edge
+    lassign $start stored clock_level data_level reset_level
+    set vdd [dict get $corner vdd]
+    set clock [string tolower [dict get $sequential clock]]
+    set data  [string tolower [dict get $sequential data]]
+    set out   [string tolower [dict get $sequential output]]
+    set level(0) 0.0
+    set level(1) $vdd
+
+    # CLK rises with D at the stored value, then falls unless the session
+    # starts with CLK high, and D moves to its start once CLK rests
+    set ramp 0.05
+    set high 0.5
+    set clock_points [list 0 0 $lead 0 [expr {$lead + $ramp}] $vdd]
+    set rest [expr {$lead + $ramp + $high}]
+    if {!$clock_level} {
+        lappend clock_points $rest $vdd [expr {$rest + $ramp}] 0
+    }
+    set moved [expr {$rest + $ramp + 0.1}]
+    set data_points [list 0 $level($stored) $moved $level($stored) \
+                         [expr {$moved + $ramp}] $level($data_level)]
+    set stop [expr {$moved + $ramp + $settle_after_edge}]
+
+    set deck [constraint_deck "$cell clocked start" $cell $ports $sequential $corner $netlist \
+                  0 $stored $reset_level]
+    lappend deck [nodeset $sequential $stored 0 $stored $vdd $out] ".end" ""
+    set channel [session_open $folder [join $deck \n]]
+    set nets [inner_nets $netlist $cell]
+    set commands [list \
+        "alter @v$clock\[pwl\] = \[ [pwl $clock_points] \]" \
+        "alter @v$data\[pwl\] = \[ [pwl $data_points] \]" \
+        "tran ${step_ps}p [number [expr {$stop + 0.05}]]n 0 ${step_ps}p"]
+    set index 0
+    foreach net [concat $nets [list $out]] {
+        set probe [expr {$net eq $out ? $out : "xdut.$net"}]
+        lappend commands "meas tran level_[incr index] find v($probe) at=[number $stop]n"
+    }
+    lappend commands "destroy all"
+    set values [session_run $channel $commands]
+    session_close $channel
+
+    set levels [dict create]
+    set index 0
+    foreach net [concat $nets [list $out]] {
+        set name level_[incr index]
+        if {![dict exists $values $name] || ![finite [dict get $values $name]]} {
+            error "char: the clocked start of $cell printed no level of $net"
+        }
+        dict set levels $net [dict get $values $name]
+    }
+    set q [dict get $levels $out]
+    if {abs($q - $level($stored)) > 0.1 * $vdd} {
+        error "char: the clocked start of $cell left Q at [format %.3f $q] V, not at $stored"
+    }
+    return $levels
+}
+
+# .ic of every net at its level, the output at the top level
+proc tumble::char::initial_conditions {levels out} {
+    set terms {}
+    dict for {net value} $levels {
+        set node [expr {$net eq $out ? $out : "xdut.$net"}]
+        lappend terms "v($node)=[format %.6g $value]"
+    }
+    return ".ic [join $terms]"
+}
+
+#-----------------------------------------------------------------------
 # Constraint job
 #-----------------------------------------------------------------------
 
@@ -315,10 +492,11 @@ proc tumble::char::step_measure {channel commands edge nodes} {
 # reset_pulse) of one cell at one corner, with an ngspice session for
 # each search and value. Prints NAME = VALUE lines in ns.
 proc tumble::char::constraint_job {job} {
-    variable search_steps
-    variable first_steps
     variable first_bracket
     variable pulse_bracket
+    variable first_seed
+    variable resolution
+    variable step_limit
     variable constraint_load
     foreach key {cell ports sequential copies corner netlist kind slews folder} {
         if {![dict exists $job $key]} {
@@ -340,13 +518,12 @@ proc tumble::char::constraint_job {job} {
             # trapezoidal rule the D source's branch current rings at the
             # sharp end of a narrow clock pulse at the slowest CLK slew, and
             # ngspice stops with "timestep too small".
-            set deck [header "$cell $search, D to $new" $netlist $corner]
-            lappend deck ".option method=gear chgtol=1e-16" \
-                "V$clock $clock 0 PWL(0 [expr {$clock_level ? $vdd : 0}])" \
-                "V$data $data 0 PWL(0 [expr {$data_level ? $vdd : 0}])" \
-                [reset_source $sequential $vdd $reset_level] \
-                "CLOAD $out 0 [number $constraint_load]p" "XDUT [string tolower $ports] $cell" \
-                [nodeset $sequential $stored $clock_level $data_level $vdd $out] ".end" ""
+            set levels [clocked_start [file join $folder ${search}_${new}_start] $cell $ports \
+                            $sequential $corner $netlist [list $stored $clock_level $data_level $reset_level]]
+            incr ::tumble::char::runs
+            set deck [constraint_deck "$cell $search, D to $new" $cell $ports $sequential \
+                          $corner $netlist $clock_level $data_level $reset_level]
+            lappend deck [initial_conditions $levels $out] ".end" ""
             set channel [session_open [file join $folder ${search}_$new] [join $deck \n]]
             set bracket [expr {[pulse_search $search] ? $pulse_bracket : $first_bracket}]
 
@@ -374,25 +551,30 @@ proc tumble::char::constraint_job {job} {
             # Searches over the grid, each seeded from the points found
             set data_list [expr {[pulse_search $search] ? [list [lindex $slews 0]] : $slews}]
             set found [dict create]
+            set slope ""
             for {set i 0} {$i < [llength $data_list]} {incr i} {
                 for {set j 0} {$j < [llength $slews]} {incr j} {
                     set data_slew [lindex $data_list $i]
                     set clock_slew [lindex $slews $j]
                     if {$i == 0 && $j == 0} {
                         lassign $bracket low high
-                        set steps $first_steps
+                        lassign [dict get $first_seed $search] seed step
                     } else {
                         lassign [grid_seed $found $i $j $data_list $slews] seed change
                         lassign [seeded_bracket $seed $change] low high
                         if {[pulse_search $search]} {
                             set low [expr {max($low, 0.0)}]
                         }
-                        set steps $search_steps
+                        set step [seeded_step $change]
                     }
                     set simulate [list ::tumble::char::constraint_step $channel $search $new \
                         $data_slew $clock_slew $corner $sequential $copies \
                         $reference($clock_slew) $vdd]
-                    set value [bounded_search $simulate $low $high $steps]
+                    lassign [pushout_search $simulate $low $high $seed $step $resolution \
+                                 $step_limit $slope] value found_slope
+                    if {$found_slope ne ""} {
+                        set slope $found_slope
+                    }
                     puts [format "%s_%d_%d_%d = %.6g" $search $new $i $j $value]
                     dict set found $i,$j $value
                 }
@@ -407,7 +589,7 @@ proc tumble::char::constraint_step {channel kind new data_slew clock_slew corner
     lassign [step_commands $kind $new $offset $data_slew $clock_slew $corner $sequential $copies] \
         commands middle nodes
     incr ::tumble::char::runs
-    return [judge $kind [step_measure $channel $commands $middle $nodes] $reference $new $vdd]
+    return [assess $kind [step_measure $channel $commands $middle $nodes] $reference $new $vdd]
 }
 
 #-----------------------------------------------------------------------
@@ -418,6 +600,18 @@ proc tumble::char::constraint_slews {} {
     variable constraint_points
     set index [lindex [read_template [kit_liberty] CONSTRAINT_4x4] 0]
     return [lmap point $constraint_points {lindex $index $point}]
+}
+
+# Most runs of a constraint job: the reference runs and every grid
+# point's step limit, for each search and value
+proc tumble::char::constraint_limit {kind count} {
+    variable step_limit
+    set runs 0
+    foreach search [job_searches $kind] {
+        set points [expr {[pulse_search $search] ? $count : $count * $count}]
+        incr runs [expr {[llength [search_values $search]] * ($count + $points * $step_limit)}]
+    }
+    return $runs
 }
 
 proc tumble::char::constraint_names {kind count} {

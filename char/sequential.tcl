@@ -374,7 +374,8 @@ proc tumble::char::sequential_jobs {cell ports sequential corner netlist index b
         folder [file join $base clock] deck $deck expected $expected runs $grid]
     set folder [file normalize [file join $base states]]
     lappend jobs [dict create key $cell/$name/states cell $cell corner $name \
-        folder $folder runs 0 expected [state_names $sequential] \
+        folder $folder runs [expr {[llength [flop_states $sequential]] + 1}] \
+        expected [state_names $sequential] \
         command [list [info nameofexecutable] [file join $here sequential.tcl] job.dict] \
         input [dict create cell $cell ports $ports sequential $sequential corner $corner \
                    netlist $netlist kind states folder $folder]]
@@ -396,7 +397,7 @@ proc tumble::char::sequential_jobs {cell ports sequential corner netlist index b
             copies [dict get $sequential copies] corner $corner netlist $netlist \
             kind $kind slews $slews folder $folder]
         lappend jobs [dict create key $cell/$name/$kind cell $cell corner $name \
-            folder $folder input $input runs 0 \
+            folder $folder input $input runs [constraint_limit $kind [llength $slews]] \
             command [list [info nameofexecutable] [file join $here sequential.tcl] job.dict] \
             expected [concat [constraint_names $kind [llength $slews]] runs]]
     }

@@ -77,70 +77,134 @@ test sequential-outcome-12 {a reference that is no time fails} -body {
 } -returnCodes error -result {char: the reference clock-to-Q '0' is no positive time}
 
 #-----------------------------------------------------------------------
-# Bounded search on recorded outcomes
+# Search on the pushout, from recorded curves
 #-----------------------------------------------------------------------
 
-# Recorded measurements: at or above the limit Q crosses 100 ps after
-# the edge; below it, as the argument says (late, missing or a copy lost).
-proc recorded {limit below offset} {
-    if {$offset >= $limit} {
-        set step [measured 1.1e-9]
-    } else {
-        switch -- $below {
-            late    {set step [measured 1.2e-9]}
-            missing {set step [measured ""]}
-            copy    {set step [measured 1.1e-9 {m_a 0.0 s_a 0.0}]}
+# A recorded curve: Q crosses (100 ps + pushout) after the edge, with the
+# pushout 1 + a / (offset - t0) above t0 and no crossing at or below it,
+# so the limit of 110% lies at t0 + 10 a. flat: a pushout of 1.0 above
+# t0; low: 1.05 above t0, never reaching 110%; copy: a copy lost below t0.
+proc curve {shape t0 a offset} {
+    incr ::steps
+    set copies {m_a 0.0 s_a 1.2 m_b 0.0 s_b 1.2 m_c 0.0 s_c 1.2}
+    set step [dict create edge 1e-9 copies $copies]
+    if {$offset > $t0} {
+        switch -- $shape {
+            steep {set pushout [expr {1.0 + $a / ($offset - $t0)}]}
+            flat  {set pushout 1.0}
+            low   {set pushout 1.05}
+            copy  {set pushout 1.0}
         }
+        dict set step tq [expr {1e-9 + 100e-12 * $pushout}]
+    } elseif {$shape eq "copy"} {
+        dict set step tq 1.1e-9
+        dict set step copies {m_a 0.0 s_a 0.0}
     }
-    return [tumble::char::step_outcome $step 100e-12 1 1.2]
+    return [tumble::char::assess setup $step 100e-12 1 1.2]
 }
 
-test sequential-search-1 {the smallest passing offset, within one step} -body {
-    set value [tumble::char::bounded_search {recorded 0.0693 late} -1.0 2.0 10]
-    list [expr {$value >= 0.0693}] [expr {$value < 0.0693 + 3.0 / 1024}]
-} -result {1 1}
-
-test sequential-search-2 {a missing Q edge below the limit is the failing side} -body {
-    set value [tumble::char::bounded_search {recorded -0.25 missing} -1.0 2.0 10]
-    list [expr {$value >= -0.25}] [expr {$value < -0.25 + 3.0 / 1024}]
-} -result {1 1}
-
-test sequential-search-3 {a lost copy below the limit is the failing side} -body {
-    set value [tumble::char::bounded_search {recorded 0.5 copy} 0.3 0.7 7]
-    list [expr {$value >= 0.5}] [expr {$value < 0.5 + 0.4 / 128}]
-} -result {1 1}
-
-test sequential-search-4 {a missing Q edge at the high end makes the ends agree} -body {
-    tumble::char::bounded_search {recorded 5.0 missing} -1.0 2.0 10
-} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (fail)}
-
-test sequential-search-5 {a bracket that passes at both ends fails} -body {
-    tumble::char::bounded_search {recorded -2.0 late} -1.0 2.0 10
-} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (pass)}
-
-test sequential-search-6 {a reversed bracket fails} -body {
-    tumble::char::bounded_search {recorded 0.5 late} 2.0 -1.0 10
-} -returnCodes error -result {char: constraint bracket 2.0 to -1.0 ns passes at its low end}
-
-proc garbled {offset} {
-    return "tq = nan"
+proc search {shape t0 a seed step {limit 14}} {
+    set ::steps 0
+    set value [lindex [tumble::char::pushout_search [list curve $shape $t0 $a] -0.5 1.0 $seed $step 0.002 $limit] 0]
+    return [list $value $::steps]
 }
 
-test sequential-search-7 {a garbled outcome fails} -body {
-    tumble::char::bounded_search garbled -1.0 2.0 10
-} -returnCodes error -result {char: constraint outcome 'tq = nan' is not pass or fail}
+proc within {value limit} {
+    expr {$value >= $limit && $value <= $limit + 0.002}
+}
 
-test sequential-search-8 {a limit on the first midpoint is kept} -body {
-    tumble::char::bounded_search {recorded 0.5 late} -1.0 2.0 1
-} -result 0.5
+test sequential-search-1 {a steep pushout: the smallest passing offset, within the resolution} -body {
+    lassign [search steep 0.05 0.003 0.1 0.1] value steps
+    list [within $value 0.08] [expr {$steps <= 8}]
+} -result {1 1}
 
-test sequential-search-9 {a limit just past the first midpoint} -body {
-    tumble::char::bounded_search {recorded 0.5001 late} -1.0 2.0 1
-} -result 2.0
+test sequential-search-2 {a seed near the limit needs few steps} -body {
+    lassign [search steep 0.05 0.003 0.085 0.02] value steps
+    list [within $value 0.08] [expr {$steps <= 5}]
+} -result {1 1}
+
+test sequential-search-3 {a flat pushout ends where Q stops crossing} -body {
+    lassign [search flat 0.3 0 0.1 0.1] value steps
+    within $value 0.3
+} -result 1
+
+test sequential-search-4 {a pushout that never reaches 110% ends where Q stops crossing} -body {
+    lassign [search low -0.1 0 0.1 0.1] value steps
+    within $value -0.1
+} -result 1
+
+test sequential-search-5 {a copy lost below the limit is the failing side} -body {
+    lassign [search copy 0.2 0 0.1 0.1] value steps
+    within $value 0.2
+} -result 1
+
+test sequential-search-6 {a missing Q edge at the high end fails} -body {
+    search flat 2.0 0 0.1 0.1
+} -returnCodes error -result {char: constraint bracket -0.5 to 1.0 ns fails at its high end}
+
+test sequential-search-7 {a pass at the low end fails} -body {
+    search steep -2.0 0.003 0.1 0.1
+} -returnCodes error -result {char: constraint bracket -0.5 to 1.0 ns passes at its low end}
+
+test sequential-search-8 {an empty bracket fails} -body {
+    tumble::char::pushout_search {curve steep 0 0.01} 1.0 -0.5 0.1 0.1 0.002 14
+} -returnCodes error -result {char: constraint bracket 1.0 to -0.5 ns is empty}
+
+# The flat curve from 0.1 ns with 0.1 ns steps takes 4 steps to hold
+# both sides (0.1, 0.2, 0.4, 0.8) and then halves 0.4 ns down to 2 ps.
+test sequential-search-9 {a search just past its step limit fails, one at it passes} -body {
+    lassign [search flat 0.7 0 0.1 0.1 14] value steps
+    list $steps [catch {search flat 0.7 0 0.1 0.1 [expr {$steps - 1}]} message] $message
+} -result {12 1 {char: the constraint search took more than 11 steps}}
+
+test sequential-search-10 {a bracket just past the resolution takes one more step} -body {
+    set ::steps 0
+    set first [lindex [tumble::char::pushout_search {curve flat 0.1 0} 0.0 0.2 0.0 0.1021 0.002 14] 0]
+    set one $::steps
+    set ::steps 0
+    set second [lindex [tumble::char::pushout_search {curve flat 0.1 0} 0.0 0.2 0.0 0.1019 0.002 14] 0]
+    list [expr {$one - $::steps}]
+} -result {0}
+
+proc garbled_step {offset} {
+    return {pass nan}
+}
+
+test sequential-search-11 {a garbled figure fails} -body {
+    tumble::char::pushout_search garbled_step -0.5 1.0 0.1 0.1 0.002 14
+} -returnCodes error -result {char: constraint figure 'nan' is no number}
+
+test sequential-search-12 {a passing step with a positive figure fails} -body {
+    tumble::char::pushout_search {apply {offset {return {pass 0.5}}}} -0.5 1.0 0.1 0.1 0.002 14
+} -returnCodes error -result {char: a passing step has the figure '0.5'}
+
+test sequential-search-13 {a garbled Q crossing fails the step} -body {
+    tumble::char::assess setup [dict create edge 1e-9 tq nan \
+        copies {m_a 0.0 s_a 1.2}] 100e-12 1 1.2
+} -returnCodes error -result {char: Q crossing 'nan' is no number}
+
+test sequential-search-14 {figures of a step: about 0 just inside 110%, positive when later, none when flat, and where Q never crossed} -body {
+    set copies {m_a 0.0 s_a 1.2}
+    lmap tq {1.1099e-9 1.12e-9 1.1009e-9 ""} {
+        set step [dict create edge 1e-9 copies $copies]
+        if {$tq ne ""} {
+            dict set step tq $tq
+        }
+        lassign [tumble::char::assess setup $step 100e-12 1 1.2] outcome figure
+        if {$figure ne ""} {
+            set figure [format %.3f $figure]
+        }
+        list $outcome $figure
+    }
+} -result {{pass -0.101} {fail 5.000} {pass {}} {fail {}}}
 
 test sequential-bracket-1 {a seeded bracket widens with the change of ramps} -body {
     lmap value [tumble::char::seeded_bracket 0.1 1.0] {format %.3f $value}
 } -result {-0.500 0.700}
+
+test sequential-step-1 {a seeded first step grows with the change of ramps} -body {
+    format %.3f [tumble::char::seeded_step 1.0]
+} -result 0.070
 
 #-----------------------------------------------------------------------
 # Removal rule
@@ -148,12 +212,16 @@ test sequential-bracket-1 {a seeded bracket widens with the change of ramps} -bo
 
 # A removal step at 1.2 V: Q may rise to 0.12 V, and every copy must hold
 # the reset value (masters 1, slaves 0).
-proc removal {qmax {copies {m_a 1.2 s_a 0.0 m_b 1.2 s_b 0.0 m_c 1.2 s_c 0.0}}} {
+proc removal_step {qmax {copies {m_a 1.2 s_a 0.0 m_b 1.2 s_b 0.0 m_c 1.2 s_c 0.0}}} {
     set result [dict create edge 1e-9 copies $copies]
     if {$qmax ne ""} {
         dict set result qmax $qmax
     }
-    return [tumble::char::removal_outcome $result 1.2]
+    return $result
+}
+
+proc removal {qmax {copies {m_a 1.2 s_a 0.0 m_b 1.2 s_b 0.0 m_c 1.2 s_c 0.0}}} {
+    return [tumble::char::removal_outcome [removal_step $qmax $copies] 1.2]
 }
 
 test sequential-removal-1 {Q just inside the removal share passes} -body {
@@ -178,22 +246,25 @@ test sequential-removal-5 {a garbled Q maximum fails} -body {
 
 # Recorded removal steps: RN released at or past the limit leaves Q at
 # 20 mV; released earlier, the edge captures D and Q rises.
+# Q rises by 0.02 V at or above the limit and to VDD below it, as a
+# late RN release lets a copy capture D
 proc recorded_removal {limit offset} {
-    return [removal [expr {$offset >= $limit ? 0.02 : 1.2}]]
+    set qmax [expr {$offset >= $limit ? 0.02 : 1.2}]
+    return [tumble::char::assess removal [removal_step $qmax] "" 0 1.2]
 }
 
 test sequential-removal-6 {removal search finds the limit from either side} -body {
-    set value [tumble::char::bounded_search {recorded_removal -0.0412} -1.0 2.0 10]
-    list [expr {$value >= -0.0412}] [expr {$value < -0.0412 + 3.0 / 1024}]
+    list [within [lindex [tumble::char::pushout_search {recorded_removal -0.0412} -1.0 2.0 0.5 0.1 0.002 20] 0] -0.0412] \
+         [within [lindex [tumble::char::pushout_search {recorded_removal -0.0412} -1.0 2.0 -0.8 0.1 0.002 20] 0] -0.0412]
 } -result {1 1}
 
-test sequential-removal-7 {a removal bracket that passes at both ends fails} -body {
-    tumble::char::bounded_search {recorded_removal -3.0} -1.0 2.0 10
-} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (pass)}
+test sequential-removal-7 {a removal bracket that passes at its low end fails} -body {
+    tumble::char::pushout_search {recorded_removal -3.0} -1.0 2.0 0.1 0.1 0.002 14
+} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns passes at its low end}
 
-test sequential-removal-8 {a removal bracket that fails at both ends fails} -body {
-    tumble::char::bounded_search {recorded_removal 3.0} -1.0 2.0 10
-} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns has ends that agree (fail)}
+test sequential-removal-8 {a removal bracket that fails at its high end fails} -body {
+    tumble::char::pushout_search {recorded_removal 3.0} -1.0 2.0 0.1 0.1 0.002 14
+} -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns fails at its high end}
 
 test sequential-removal-9 {removal is judged by its own rule} -body {
     set step [dict create edge 1e-9 qmax 0.5 copies {m_a 1.2 s_a 0.0}]
@@ -242,6 +313,12 @@ test sequential-seed-3 {inside the grid the seed lies on the plane of three neig
         seed change
     list [format %.3f $seed] [format %.4f $change]
 } -result {0.500 0.5000}
+
+test sequential-seed-5 {unequal neighbours in either order give the same plane} -body {
+    set first [lindex [tumble::char::grid_seed {0,0 0.2 0,1 0.3 1,0 0.6} 1 1 {0.1 0.4} {0.1 0.4}] 0]
+    set second [lindex [tumble::char::grid_seed {0,0 0.2 0,1 0.6 1,0 0.3} 1 1 {0.1 0.4} {0.1 0.4}] 0]
+    list [format %.3f $first] [format %.3f $second]
+} -result {0.700 0.700}
 
 test sequential-seed-4 {a point not found yet fails} -body {
     tumble::char::grid_seed {0,0 0.25} 1 1 {0.1 0.4} {0.1 0.4}
