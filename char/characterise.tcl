@@ -851,7 +851,7 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
                 write_file [file join build char $cell $name tables.dict] "$tables\n"
                 puts [format "char: %s %s: %d ngspice runs in %d processes, %.1f s of simulation" \
                           $cell $name $runs $processes $seconds]
-                print_kinds $results $cell/$name
+                puts [join [kind_lines $results $cell/$name] \n]
                 continue
             }
             set leakage [dict create]
@@ -877,7 +877,7 @@ proc tumble::char::characterise {cells corner_names {limits signoff/tumble.limit
             write_file [file join build char $cell $name tables.dict] "$tables\n"
             puts [format "char: %s %s: %d ngspice runs in %d processes, %.1f s of simulation" \
                       $cell $name $runs $processes $seconds]
-            print_kinds $results $cell/$name
+            puts [join [kind_lines $results $cell/$name] \n]
         }
     }
     puts [format "char: %d processes on %d jobs at once, %.1f s elapsed" \
@@ -889,16 +889,17 @@ proc tumble::char::job_kind {key} {
     set last [lindex [split $key /] end]
     switch -glob -- $last {
         clock       {return clock-to-Q}
-        reset_*     {return reset}
         pulse       -
         reset_pulse {return "pulse width"}
+        reset_*     {return reset}
         arc_*       {return [join [lrange [split $last _] 1 end] " to "]}
         default     {return $last}
     }
 }
 
-# Runs and seconds of one cell and corner by kind, slowest first
-proc tumble::char::print_kinds {results prefix} {
+# Lines of the runs and seconds of one cell and corner by kind, slowest
+# first
+proc tumble::char::kind_lines {results prefix} {
     set kinds [dict create]
     foreach key [dict keys $results $prefix/*] {
         set kind [job_kind $key]
@@ -912,11 +913,13 @@ proc tumble::char::print_kinds {results prefix} {
     set order [lsort -decreasing -real -index 1 [lmap {kind value} $kinds {
         list $kind [lindex $value 1]
     }]]
+    set lines {}
     foreach entry $order {
         set kind [lindex $entry 0]
         lassign [dict get $kinds $kind] runs seconds
-        puts [format "char:   %-12s %5d runs %8.1f s" $kind $runs $seconds]
+        lappend lines [format "char:   %-12s %5d runs %8.1f s" $kind $runs $seconds]
     }
+    return $lines
 }
 
 # Tables of one cell at one corner, as written by characterise

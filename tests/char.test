@@ -458,4 +458,129 @@ foreach {section flop reset} {5.4 tdff_1 {} 6.4 tdfr_1 RESET_B} {
     } -result {}
 }
 
+#-----------------------------------------------------------------------
+# Liberty before and after
+#-----------------------------------------------------------------------
+
+# A copy of the case library with one table value replaced
+proc edited_case {name old new} {
+    set text [read_text [case char_compare_old.lib]]
+    set edited [string map [list $old $new] $text]
+    if {$edited eq $text} {
+        error "edited_case: '$old' is not in the case"
+    }
+    write_text [file join $::folder $name] $edited
+    return [file join $::folder $name]
+}
+
+proc compare_worst {new} {
+    set rows [tumble::char::compare_tables \
+        [tumble::char::liberty_tables [case char_compare_old.lib]] [tumble::char::liberty_tables $new]]
+    lmap row $rows {list [lindex $row 0 end] [format %.3f [lindex $row 1]] [lindex $row 2]}
+}
+
+test char-compare-1 {a library compared with itself differs nowhere} -body {
+    compare_worst [case char_compare_old.lib]
+} -result {{rise_constraint 0.000 0} {cell_rise 0.000 0} {rise_transition 0.000 0}}
+
+# 5% of 1.000 ns is 50 ps: 1.051 lies just past it, 1.049 just inside
+test char-compare-2 {a delay just past 5% and one just inside} -body {
+    list [lindex [compare_worst [edited_case past.lib {0.200, 1.000} {0.200, 1.051}]] 1] \
+         [lindex [compare_worst [edited_case inside.lib {0.200, 1.000} {0.200, 1.049}]] 1]
+} -result {{cell_rise 1.020 1} {cell_rise 0.980 1}}
+
+# Below 40 ps of slew the 2 ps floor governs: 0.020 to 0.0221 is past it
+test char-compare-3 {a small slew against the 2 ps floor} -body {
+    lindex [compare_worst [edited_case floor.lib {0.020, 1.200} {0.0221, 1.200}]] 2
+} -result {rise_transition 1.050 0}
+
+test char-compare-4 {the largest difference is kept wherever it lies} -body {
+    list [lindex [compare_worst [edited_case first.lib {"0.100, 0.050", "0.300, 0.200"} {"0.110, 0.050", "0.300, 0.203"}]] 0] \
+         [lindex [compare_worst [edited_case second.lib {"0.100, 0.050", "0.300, 0.200"} {"0.103, 0.050", "0.300, 0.210"}]] 0]
+} -result {{rise_constraint 0.010 0} {rise_constraint 0.010 3}}
+
+test char-compare-5 {a table the new library lacks fails} -body {
+    set path [edited_case lacking.lib {rise_transition (d2)} {fall_transition (d2)}]
+    compare_worst $path
+} -returnCodes error -result {char: the new library lacks the table nokit_dff_1 Q CLK rising_edge {} {} rise_transition}
+
+test char-compare-6 {a table of another size fails} -body {
+    compare_worst [edited_case short.lib {"0.200, 1.000", "0.400, 1.200"} {"0.200, 1.000"}]
+} -returnCodes error -match glob -result {char: the table * has 4 values before and 2 after}
+
+test char-compare-7 {a garbled value fails} -body {
+    compare_worst [edited_case garbled.lib {0.400, 1.200} {0.400, 1.2x0}]
+} -returnCodes error -result {char: '1.2x0' in a table is no number}
+
+#-----------------------------------------------------------------------
+# Runs and seconds by kind
+#-----------------------------------------------------------------------
+
+test char-kinds-1 {jobs fall into their kinds} -body {
+    lmap key {c/tt/clock c/tt/reset_0 c/tt/reset_1 c/tt/reset_pulse c/tt/pulse c/tt/setup
+              c/tt/arc_A_X c/tt/states} {tumble::char::job_kind $key}
+} -result {clock-to-Q reset reset {pulse width} {pulse width} setup {A to X} states}
+
+proc kinds_printed {results} {
+    lmap line [tumble::char::kind_lines $results c/tt] {regsub -all {\s+} $line " "}
+}
+
+test char-kinds-2 {kinds add up and the slowest comes first, in either order} -body {
+    set first  [dict create c/tt/reset_0 {runs 49 seconds 60.0} c/tt/reset_1 {runs 49 seconds 70.0} \
+                    c/tt/setup {runs 100 seconds 120.0} c/ss/setup {runs 1 seconds 999.0}]
+    set second [dict create c/tt/setup {runs 100 seconds 120.0} c/tt/reset_1 {runs 49 seconds 70.0} \
+                    c/tt/reset_0 {runs 49 seconds 60.0}]
+    list [kinds_printed $first] [kinds_printed $second]
+} -result {{{char: reset 98 runs 130.0 s} {char: setup 100 runs 120.0 s}} {{char: reset 98 runs 130.0 s} {char: setup 100 runs 120.0 s}}}
+
+#-----------------------------------------------------------------------
+# Progress of the pool
+#-----------------------------------------------------------------------
+
+# Jobs that print their run count at once, one at a time in the pool
+proc counted_jobs {group counts} {
+    set script [file join $::folder counted.tcl]
+    write_text $script "puts \"done = 1\"\nputs \"runs = \[lindex \$argv 0\]\"\n"
+    set jobs {}
+    set k 0
+    foreach {planned runs} $counts {
+        lappend jobs [dict create key $group/job$k folder [file join $::folder pool job$k] \
+            runs $planned expected {done runs} input {} \
+            command [list [info nameofexecutable] $script $runs]]
+        incr k
+    }
+    return $jobs
+}
+
+test char-progress-1 {a cell shows its start, each new tenth of its runs once, and its end} -body {
+    tumble::char::run_pool [counted_jobs c/tt {10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10}] 1 1
+    return
+} -output "char: c tt starts, 100 runs at most
+char: c tt: 10 of 100 runs
+char: c tt: 20 of 100 runs
+char: c tt: 30 of 100 runs
+char: c tt: 40 of 100 runs
+char: c tt: 50 of 100 runs
+char: c tt: 60 of 100 runs
+char: c tt: 70 of 100 runs
+char: c tt: 80 of 100 runs
+char: c tt: 90 of 100 runs
+char: c tt ends, 100 runs
+"
+
+# 35 runs of a planned 40 step from 0 to 4 tenths in one line, and the
+# plan shrinks by the 5 not run
+test char-progress-2 {a job past several tenths shows one line, and the plan follows the runs done} -body {
+    tumble::char::run_pool [counted_jobs c/ss {40 35 60 60}] 1 1
+    return
+} -output "char: c ss starts, 100 runs at most
+char: c ss: 35 of 95 runs
+char: c ss ends, 95 runs
+"
+
+test char-progress-3 {no progress lines without progress} -body {
+    tumble::char::run_pool [counted_jobs c/tt {10 10 10 10}] 1
+    return
+} -output ""
+
 cleanupTests

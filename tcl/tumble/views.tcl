@@ -12,7 +12,7 @@ namespace eval tumble {
 
 proc tumble::load_char {} {
     variable char
-    foreach file {characterise sequential reset constraint search liberty verilog datasheet} {
+    foreach file {characterise sequential reset constraint search liberty verilog datasheet compare_liberty} {
         uplevel #0 [list source [file join $char $file.tcl]]
     }
 }
