@@ -112,9 +112,10 @@ proc tumble::char::judge {search measured reference new vdd} {
 # pushout p against the reference grows roughly as 1 + a / (offset - t0),
 # so 1 / (p - 1) runs nearly straight in the offset. The figure is
 # 1 / (share - 1) less that, positive on the failing side and 0 at the
-# limit. For removal it is Q's rise beyond its share of VDD. A step where
-# Q never crossed or a copy did not settle has none, and so has one whose
-# pushout is flat, within flat_pushout of the reference.
+# limit. For removal it is Q's rise beyond its share of VDD, where Q
+# rises by more than flat_pushout of VDD and less than half of it. A step
+# where Q never crossed or a copy did not settle has none, and so has one
+# whose pushout is flat, within flat_pushout of the reference.
 proc tumble::char::assess {search measured reference new vdd} {
     variable clock_to_q_share
     variable removal_share
@@ -127,7 +128,11 @@ proc tumble::char::assess {search measured reference new vdd} {
         return [list $outcome ""]
     }
     if {$search eq "removal"} {
-        return [list $outcome [expr {[dict get $measured qmax] / $vdd - $removal_share}]]
+        set rise [expr {[dict get $measured qmax] / $vdd}]
+        if {$rise < $flat_pushout || $rise > 0.5} {
+            return [list $outcome ""]
+        }
+        return [list $outcome [expr {$rise - $removal_share}]]
     }
     set pushout [expr {([dict get $measured tq] - [dict get $measured edge]) / $reference}]
     if {$pushout < 1.0 + $flat_pushout} {

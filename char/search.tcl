@@ -42,8 +42,8 @@ namespace eval tumble::char {
 # figure of at most 0 and a failing one a positive figure, and either may
 # have none. Offsets that pass lie above those that fail. The next offset
 # is where the figure, taken as straight, crosses 0: between a failing
-# and a passing step where both have figures (the Illinois form of false
-# position), else through the two passing steps nearest the limit. It is
+# and a passing step where both have figures (false position), else
+# through the two passing steps nearest the limit. It is
 # placed half the resolution past that estimate, on the passing side once
 # both sides are seen and on the failing side before, so that a good
 # estimate is confirmed by the next step. Without an estimate the search
@@ -62,7 +62,6 @@ proc tumble::char::pushout_search {simulate low high seed first_step resolution 
     set fail_figure ""
     set pass_at ""
     set passes {}
-    set kept ""
     set before ""
     set at $seed
     set step $first_step
@@ -77,9 +76,6 @@ proc tumble::char::pushout_search {simulate low high seed first_step resolution 
             if {$figure ne ""} {
                 set passes [linsert $passes 0 [list $at $figure]]
             }
-            if {$kept eq "pass" && $fail_figure ne ""} {
-                set fail_figure [expr {$fail_figure / 2.0}]
-            }
         } else {
             if {$fail_at ne "" && $at < $fail_at} {
                 error "char: a step at $at ns failed below the failing step at $fail_at ns"
@@ -87,7 +83,6 @@ proc tumble::char::pushout_search {simulate low high seed first_step resolution 
             set fail_at $at
             set fail_figure $figure
         }
-        set kept $outcome
 
         # Ends of the bracket, before both sides are seen
         if {$pass_at eq "" && $fail_at == $high} {

@@ -760,42 +760,77 @@ table says otherwise.
        level (eight states, and four more held in reset), and a D edge with
        CLK low for the D pin's charge
    * - Setup, hold
-     - A bounded bisection for each D edge on a 3 by 3 grid of D and CLK slew
+     - A search for each D edge on a 3 by 3 grid of D and CLK slew
        (0.0186, 0.51636 and 2.5074 ns, the first, a middle and the last
        point of the kit's CONSTRAINT_4x4 index)
    * - Pulse width
-     - A bounded bisection of the CLK high and low pulse at each CLK slew,
-       for either stored value, and the greater kept
+     - A search of the CLK high and low pulse at each CLK slew, for either
+       stored value, and the greater kept
    * - Reset to Q
      - One run for each point of the 7 by 7 grid of RN slew and load, with
        CLK low and with CLK high, and the slower kept: RN falls from a stored
        1 (Q falls), stays low for the window and rises, and Q must stay at 0
    * - Recovery, removal
-     - A bounded bisection of the RN rising edge before (recovery) and after
-       (removal) the CLK edge on the 3 by 3 grid of RN and CLK slew, from
-       reset with D = 1
+     - A search of the RN rising edge before (recovery) and after (removal)
+       the CLK edge on the 3 by 3 grid of RN and CLK slew, from reset with
+       D = 1
    * - Reset pulse
-     - A bounded bisection of the RN low pulse at each RN slew, from a stored
-       1 with CLK and D both low and both high, and the greater kept
+     - A search of the RN low pulse at each RN slew, from a stored 1 with
+       CLK and D both low and both high, and the greater kept
 
-Each bisection takes 9 steps from -0.5 to 1 ns (pulse widths 0.02 to 3 ns) at
-the first grid point, and 6 steps elsewhere. There the bracket is centred on
-a seed from the points found before it, the neighbour along the first row or
-column and otherwise the plane through the three neighbours, and spans
-0.15 ns plus 0.45 times the change of ramp that the seed does not follow, on
-either side. A step passes when Q crosses 50% within 110% of the reference
-clock-to-Q (RN to Q for the reset pulse) of that slew, measured in the same
-process one ramp past the bracket's high end, and every copy's master and
-slave have settled to the expected value 0.8 ns after the last edge. A copy
-that misses its capture while the voter hides it therefore fails the step. A
-missing Q edge counts as the failing side. A removal step passes when Q stays
-within 10% of VDD of 0 from the CLK edge on and every copy still holds the
-reset value when the step is read. Only an ngspice failure or a bracket whose
-ends agree is an error. The constraint sessions integrate with the Gear
-method, because the trapezoidal rule was seen to stop a narrow clock pulse at
-the slowest slew with "timestep too small". Every deck uses ngspice's KLU
-solver, which gave the same clock-to-Q as Sparse 1.3 on a check deck, and
-the pool starts the heaviest jobs first.
+A step passes when Q crosses 50% within 110% of the reference clock-to-Q
+(RN to Q for the reset pulse) of that slew, measured in the same process one
+ramp past the bracket's high end, and every copy's master and slave have
+settled to the expected value 0.8 ns after the last edge. A copy that misses
+its capture while the voter hides it therefore fails the step. A missing Q
+edge counts as the failing side. A removal step passes when Q stays within
+10% of VDD of 0 from the CLK edge on and every copy still holds the reset
+value when the step is read.
+
+Every session starts from a clocked state. With CLK low, some series nodes
+of the clocked stages float, and an operating point found from the stored
+value alone leaves them where no clocked cycle does: the pull-up node of the
+master keeper sat near VDD instead of about 0.58 V, helped the master take
+the new value, and the setup of a falling D came out 20 ps short (80.1 ps
+against 100.6 ps for tdfr_1 at ss at the first point, by a second deck that
+clocks the value in). A short run before each session therefore clocks the
+stored value in and brings CLK, D and RN to the session's start, and the
+session holds every inner net at the level that run ends with as its
+initial condition.
+
+A search steps on the measured pushout of Q instead of on pass or fail
+alone. Near a limit the pushout p against the reference grows roughly as
+1 + a / (offset - t0), so 1 / (p - 1) runs nearly straight in the offset,
+and the search places each step where that line, through a failing and a
+passing step or through the two passing steps nearest the limit, reaches
+the 110% rule, half the resolution on the passing side. Where no figure is
+known (Q never crossed, a copy did not settle, or the pushout is within 1%
+of the reference) it halves the bracket instead, and a step that did not
+halve the bracket is followed by one that does. The search ends once a
+failing and a passing offset lie within 2 ps, keeps the passing one, and
+stops the cell with an error after 20 steps at one grid point. The first
+grid point starts from a fixed seed inside -0.5 to 1 ns (pulse widths 0.02
+to 3 ns); the others start from the points found before them, the
+neighbour along the first row or column and otherwise the plane through the
+three neighbours, inside a bracket of 0.15 ns plus 0.45 times the change of
+ramp that the seed does not follow, with a first step of 20 ps plus 0.05
+times that change, and with the slope of the pushout line that the
+neighbour ended with. Only an ngspice failure, a bracket end on the wrong
+side or a search past its limit is an error. The constraint sessions
+integrate with the Gear method, because the trapezoidal rule was seen to
+stop a narrow clock pulse at the slowest slew with "timestep too small".
+Every deck uses ngspice's KLU solver, which gave the same clock-to-Q as
+Sparse 1.3 on a check deck, and the pool starts the heaviest jobs first.
+
+``make views`` and ``make`` show each cell and corner as it starts and ends,
+with its count of runs done against its most at each new tenth, on the
+terminal and in build/log/views.log, and the characteriser prints each cell
+and corner's runs and seconds by kind of arc.
+
+tests/crosscheck.test simulates the first grid point of every constraint
+table of tdfr_1 at tt again, with decks written apart from the
+characteriser that clock the value in, and holds each table value to pass
+while 2 ps less fails.
 
 9 Area against the kit
 ======================

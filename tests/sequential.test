@@ -258,6 +258,16 @@ test sequential-removal-6 {removal search finds the limit from either side} -bod
          [within [lindex [tumble::char::pushout_search {recorded_removal -0.0412} -1.0 2.0 -0.8 0.1 0.002 20] 0] -0.0412]
 } -result {1 1}
 
+test sequential-removal-10 {removal figures: Q's rise past its share, none when Q stays down or goes up} -body {
+    lmap qmax {0.006 0.06 0.3 0.9} {
+        lassign [tumble::char::assess removal [removal_step $qmax] "" 0 1.2] outcome figure
+        if {$figure ne ""} {
+            set figure [format %.3f $figure]
+        }
+        list $outcome $figure
+    }
+} -result {{pass {}} {pass -0.050} {fail 0.150} {fail {}}}
+
 test sequential-removal-7 {a removal bracket that passes at its low end fails} -body {
     tumble::char::pushout_search {recorded_removal -3.0} -1.0 2.0 0.1 0.1 0.002 14
 } -returnCodes error -result {char: constraint bracket -1.0 to 2.0 ns passes at its low end}
