@@ -500,6 +500,7 @@ proc tumble::char::constraint_job {job} {
     variable first_bracket
     variable pulse_bracket
     variable first_seed
+    variable first_resolution
     variable resolution
     variable step_limit
     variable constraint_load
@@ -561,9 +562,11 @@ proc tumble::char::constraint_job {job} {
                 for {set j 0} {$j < [llength $slews]} {incr j} {
                     set data_slew [lindex $data_list $i]
                     set clock_slew [lindex $slews $j]
+                    set finest $resolution
                     if {$i == 0 && $j == 0} {
                         lassign $bracket low high
                         lassign [dict get $first_seed $search] seed step
+                        set finest $first_resolution
                     } else {
                         lassign [grid_seed $found $i $j $data_list $slews] seed change
                         lassign [seeded_bracket $seed $change] low high
@@ -575,7 +578,7 @@ proc tumble::char::constraint_job {job} {
                     set simulate [list ::tumble::char::constraint_step $channel $search $new \
                         $data_slew $clock_slew $corner $sequential $copies \
                         $reference($clock_slew) $vdd]
-                    lassign [pushout_search $simulate $low $high $seed $step $resolution \
+                    lassign [pushout_search $simulate $low $high $seed $step $finest \
                                  $step_limit $slope] value found_slope
                     if {$found_slope ne ""} {
                         set slope $found_slope

@@ -28,8 +28,10 @@ namespace eval tumble::char {
     }
 
     # The search ends once the passing and failing offsets lie this close
-    # (ns), and a grid point may take at most this many steps
-    variable resolution          0.002
+    # (ns): at the first grid point, and elsewhere. A grid point may take
+    # at most step_limit steps.
+    variable first_resolution    0.002
+    variable resolution          0.005
     variable step_limit          20
 }
 

@@ -807,8 +807,9 @@ the 110% rule, half the resolution on the passing side. Where no figure is
 known (Q never crossed, a copy did not settle, or the pushout is within 1%
 of the reference) it halves the bracket instead, and a step that did not
 halve the bracket is followed by one that does. The search ends once a
-failing and a passing offset lie within 2 ps, keeps the passing one, and
-stops the cell with an error after 20 steps at one grid point. The first
+failing and a passing offset lie within 2 ps at the first grid point and
+within 5 ps elsewhere, keeps the passing one, and stops the cell with an
+error after 20 steps at one grid point. The first
 grid point starts from a fixed seed inside -0.5 to 1 ns (pulse widths 0.02
 to 3 ns); the others start from the points found before them, the
 neighbour along the first row or column and otherwise the plane through the

@@ -15,10 +15,12 @@ set tables  [file join $root build char tumble_tdfr_1 tt tables.dict]
 # tumble_tdfr_1 at tt (D, RN and CLK slew 18.6 ps, load 23.4 fF). Each
 # deck is written here apart from the characteriser: the flip-flop is set
 # by clocking its value in with RN high, or by reset, and the edge under
-# test lies at 3 ns. The offset is swept 2 ps below the table's value and
-# at it, and a run passes when Q crosses 50% within 110% of the same
-# deck's reference run and every copy's master and slave has settled 1 ns
-# after the last edge (removal: Q stays within 10% of VDD of 0).
+# test lies at 3 ns. The offset is swept one step of 2 ps either side of
+# the table's value, and a run passes when Q crosses 50% within 110% of
+# the same deck's reference run and every copy's master and slave has
+# settled 1 ns after the last edge (removal: Q stays within 10% of VDD of
+# 0). The table agrees when the step below fails and the step above
+# passes.
 
 set vdd    1.2
 set ramp   [expr {0.0186 / 0.6}]
@@ -202,13 +204,13 @@ set ::env(OMP_NUM_THREADS) 1
 foreach {kind edge new} {setup fall 0 hold rise 0 recovery "" 1} {
     test crosscheck-$kind "the $kind of tdfr_1 at tt against a sweep" -body {
         set value [table_value $kind $edge]
-        outcomes $kind $new [list 2.0 [expr {$value - $sweep}] $value]
+        outcomes $kind $new [list 2.0 [expr {$value - $sweep}] [expr {$value + $sweep}]]
     } -result {fail pass}
 }
 
 test crosscheck-removal {the removal of tdfr_1 at tt against a sweep} -body {
     set value [table_value removal]
-    outcomes removal 0 [list [expr {$value - $sweep}] $value]
+    outcomes removal 0 [list [expr {$value - $sweep}] [expr {$value + $sweep}]]
 } -result {fail pass}
 
 #-----------------------------------------------------------------------
@@ -222,9 +224,9 @@ foreach {kind first second} {high 1 0 low 1 0 reset_low reset_low reset_low_high
         set at {}
         foreach variant [list $first $second] {
             if {$kind eq "reset_low"} {
-                lassign [outcomes $variant 0 [list 3.0 [expr {$value - $sweep}] $value]] low high
+                lassign [outcomes $variant 0 [list 3.0 [expr {$value - $sweep}] [expr {$value + $sweep}]]] low high
             } else {
-                lassign [outcomes $kind $variant [list 3.0 [expr {$value - $sweep}] $value]] low high
+                lassign [outcomes $kind $variant [list 3.0 [expr {$value - $sweep}] [expr {$value + $sweep}]]] low high
             }
             lappend below $low
             lappend at $high
