@@ -275,8 +275,8 @@ brings it, and the part stands in signoff/pending.
 A seeded random draw of faults that keep the function and remove the
 hardening left five faults at 0 upsets in the injection bench, each joining
 two copies at an inner node, and the plan added strikes at the clock edges.
-The change was reviewed once, and four faults were found with ngspice runs at
-ss on the extracted flip-flops. The table below gives each fault, its fix, and
+The third round of the plan's design review found four faults in the change,
+each shown with ngspice runs at ss on the extracted flip-flops. The table below gives each fault, its fix, and
 the test or run that covers it.
 
 .. list-table::

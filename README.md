@@ -32,7 +32,7 @@ A drawn cell becomes a library cell through `tumble::views`, which runs in tclsh
     % package require tumble
     % tumble::views tumble_maj3_1
 
-It extracts the cell with `signoff extract`, characterises it with ngspice at the corners of the specification (tt and ss, or those given with `-corners`), and writes build/lib/tumble_tt.lib and build/lib/tumble_ss.lib, the Verilog model build/verilog/CELL.v with delays from the tt Liberty, and a datasheet page build/doc/CELL.rst. The characteriser runs one single-threaded ngspice process for each arc of each cell and corner, as many at once as `nproc` gives or TUMBLE_JOBS sets, and prints its count of runs and their time.
+It extracts the cell with `signoff extract`, characterises it with ngspice at the corners of the specification (tt and ss, or those given with `-corners`), and writes build/lib/tumble_tt.lib and build/lib/tumble_ss.lib, the Verilog model build/verilog/CELL.v with delays from the tt Liberty, and a datasheet page build/doc/CELL.rst. The characteriser runs one single-threaded ngspice process for each arc of each cell and corner, as many at once as `nproc` gives or TUMBLE_JOBS sets, shows each cell and corner as it starts and ends with its count of runs done, and prints its runs and their time by kind of arc. `tclsh char/compare_liberty.tcl OLD.lib NEW.lib` gives the largest difference of every cell's delay, slew and constraint tables between two Liberty files.
 
 A block of a user's own is built with the library through flow/tumble.mk, which an OpenROAD flow scripts design configuration on the ihp-sg13g2 platform includes after `make` has built the views:
 
