@@ -535,11 +535,11 @@ library (tumble_ss) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.258633, 0.586465, 1.49811");
+          values ("0.264963, 0.576194, 1.47004");
         }
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.311016, 0.545295, 1.19688");
+          values ("0.303643, 0.538009, 1.19744");
         }
       }
       internal_power () {
@@ -568,18 +568,18 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.0927734, 0.0380566, 0.294819", \
-            "-0.289018, -0.174542, 0.0822203", \
-            "-0.751191, -0.620361, -0.363598" \
+            "-0.0885, 0.0472646, 0.279665", \
+            "-0.297098, -0.168559, 0.0718443", \
+            "-0.776334, -0.62143, -0.373832" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0302734, 0.259226, 0.721398", \
-            "-0.133264, 0.0629809, 0.525153", \
-            "-0.441379, -0.277842, 0.184331" \
+            "0.037463, 0.25926, 0.695131", \
+            "-0.129473, 0.0760175, 0.515181", \
+            "-0.43142, -0.256171, 0.158261" \
           );
         }
       }
@@ -590,18 +590,18 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.147461, 0.0166309, -0.188779", \
-            "0.376413, 0.245583, -0.0111791", \
-            "0.941291, 0.745046, 0.436931" \
+            "0.149, 0.016744, -0.231249", \
+            "0.367811, 0.233535, -0.0291442", \
+            "0.938551, 0.747984, 0.430254" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.100586, -0.128367, -0.590539", \
-            "0.313185, 0.0678784, -0.394294", \
-            "0.878062, 0.600048, 0.0865234" \
+            "0.107409, -0.122734, -0.607685", \
+            "0.313834, 0.0718851, -0.414529", \
+            "0.857193, 0.602187, 0.0538935" \
           );
         }
       }
@@ -817,11 +817,11 @@ library (tumble_ss) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.270273, 0.595195, 1.53895");
+          values ("0.279568, 0.589945, 1.51455");
         }
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.316836, 0.562029, 1.24049");
+          values ("0.306997, 0.557348, 1.21678");
         }
       }
       internal_power () {
@@ -850,18 +850,18 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.110352, 0.0204784, 0.277241", \
-            "-0.32295, -0.19212, 0.0646422", \
-            "-0.836475, -0.672938, -0.416175" \
+            "-0.106889, 0.027606, 0.257441", \
+            "-0.320751, -0.189546, 0.0500856", \
+            "-0.835364, -0.67423, -0.421036" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0537109, 0.282663, 0.744836", \
-            "-0.109827, 0.102772, 0.564945", \
-            "-0.366589, -0.203052, 0.207768" \
+            "0.0600499, 0.282067, 0.728757", \
+            "-0.0988344, 0.103331, 0.552929", \
+            "-0.341447, -0.179568, 0.222548" \
           );
         }
       }
@@ -872,18 +872,18 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.179688, 0.0488575, -0.207905", \
-            "0.40864, 0.27781, 0.0210475", \
-            "1.02487, 0.828625, 0.52051" \
+            "0.179753, 0.0454151, -0.211239", \
+            "0.399922, 0.264083, 0.00142526", \
+            "1.01079, 0.823558, 0.506152" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0800781, -0.148874, -0.611047", \
-            "0.292677, 0.0473706, -0.414802", \
-            "0.857554, 0.563187, 0.0496619" \
+            "0.0985374, -0.132172, -0.633305", \
+            "0.301996, 0.062965, -0.434058", \
+            "0.846331, 0.58951, 0.038089" \
           );
         }
       }
@@ -903,9 +903,9 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.151367, -0.396673, -0.961551", \
-            "-0.200428, -0.445735, -0.95926", \
-            "0.159039, -0.266158, -1.1905" \
+            "-0.15, -0.402567, -0.989178", \
+            "-0.176642, -0.417692, -0.976637", \
+            "0.141317, -0.242934, -1.099" \
           );
         }
       }
@@ -916,9 +916,9 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.279297, 0.524603, 1.08948", \
-            "0.442834, 0.671787, 1.23666", \
-            "0.956359, 1.10354, 1.61707" \
+            "0.267188, 0.505423, 1.0719", \
+            "0.417045, 0.647595, 1.18212", \
+            "0.853605, 1.0342, 1.52224" \
           );
         }
       }
@@ -927,7 +927,7 @@ library (tumble_ss) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.311016, 0.756117, 1.83704");
+          values ("0.301887, 0.736789, 1.77401");
         }
       }
     }

@@ -535,11 +535,11 @@ library (tumble_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.153867, 0.380918, 0.790702");
+          values ("0.15383, 0.380164, 0.793921");
         }
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.182969, 0.340171, 0.619829");
+          values ("0.178791, 0.333043, 0.600303");
         }
       }
       internal_power () {
@@ -568,18 +568,18 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.0576172, 0.0241516, 0.126857", \
-            "-0.188447, -0.106678, -0.00397344", \
-            "-0.393857, -0.328442, -0.225737" \
+            "-0.05625, 0.0167117, 0.112577", \
+            "-0.192471, -0.112183, -0.0163176", \
+            "-0.425612, -0.328704, -0.225779" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.00976562, 0.156949, 0.362359", \
-            "-0.0720031, 0.0588269, 0.315589", \
-            "-0.174708, -0.0765856, 0.180177" \
+            "0.0122519, 0.157978, 0.360224", \
+            "-0.079492, 0.0626904, 0.275829", \
+            "-0.178571, -0.0676096, 0.14925" \
           );
         }
       }
@@ -590,18 +590,18 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0859375, 0.0205225, -0.0821825", \
-            "0.249475, 0.151353, 0.0486475", \
-            "0.55759, 0.394052, 0.239995" \
+            "0.0847193, 0.0058352, -0.0955448", \
+            "0.239658, 0.139343, 0.0296733", \
+            "0.526075, 0.387863, 0.237597" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0566406, -0.0905431, -0.295953", \
-            "0.203824, 0.0239331, -0.181477", \
-            "0.460587, 0.264342, 0.00757937" \
+            "0.0623266, -0.0985672, -0.323611", \
+            "0.2032, 0.0309594, -0.223964", \
+            "0.446119, 0.265211, -0.0276883" \
           );
         }
       }
@@ -817,11 +817,11 @@ library (tumble_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.159688, 0.394864, 0.827996");
+          values ("0.161127, 0.389625, 0.825939");
         }
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.188789, 0.349175, 0.622642");
+          values ("0.181026, 0.343183, 0.613348");
         }
       }
       internal_power () {
@@ -850,18 +850,18 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.0693359, 0.0124328, 0.115138", \
-            "-0.200166, -0.118397, -0.0156922", \
-            "-0.456928, -0.358806, -0.256101" \
+            "-0.0675489, 0.00455286, 0.0975129", \
+            "-0.21087, -0.129833, -0.0337462", \
+            "-0.46286, -0.362396, -0.257669" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0244141, 0.171598, 0.377008", \
-            "-0.0573547, 0.0898291, 0.295239", \
-            "-0.108707, -0.0105847, 0.194825" \
+            "0.0269489, 0.171948, 0.373724", \
+            "-0.0492211, 0.088745, 0.296571", \
+            "-0.0997436, -0.000603965, 0.196472" \
           );
         }
       }
@@ -872,18 +872,18 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.103516, 0.0381006, -0.0646044", \
-            "0.267053, 0.168931, 0.0662256", \
-            "0.626521, 0.446629, 0.292572" \
+            "0.104355, 0.0260754, -0.085838", \
+            "0.26482, 0.168548, 0.0463162", \
+            "0.584954, 0.447674, 0.278342" \
           );
         }
         fall_constraint (CONSTRAINT_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0449219, -0.102262, -0.307672", \
-            "0.192106, 0.0122144, -0.244548", \
-            "0.448868, 0.219916, -0.0368469" \
+            "0.0561201, -0.104481, -0.336529", \
+            "0.197257, 0.0237195, -0.232721", \
+            "0.437578, 0.24972, -0.0409285" \
           );
         }
       }
@@ -903,9 +903,9 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "-0.107422, -0.287313, -0.544076", \
-            "-0.172837, -0.336374, -0.593137", \
-            "-0.121484, -0.497621, -0.857088" \
+            "-0.104418, -0.280314, -0.579844", \
+            "-0.138179, -0.301832, -0.585877", \
+            "-0.153897, -0.464042, -0.74952" \
           );
         }
       }
@@ -916,9 +916,9 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.170898, 0.35079, 0.658905", \
-            "0.285375, 0.448912, 0.757027", \
-            "0.747547, 0.796608, 1.00202" \
+            "0.15625, 0.32532, 0.618725", \
+            "0.256155, 0.413698, 0.680958", \
+            "0.593853, 0.665872, 0.884152" \
           );
         }
       }
@@ -927,7 +927,7 @@ library (tumble_tt) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_3) {
           index_1 ("0.0186, 0.51636, 2.5074");
-          values ("0.182969, 0.474538, 0.893454");
+          values ("0.178378, 0.466562, 0.874986");
         }
       }
     }

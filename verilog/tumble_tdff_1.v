@@ -27,9 +27,9 @@ module tumble_tdff_1 (Q, CLK, D);
 
     specify
         (posedge CLK => (Q +: D)) = (0.345, 0.391);
-        $setuphold(posedge CLK, D, 0.086, 0.010);
+        $setuphold(posedge CLK, D, 0.085, 0.012);
         $width(posedge CLK, 0.154);
-        $width(negedge CLK, 0.183);
+        $width(negedge CLK, 0.179);
     endspecify
 
 endmodule

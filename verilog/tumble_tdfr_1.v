@@ -36,11 +36,11 @@ module tumble_tdfr_1 (Q, CLK, D, RN);
     specify
         (posedge CLK => (Q +: D)) = (0.360, 0.404);
         (negedge RN => (Q : 1'b0)) = 0.480;
-        $setuphold(posedge CLK, D, 0.104, 0.024);
-        $width(posedge CLK, 0.160);
-        $width(negedge CLK, 0.189);
-        $recrem(posedge RN, posedge CLK, -0.107, 0.171);
-        $width(negedge RN, 0.183);
+        $setuphold(posedge CLK, D, 0.104, 0.027);
+        $width(posedge CLK, 0.161);
+        $width(negedge CLK, 0.181);
+        $recrem(posedge RN, posedge CLK, -0.104, 0.156);
+        $width(negedge RN, 0.178);
     endspecify
 
 endmodule
