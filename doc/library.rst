@@ -409,9 +409,10 @@ schematic name.
 5.4 Figures
 -----------
 
-The figures below come from the characteriser's run of 2026-12-21 on the
-redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted netlist.
-Delays are at a CLK slew of 0.0966 ns and a load of 0.0234 pF, constraints at
+The figures below come from the characteriser's run of 2026-12-21 with the
+constraint search of section 8 (``tumble::views``, 4 jobs on 8 cores), on the
+extracted netlist. Delays are at a CLK slew of 0.0966 ns and a load of
+0.0234 pF, constraints at
 the first point of their tables (D and CLK slew 0.0186 ns). The kit's
 sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
 from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
@@ -430,16 +431,16 @@ its twelve states.
      - 546 / 619 ps
      - 287 / 262 ps
    * - Setup, D rising / falling
-     - 85.9 / 56.6 ps
-     - 147.5 / 100.6 ps
+     - 84.7 / 62.3 ps
+     - 149.0 / 107.4 ps
      - 112.5 / 114.9 ps
    * - Hold, D rising / falling
-     - -57.6 / 9.8 ps
-     - -92.8 / 30.3 ps
+     - -56.2 / 12.3 ps
+     - -88.5 / 37.5 ps
      - -56.2 / -31.8 ps
    * - Least CLK pulse, high / low
-     - 153.9 / 183.0 ps
-     - 258.6 / 311.0 ps
+     - 153.8 / 178.8 ps
+     - 265.0 / 303.6 ps
      - 111.8 / 131.1 ps
    * - Capacitance of CLK / D
      - 10.44 / 10.94 fF
@@ -547,9 +548,8 @@ label with its schematic name.
 6.4 Figures
 -----------
 
-The figures below come from the characteriser's run of 2026-12-21 on the
-redrawn cell (``tumble::views``, 5 jobs on 8 cores), on the extracted
-netlist, at the points of section 5.4. Recovery and removal are given at the
+The figures below come from the same run as those of section 5.4, on the
+extracted netlist, at the points of that section. Recovery and removal are given at the
 first point of their tables (RN and CLK slew 0.0186 ns). The kit's
 sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
 from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
@@ -571,20 +571,20 @@ points, with RESET_B in the place of RN.
      - 786 ps
      - 337 ps
    * - Setup, D rising / falling
-     - 103.5 / 44.9 ps
-     - 179.7 / 80.1 ps
+     - 104.4 / 56.1 ps
+     - 179.8 / 98.5 ps
      - 112.5 / 114.9 ps
    * - Hold, D rising / falling
-     - -69.3 / 24.4 ps
-     - -110.4 / 53.7 ps
+     - -67.5 / 26.9 ps
+     - -106.9 / 60.0 ps
      - -56.2 / -31.8 ps
    * - Recovery / removal of RN
-     - -107.4 / 170.9 ps
-     - -151.4 / 279.3 ps
+     - -104.4 / 156.2 ps
+     - -150.0 / 267.2 ps
      - 119.8 / -102.7 ps
    * - Least pulse, CLK high / CLK low / RN low
-     - 159.7 / 188.8 / 183.0 ps
-     - 270.3 / 316.8 / 311.0 ps
+     - 161.1 / 181.0 / 178.4 ps
+     - 279.6 / 307.0 / 301.9 ps
      - 111.8 / 131.1 / 111.8 ps
    * - Capacitance of CLK / D / RN
      - 11.94 / 12.23 / 13.56 fF
@@ -603,7 +603,7 @@ RN to Q and the least RN pulse are set by CLK high, where the master keeper
 sets m and the open slave passes it; with CLK low the slave keeper clears s
 directly (377 ps and 96 ps at tt in an earlier run with CLK low only, which
 signoff's arcs check failed). Removal is positive: RN must stay low for about
-171 ps (tt) after the CLK edge, because a copy whose master keeper releases m
+156 ps (tt) after the CLK edge, because a copy whose master keeper releases m
 before the edge has passed captures D. The removal search counts such a copy
 as failing even where the voter keeps Q at 0. The nearest construction of kit
 cells, three sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2,
