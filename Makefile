@@ -36,7 +36,7 @@ views: build/lib/.built
 build/lib/.built: build/extracted/.built $(CHAR) signoff/tumble.limits.toml
 	@mkdir -p $(LOGS)
 	@rm -f $(LOGS)/views.status
-	{ tclsh tcl/views.tcl 2>&1 || echo $$? > $(LOGS)/views.status; } | tee $(LOGS)/views.log | grep '^char: '
+	{ tclsh tcl/views.tcl 2>&1 || echo $$? > $(LOGS)/views.status; } | tee $(LOGS)/views.log | grep --line-buffered '^char: '
 	@test ! -e $(LOGS)/views.status || { tail -20 $(LOGS)/views.log; exit 1; }
 	@touch $@
 
