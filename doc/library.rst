@@ -701,44 +701,94 @@ A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
 The characterisation stage of the ``make ci`` run of 2026-12-21 on 2 cores
-(a fresh clone with the redrawn cells, ``taskset -c 0,1``, 2 jobs)
-characterised the library in 2153.6 s elapsed, with the runs below.
+(a fresh clone of the change that brought the present search, ``taskset -c
+0,1``, 2 jobs) characterised the library in 1112.3 s elapsed, with the runs
+and simulation time below.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Runs at each corner
+     - Runs at tt / ss
      - Processes
      - Simulation at tt
      - Simulation at ss
    * - tumble_maj3_1
-     - 302
+     - 302 / 302
      - 4
-     - 105.1 s
-     - 116.6 s
+     - 71.7 s
+     - 73.6 s
    * - tumble_tdff_1
-     - 490
+     - 458 / 461
      - 5
-     - 681.4 s
-     - 662.7 s
+     - 348.6 s
+     - 353.8 s
    * - tumble_tdfr_1
-     - 808
+     - 736 / 765
      - 10
-     - 1335.3 s
-     - 1365.6 s
+     - 651.6 s
+     - 699.4 s
    * - tumble_tfilt_d1
-     - 51
+     - 51 / 51
      - 2
-     - 18.8 s
-     - 16.8 s
+     - 13.0 s
+     - 12.5 s
 
-The simulation adds up to 4302 s, or about 36 minutes of 2 cores, against
-11 minutes for the four built cells and 22 minutes for all nine in the
-budget of the plan ("tumble: triple-redundant cells for IHP SG13G2",
-section 12). This stage is over its budget. The two flip-flops take 67 of
-the 72 CPU-minutes, and their constraint searches most of that, so the
-searches are redesigned before another cell is added.
+The simulation adds up to about 2225 s, or 18.5 minutes of 2 cores, against
+11 minutes for the four built cells in the plan's budget ("tumble:
+triple-redundant cells for IHP SG13G2", section 12), and tdff_1 and tdfr_1
+take 5.9 and 11.7 CPU-minutes a corner at most against 4.0. The stage is
+over its budget and stands in signoff/pending. The table below gives the
+flip-flops' time by kind at ss in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - tdff_1 runs
+     - tdff_1 simulation
+     - tdfr_1 runs
+     - tdfr_1 simulation
+   * - Clock to Q
+     - 49
+     - 98.4 s
+     - 49
+     - 117.6 s
+   * - Reset to Q
+     - 
+     - 
+     - 98
+     - 124.1 s
+   * - Setup
+     - 141
+     - 81.5 s
+     - 136
+     - 93.9 s
+   * - Hold
+     - 133
+     - 75.2 s
+     - 132
+     - 91.5 s
+   * - Recovery
+     - 
+     - 
+     - 72
+     - 47.8 s
+   * - Removal
+     - 
+     - 
+     - 81
+     - 67.0 s
+   * - Pulse widths (CLK, and RN for tdfr_1)
+     - 129
+     - 94.9 s
+     - 184
+     - 151.4 s
+   * - States
+     - 9
+     - 3.7 s
+     - 13
+     - 6.2 s
 
 A flip-flop is characterised by the ngspice processes below at each corner.
 Every run starts from a stored value held by ``.nodeset`` on the masters and
