@@ -462,19 +462,51 @@ proc tumble::char::clocked_start {folder cell ports sequential corner netlist st
     lappend commands "destroy all"
     set values [session_run $channel $commands]
     session_close $channel
+    return [start_levels $values $nets $out $cell "clocked start" $level($stored) $vdd]
+}
 
+# Levels of every inner net and Q at the operating point of the
+# session's start. A flip-flop held in reset with CLK low for long comes
+# to this state: the series nodes of the master keeper's n stack, between
+# its CLK and RN devices, have leaked down to where the keeper is
+# slowest to set m when CLK rises.
+proc tumble::char::steady_start {folder cell ports sequential corner netlist start} {
+    lassign $start stored clock_level data_level reset_level
+    set vdd [dict get $corner vdd]
+    set out [string tolower [dict get $sequential output]]
+    set deck [constraint_deck "$cell steady start" $cell $ports $sequential $corner $netlist \
+                  $clock_level $data_level $reset_level]
+    lappend deck [nodeset $sequential $stored $clock_level $data_level $vdd $out] ".end" ""
+    set channel [session_open $folder [join $deck \n]]
+    set nets [inner_nets $netlist $cell]
+    set commands [list "op"]
+    set index 0
+    foreach net [concat $nets [list $out]] {
+        set probe [expr {$net eq $out ? $out : "xdut.$net"}]
+        set name level_[incr index]
+        lappend commands "let $name = v($probe)" "print $name"
+    }
+    lappend commands "destroy all"
+    set values [session_run $channel $commands]
+    session_close $channel
+    return [start_levels $values $nets $out $cell "steady start" [expr {$stored ? $vdd : 0.0}] $vdd]
+}
+
+# Levels by net from the printed level_N values, Q checked against the
+# stored value
+proc tumble::char::start_levels {values nets out cell start stored vdd} {
     set levels [dict create]
     set index 0
     foreach net [concat $nets [list $out]] {
         set name level_[incr index]
         if {![dict exists $values $name] || ![finite [dict get $values $name]]} {
-            error "char: the clocked start of $cell printed no level of $net"
+            error "char: the $start of $cell printed no level of $net"
         }
         dict set levels $net [dict get $values $name]
     }
     set q [dict get $levels $out]
-    if {abs($q - $level($stored)) > 0.1 * $vdd} {
-        error "char: the clocked start of $cell left Q at [format %.3f $q] V, not at $stored"
+    if {abs($q - $stored) > 0.1 * $vdd} {
+        error "char: the $start of $cell left Q at [format %.3f $q] V, not at [format %.3f $stored] V"
     }
     return $levels
 }
@@ -520,11 +552,10 @@ proc tumble::char::constraint_job {job} {
     foreach search $searches {
         foreach new [search_values $search] {
             lassign [session_start $search $new] stored clock_level data_level reset_level
-            # Gear integration and a tight charge tolerance. With the
-            # trapezoidal rule the D source's branch current rings at the
-            # sharp end of a narrow clock pulse at the slowest CLK slew, and
-            # ngspice stops with "timestep too small".
-            set levels [clocked_start [file join $folder ${search}_${new}_start] $cell $ports \
+            # Removal from the steady reset state, every other search from
+            # a clocked start
+            set start [expr {$search eq "removal" ? "steady_start" : "clocked_start"}]
+            set levels [$start [file join $folder ${search}_${new}_start] $cell $ports \
                             $sequential $corner $netlist [list $stored $clock_level $data_level $reset_level]]
             incr ::tumble::char::runs
             set deck [constraint_deck "$cell $search, D to $new" $cell $ports $sequential \

@@ -330,3 +330,25 @@ the test or run that covers it.
      - The edge strikes of benches/injection.tcl (tests/injection.test,
        injection-edge-3), and the cases of tests/cases/injection_joins.txt:
        the two joins of tdff_1 and the two slave joins of tdfr_1 are caught.
+
+5 Faults found in the built views
+=================================
+
+The table below gives each fault found in the built views after they
+landed, its fix, and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - tdfr_1 removal was taken after a CLK pulse in reset; from power-up or
+       the steady reset state every copy took D at it.
+     - high
+     - The removal search starts from the steady reset state.
+     - tests/removal.test, three reset states.

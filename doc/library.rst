@@ -549,8 +549,11 @@ label with its schematic name.
 -----------
 
 The figures below come from the same run as those of section 5.4, on the
-extracted netlist, at the points of that section. Recovery and removal are given at the
-first point of their tables (RN and CLK slew 0.0186 ns). The kit's
+extracted netlist, at the points of that section, except removal, which
+comes from the characteriser's run of 2026-12-22 (``make views``, 6 jobs on
+8 cores) with the removal search starting from the steady reset state
+(section 8). Recovery and removal are given at the first point of their
+tables (RN and CLK slew 0.0186 ns). The kit's
 sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
 from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
 points, with RESET_B in the place of RN.
@@ -579,8 +582,8 @@ points, with RESET_B in the place of RN.
      - -106.9 / 60.0 ps
      - -56.2 / -31.8 ps
    * - Recovery / removal of RN
-     - -104.4 / 156.2 ps
-     - -150.0 / 267.2 ps
+     - -104.4 / 170.3 ps
+     - -150.0 / 279.7 ps
      - 119.8 / -102.7 ps
    * - Least pulse, CLK high / CLK low / RN low
      - 161.1 / 181.0 / 178.4 ps
@@ -603,9 +606,18 @@ RN to Q and the least RN pulse are set by CLK high, where the master keeper
 sets m and the open slave passes it; with CLK low the slave keeper clears s
 directly (377 ps and 96 ps at tt in an earlier run with CLK low only, which
 signoff's arcs check failed). Removal is positive: RN must stay low for about
-156 ps (tt) after the CLK edge, because a copy whose master keeper releases m
-before the edge has passed captures D. The removal search counts such a copy
-as failing even where the voter keeps Q at 0. The nearest construction of kit
+170 ps (tt) after the CLK edge, because a copy whose master keeper has not yet
+set m when RN rises captures D. The keeper sets m slowest from the steady
+reset state, where the inner nodes of its n stack have leaked down: at tt
+they stand at 0.086 V at the operating point with RN and CLK low, at
+0.567 V 0.95 ns after a CLK pulse in reset, which helps the keeper, and at
+0.400 V 20 ns after power-up into reset (the starts of tests/sequential.test
+and the power-up deck of tests/removal.test, runs of 2026-12-22). The
+removal table is taken from the steady state, and it holds from all three
+(tests/removal.test, at the first point and at RN slew 2.5074 ns, tt and
+ss). At RN slew 2.5074 ns and CLK slew 0.0186 ns the removal is 738.8 ps at
+tt and 936.6 ps at ss. The removal search counts a copy that leaves reset as
+failing even where the voter keeps Q at 0. The nearest construction of kit
 cells, three sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2,
 so the cell meets the target of least area. In the ``make ci`` run of
 2026-12-21 on 2 cores (fresh clone, SIGNOFF PASS) the redrawn cell passes drc,
@@ -823,7 +835,8 @@ table says otherwise.
    * - Recovery, removal
      - A search of the RN rising edge before (recovery) and after (removal)
        the CLK edge on the 3 by 3 grid of RN and CLK slew, from reset with
-       D = 1
+       D = 1: recovery from a clocked start, removal from the steady reset
+       state
    * - Reset pulse
      - A search of the RN low pulse at each RN slew, from a stored 1 with
        CLK and D both low and both high, and the greater kept
@@ -837,16 +850,22 @@ edge counts as the failing side. A removal step passes when Q stays within
 10% of VDD of 0 from the CLK edge on and every copy still holds the reset
 value when the step is read.
 
-Every session starts from a clocked state. With CLK low, some series nodes
-of the clocked stages float, and an operating point found from the stored
-value alone leaves them where no clocked cycle does: the pull-up node of the
-master keeper sat near VDD instead of about 0.58 V, helped the master take
-the new value, and the setup of a falling D came out 20 ps short (80.1 ps
-against 100.6 ps for tdfr_1 at ss at the first point, by a second deck that
-clocks the value in). A short run before each session therefore clocks the
-stored value in and brings CLK, D and RN to the session's start, and the
-session holds every inner net at the level that run ends with as its
-initial condition.
+With CLK low, some series nodes of the clocked stages float, so a
+session's start sets where they begin. Every session but removal starts
+from a clocked state: an operating point found from the stored value alone
+leaves them where no clocked cycle does (the pull-up node of the master
+keeper sat near VDD instead of about 0.58 V, helped the master take the new
+value, and the setup of a falling D came out 20 ps short, 80.1 ps against
+100.6 ps for tdfr_1 at ss at the first point, by a second deck that clocks
+the value in). A short run before each such session clocks the stored value
+in and brings CLK, D and RN to the session's start. Removal starts from the
+steady reset state, the operating point with RN and CLK low and D = 1,
+which a flip-flop held in reset comes to: there the inner nodes of the
+master keeper's n stack (between its CLK and RN devices) have leaked down,
+and the keeper is slowest to set m when CLK rises, so that RN must stay low
+longest. A CLK pulse in reset charges those nodes instead, which is the
+kindest state for removal and the worst for recovery. Each session holds
+every inner net at the level of its start as its initial condition.
 
 A search steps on the measured pushout of Q instead of on pass or fail
 alone. Near a limit the pushout p against the reference grows roughly as

@@ -916,9 +916,9 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.267188, 0.505423, 1.0719", \
-            "0.417045, 0.647595, 1.18212", \
-            "0.853605, 1.0342, 1.52224" \
+            "0.279687, 0.51408, 1.08636", \
+            "0.433387, 0.663938, 1.20136", \
+            "0.936624, 1.10212, 1.57563" \
           );
         }
       }

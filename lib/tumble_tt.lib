@@ -916,9 +916,9 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.15625, 0.32532, 0.618725", \
-            "0.256155, 0.413698, 0.680958", \
-            "0.593853, 0.665872, 0.884152" \
+            "0.170313, 0.339383, 0.641502", \
+            "0.281745, 0.439288, 0.715262", \
+            "0.738803, 0.794807, 1.00198" \
           );
         }
       }

@@ -403,4 +403,60 @@ test sequential-session-4 {a garbled command fails} -body {
     list $status [string match "char: ngspice reported: *" $message]
 } -result {1 1}
 
+#-----------------------------------------------------------------------
+# Start of a session
+#-----------------------------------------------------------------------
+
+# Levels printed as level_N for nets n1, n2 and Q, with Q stored at 0
+test sequential-start-1 {printed levels are kept by net} -body {
+    tumble::char::start_levels {level_1 0.5 level_2 1.2 level_3 0.0} {n1 n2} q tumble_tdfr_1 \
+        "steady start" 0.0 1.2
+} -result {n1 0.5 n2 1.2 q 0.0}
+
+test sequential-start-2 {Q just inside a tenth of VDD of the stored value passes} -body {
+    dict get [tumble::char::start_levels {level_1 0.5 level_2 0.1199} {n1} q tumble_tdfr_1 \
+                  "steady start" 0.0 1.2] q
+} -result 0.1199
+
+test sequential-start-3 {Q just past a tenth of VDD of the stored value fails} -body {
+    tumble::char::start_levels {level_1 0.5 level_2 0.1201} {n1} q tumble_tdfr_1 \
+        "steady start" 0.0 1.2
+} -returnCodes error -result {char: the steady start of tumble_tdfr_1 left Q at 0.120 V, not at 0.000 V}
+
+test sequential-start-4 {Q off a stored 1 fails} -body {
+    tumble::char::start_levels {level_1 0.5 level_2 1.0799} {n1} q tumble_tdfr_1 \
+        "clocked start" 1.2 1.2
+} -returnCodes error -result {char: the clocked start of tumble_tdfr_1 left Q at 1.080 V, not at 1.200 V}
+
+test sequential-start-5 {a missing level fails} -body {
+    tumble::char::start_levels {level_1 0.5} {n1} q tumble_tdfr_1 "steady start" 0.0 1.2
+} -returnCodes error -result {char: the steady start of tumble_tdfr_1 printed no level of q}
+
+test sequential-start-6 {a garbled level fails} -body {
+    tumble::char::start_levels {level_1 nan level_2 0.0} {n1} q tumble_tdfr_1 "steady start" 0.0 1.2
+} -returnCodes error -result {char: the steady start of tumble_tdfr_1 printed no level of n1}
+
+# The steady reset state of the extracted tdfr_1 at tt against a clocked
+# one: with CLK low the master keeper's n stack floats, and it stays
+# charged after a CLK pulse in reset but leaks down at the operating
+# point (about 0.6 V against about 0.1 V).
+test sequential-start-7 {the steady start leaves the keeper stack low, the clocked start high} -body {
+    set netlist [file join $root build extracted tumble_tdfr_1.spice]
+    set corner {process tt vdd 1.2 temp 25}
+    set sequential {clock CLK data D reset RN output Q copies {a b c}}
+    set ports {Q CLK D RN VDD VSS}
+    set start {0 0 1 0}
+    set steady [tumble::char::steady_start [file join $folder steady] tumble_tdfr_1 $ports \
+                    $sequential $corner $netlist $start]
+    set clocked [tumble::char::clocked_start [file join $folder clocked] tumble_tdfr_1 $ports \
+                     $sequential $corner $netlist $start]
+    set result {}
+    foreach levels [list $steady $clocked] {
+        set stack [dict get $levels master_keep_a_n]
+        lappend result [expr {$stack < 0.2 ? "low" : $stack > 0.45 ? "high" : "between"}] \
+            [expr {[dict get $levels m_a] < 0.12 && [dict get $levels s_a] < 0.12}]
+    }
+    set result
+} -result {low 1 high 1}
+
 cleanupTests
