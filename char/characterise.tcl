@@ -12,8 +12,12 @@ namespace eval tumble::char {
     variable slew_low        0.2
     variable slew_high       0.8
 
-    # Transient runs
+    # Transient runs. ngspice keeps to the largest step with the kit's
+    # models, so the output edges of about 20 ps at the lightest loads
+    # take the finer step.
     variable step_ps         10
+    variable light_load      0.005
+    variable light_step_ps   5
     variable start_ns        0.1
     variable settle_ns       1.0
     variable settle_ns_per_pf 25.0
@@ -214,6 +218,18 @@ proc tumble::char::ramp {slew} {
     return [expr {$slew / ($slew_high - $slew_low)}]
 }
 
+# Largest time step of a run that measures an output edge at a load, in
+# ps
+proc tumble::char::edge_step {load} {
+    variable step_ps
+    variable light_load
+    variable light_step_ps
+    if {![string is double -strict $load] || $load < 0} {
+        error "char: load '$load' is no capacitance"
+    }
+    return [expr {$load <= $light_load ? $light_step_ps : $step_ps}]
+}
+
 # Window after each input edge, long enough for the output to settle
 proc tumble::char::window {slew load} {
     variable settle_ns
@@ -237,7 +253,6 @@ proc tumble::char::header {title netlist corner} {
 # One arc of one cell: for every side state and grid point, the input
 # rises and then falls, and both output edges are measured.
 proc tumble::char::arc_deck {cell ports arc corner netlist index} {
-    variable step_ps
     variable start_ns
     variable delay_threshold
     variable slew_low
@@ -287,7 +302,7 @@ proc tumble::char::arc_deck {cell ports arc corner netlist index} {
                 lappend lines \
                     "alter cload = [number $load]p" \
                     "alter @v$in\[pulse\] = \[ 0 $vdd [number $edge1]n [number $ramp]n [number $ramp]n [number $width]n [number $period]n \]" \
-                    "tran ${step_ps}p [number $stop]n 0 ${step_ps}p"
+                    "tran [edge_step $load]p [number $stop]n 0 [edge_step $load]p"
                 foreach edge {1 2} direction [list $first $second] \
                         input_direction {rise fall} from [list $edge1 $edge2] {
                     set to [expr {$from + $window}]

@@ -12,7 +12,6 @@
 # the slave keeper clears s; with CLK high the master keeper sets m and
 # the open slave passes it, which is the slower path.
 proc tumble::char::reset_deck {cell ports sequential corner netlist index clock_level} {
-    variable step_ps
     variable start_ns
     variable delay_threshold
     variable slew_low
@@ -47,7 +46,7 @@ proc tumble::char::reset_deck {cell ports sequential corner netlist index clock_
             lappend lines "" "* slew $slew ns, load $load pF" \
                 "alter cload = [number $load]p" \
                 "alter @v$reset\[pulse\] = \[ $vdd 0 [number $from]n [number $ramp]n [number $ramp]n [number [expr {$window - $ramp}]]n [number [expr {10 * $window}]]n \]" \
-                "tran ${step_ps}p [number [expr {$settled + 0.05}]]n 0 ${step_ps}p" \
+                "tran [edge_step $load]p [number [expr {$settled + 0.05}]]n 0 [edge_step $load]p" \
                 "meas tran d_$tag trig v($reset) val=[number $middle] fall=1 targ v($out) val=[number $middle] fall=1" \
                 "meas tran t_$tag trig v($out) val=[number $high] fall=1 targ v($out) val=[number $low] fall=1" \
                 "meas tran q_$tag integ i(vdd) from=[number $from]n to=[number $to]n" \

@@ -60,7 +60,6 @@ proc tumble::char::nodeset {sequential stored clock_level data_level vdd out} {
 # so it runs only in the first load column and in that of the quoted
 # capacitance; elsewhere D rises before edge 1.
 proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
-    variable step_ps
     variable start_ns
     variable delay_threshold
     variable slew_low
@@ -102,7 +101,7 @@ proc tumble::char::clock_deck {cell ports sequential corner netlist index} {
                 "alter cload = [number $load]p" \
                 "alter @v$clock\[pulse\] = \[ 0 $vdd [number [expr {$passive ? $edge0 : $edge1}]]n [number $ramp]n [number $ramp]n [number [expr {$window - $ramp}]]n [number $period]n \]" \
                 "alter @v$data\[pulse\] = \[ 0 $vdd [number $data_rise]n [number $data_ramp]n [number $data_ramp]n [number [expr {$data_fall - $data_rise - $data_ramp}]]n [number [expr {10 * $period}]]n \]" \
-                "tran ${step_ps}p [number $stop]n 0 ${step_ps}p"
+                "tran [edge_step $load]p [number $stop]n 0 [edge_step $load]p"
             foreach edge {1 2} direction {rise fall} {
                 set from [expr {$edge1 + ($edge - 1) * $period}]
                 set to [expr {$from + $window}]

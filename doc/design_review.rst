@@ -352,3 +352,9 @@ landed, its fix, and the test that covers it.
      - high
      - The removal search starts from the steady reset state.
      - tests/removal.test, three reset states.
+   * - DR-20
+     - CLK to Q transitions at 0.001 pF were up to 2.1 ps long: a 10 ps step
+       left their edges two or three time points.
+     - low
+     - Runs up to 0.005 pF step at most 5 ps.
+     - tests/transition.test, 1 ps runs.

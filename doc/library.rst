@@ -692,7 +692,13 @@ loops over the grid inside its control block. The method is given below.
        simulated, and each grid point keeps the slowest, with its slew and
        energy
    * - Time step
-     - 10 ps at most
+     - 5 ps at most in runs at loads up to 0.005 pF (the first column of the
+       index), 10 ps at most elsewhere. ngspice keeps to the largest step
+       with the kit's models, so an output edge of about 20 ps at 0.001 pF
+       has only two or three time points at 10 ps and its 20 to 80% time
+       came out up to 2.1 ps long. At 5 ps the flip-flops' CLK to Q
+       transitions there lie within 0.6 ps of runs at 1 ps at tt
+       (tests/transition.test, run of 2026-12-22)
    * - Settling
      - Each edge has a window of the ramp, 1 ns and 25 ns/pF of load; the
        output must lie within 2% of its rails at both ends, or the cell fails

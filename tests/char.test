@@ -115,17 +115,27 @@ test char-arcs-3 {an input that never moves the output has no arc} -body {
 # Decks
 #-----------------------------------------------------------------------
 
-test char-deck-1 {every transient steps at most 10 ps} -body {
+test char-deck-1 {transients step at most 5 ps at the lightest load and 10 ps elsewhere} -body {
     set index {{0.0186 2.5074} {0.001 0.3}}
     set arc [lindex [tumble::char::arcs {A B C} X {(A&B)|(A&C)|(B&C)}] 0]
     lassign [tumble::char::arc_deck tumble_maj3_1 {X A B C VDD VSS} $arc \
                  {process tt vdd 1.20 temp 25} netlist.spice $index] deck expected
     set steps {}
     foreach line [split $deck \n] {
-        if {[string match "tran *" $line]} {lappend steps [lindex $line end]}
+        regexp {^alter cload = (\S+)} $line -> load
+        if {[string match "tran *" $line]} {lappend steps "$load [lindex $line end]"}
     }
     list [llength $steps] [lsort -unique $steps] [llength $expected]
-} -result {8 10p 96}
+} -result {8 {{0.001p 5p} {0.3p 10p}} 96}
+
+test char-deck-3 {the finer step holds up to the light load and not past it} -body {
+    list [tumble::char::edge_step 0.005] [tumble::char::edge_step 0.0051] [tumble::char::edge_step 0]
+} -result {5 10 5}
+
+test char-deck-4 {a load that is no capacitance fails} -body {
+    list [catch {tumble::char::edge_step 1fF} first] $first \
+        [catch {tumble::char::edge_step -0.001} second] $second
+} -result {1 {char: load '1fF' is no capacitance} 1 {char: load '-0.001' is no capacitance}}
 
 test char-deck-2 {the ramp's 20 to 80 percent time is the index slew} -body {
     format %.6g [expr {0.6 * [tumble::char::ramp 0.0966]}]
