@@ -358,3 +358,9 @@ landed, its fix, and the test that covers it.
      - low
      - Runs up to 0.005 pF step at most 5 ps.
      - tests/transition.test, 1 ps runs.
+   * - DR-21
+     - Unstated or too broad: the filter's pulse claim, its Verilog model,
+       D's missing internal power, the fast-corner rejected-pulse failure.
+     - low
+     - Datasheet 4.1, 4.4, 8, README 1 and the corners row say so.
+     - Text only, no check.

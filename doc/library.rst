@@ -180,8 +180,13 @@ between their tracks again, and the pin-access report must fail
 4.1 Function
 ------------
 
-X follows A once A has held its new value for one filter delay, so a pulse on
-A shorter than the filter delay never reaches X. The logic function is X = A.
+X follows A once the delayed copy of A agrees with A, so a single pulse on A
+shorter than the longest rejected width of section 4.4 does not reach X. A
+train of shorter pulses with short gaps can reach X, because the delayed copy
+of one pulse overlaps the next. The logic function is X = A. The Verilog model
+does not model the filter: a functional simulation passes every pulse, and a
+timing simulation drops every pulse shorter than the A to X delay of section
+4.5, so neither shows which pulses reach X.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +284,12 @@ The limits of the specification and the values of the ``make ci`` run of
 The limits are compared in tests/filter.test with a second ngspice run of the
 extracted cell at tt, which sweeps pulses 2 ps inside and 3 ps outside each
 limit that the search reports.
+
+At fast_1p32V_m40C (ff, 1.32 V, -40 C) the cell fails the limit of at least
+120 ps for the longest rejected pulse, positive and negative alike, under the
+conditions above. The shortest passed pulse meets its limit there, and both
+limits hold at slow_1p08V_125C. Neither corner is in the table, because the
+corner program that would report them is not built yet (signoff/pending).
 
 4.5 Figures
 -----------
@@ -708,7 +719,9 @@ loops over the grid inside its control block. The method is given below.
        the grid
    * - Energy
      - Energy from VDD over the window, less leakage and, where the output
-       rises, the charge put on the load times VDD
+       rises, the charge put on the load times VDD. Pin D of the flip-flops
+       carries no internal power, so a power analysis leaves out the energy
+       that a D edge draws while CLK is low
    * - Leakage
      - Every input state, from an operating point
    * - Verilog delays

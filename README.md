@@ -9,11 +9,11 @@ The table below lists the cells that are built. The other cells of release 1 sta
 | Cell | Function | Ports (SPICE order) | Size |
 | --- | --- | --- | --- |
 | tumble_maj3_1 | X = MAJ(A, B, C) | X A B C VDD VSS | 9 sites, 4.32 um by 3.78 um |
-| tumble_tfilt_d1 | X follows A once A has held for one filter delay | X A VDD VSS | 15 sites, 7.20 um by 3.78 um |
+| tumble_tfilt_d1 | X = A, a single short pulse on A filtered out | X A VDD VSS | 15 sites, 7.20 um by 3.78 um |
 | tumble_tdff_1 | Q takes D at the rising edge of CLK | Q CLK D VDD VSS | 59 sites, 28.32 um by 3.78 um |
 | tumble_tdfr_1 | as tdff_1, with Q cleared while RN is low | Q CLK D RN VDD VSS | 68 sites, 32.64 um by 3.78 um |
 
-tumble_maj3_1 is a mirror majority gate of ten transistors followed by an output inverter sized as the kit's _1 cells. tumble_tfilt_d1 is a delay line of two inverters, a C-element on A and the delayed A held by a weak keeper, and an output inverter, so a pulse on A shorter than the filter delay never reaches X. tumble_tdff_1 holds three master-slave flip-flops, each with its own clock inverters, and votes their slave nodes to Q through a mirror majority gate and an output inverter. tumble_tdfr_1 adds an active-low asynchronous reset RN to every copy: the master keeper and the slave's output inverter become NAND gates with RN. The datasheet is doc/library.rst and the design review table is doc/design_review.rst.
+tumble_maj3_1 is a mirror majority gate of ten transistors followed by an output inverter sized as the kit's _1 cells. tumble_tfilt_d1 is a delay line of two inverters, a C-element on A and the delayed A held by a weak keeper, and an output inverter, so a single pulse on A shorter than the longest rejected width of the datasheet's section 4.4 does not reach X. A train of shorter pulses with short gaps can reach X. tumble_tdff_1 holds three master-slave flip-flops, each with its own clock inverters, and votes their slave nodes to Q through a mirror majority gate and an output inverter. tumble_tdfr_1 adds an active-low asynchronous reset RN to every copy: the master keeper and the slave's output inverter become NAND gates with RN. The datasheet is doc/library.rst and the design review table is doc/design_review.rst.
 
 ## 2 Use
 
