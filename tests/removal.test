@@ -50,7 +50,7 @@ proc slews {point} {
     return [list [lindex $index $i] [lindex $index $j]]
 }
 
-# Deck of one step, and the times {edge read} of its judgement
+# Deck of one step
 proc deck {state corner point offset} {
     set vdd [dict get $::corners $corner vdd]
     lassign [slews $point] reset_slew clock_slew
