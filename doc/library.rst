@@ -878,13 +878,13 @@ value, and the setup of a falling D came out 20 ps short, 80.1 ps against
 100.6 ps for tdfr_1 at ss at the first point, by a second deck that clocks
 the value in). A short run before each such session clocks the stored value
 in and brings CLK, D and RN to the session's start. Removal starts from the
-steady reset state, the operating point with RN and CLK low and D = 1,
-which a flip-flop held in reset comes to: there the inner nodes of the
-master keeper's n stack (between its CLK and RN devices) have leaked down,
-and the keeper is slowest to set m when CLK rises, so that RN must stay low
-longest. A CLK pulse in reset charges those nodes instead, which is the
-kindest state for removal and the worst for recovery. Each session holds
-every inner net at the level of its start as its initial condition.
+steady reset state instead, the operating point with RN and CLK low and
+D = 1, which a flip-flop held in reset comes to and from which its removal
+is longest (section 6.4). Recovery keeps the clocked start, the harder of
+the two for it: at the first point at tt a step 2 ps inside the table's
+recovery still passes from the steady state (a sweep run on 2026-12-22).
+Each session holds every inner net at the level of its start as its
+initial condition.
 
 A search steps on the measured pushout of Q instead of on pass or fail
 alone. Near a limit the pushout p against the reference grows roughly as
