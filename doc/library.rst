@@ -731,10 +731,10 @@ loops over the grid inside its control block. The method is given below.
 A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
-The characterisation stage of the ``make ci`` run of 2026-12-21 on 2 cores
-(a fresh clone of the change that brought the present search, ``taskset -c
-0,1``, 2 jobs) characterised the library in 1112.3 s elapsed, with the runs
-and simulation time below.
+The characterisation stage of the ``make ci`` run of 2026-12-22 on 2 cores
+(a fresh clone of the change that brought the present time step, ``taskset
+-c 0,1``, 2 jobs) characterised the library in 695.8 s elapsed, with the
+runs and simulation time below.
 
 .. list-table::
    :header-rows: 1
@@ -747,30 +747,33 @@ and simulation time below.
    * - tumble_maj3_1
      - 302 / 302
      - 4
-     - 71.7 s
-     - 73.6 s
+     - 42.8 s
+     - 42.0 s
    * - tumble_tdff_1
      - 458 / 461
      - 5
-     - 348.6 s
-     - 353.8 s
+     - 219.4 s
+     - 224.1 s
    * - tumble_tdfr_1
-     - 736 / 765
+     - 743 / 763
      - 10
-     - 651.6 s
-     - 699.4 s
+     - 405.9 s
+     - 441.0 s
    * - tumble_tfilt_d1
      - 51 / 51
      - 2
-     - 13.0 s
-     - 12.5 s
+     - 7.0 s
+     - 6.8 s
 
-The simulation adds up to about 2225 s, or 18.5 minutes of 2 cores, against
-11 minutes for the four built cells in the plan's budget ("tumble:
-triple-redundant cells for IHP SG13G2", section 12), and tdff_1 and tdfr_1
-take 5.9 and 11.7 CPU-minutes a corner at most against 4.0. The stage is
-over its budget and stands in signoff/pending. The table below gives the
-flip-flops' time by kind at ss in that run.
+The simulation adds up to about 1389 s. The stage took 11.6 minutes of 2
+cores against 11 minutes for the four built cells in the plan's budget
+("tumble: triple-redundant cells for IHP SG13G2", section 12), and tdfr_1
+takes 7.4 CPU-minutes a corner at most against 4.0 (tdff_1 3.7). The same
+stage took 1112.3 s in the run of 2026-12-21 and 718.7 s in that of the
+removal change of 2026-12-22, both with the characteriser as it stood before
+the present time step, so its time depends on the machine as much as on the
+characteriser. The stage is over its budget and stands in signoff/pending. The table below gives the flip-flops' time by
+kind at ss in the run of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -782,44 +785,44 @@ flip-flops' time by kind at ss in that run.
      - tdfr_1 simulation
    * - Clock to Q
      - 49
-     - 98.4 s
+     - 72.2 s
      - 49
-     - 117.6 s
+     - 82.0 s
    * - Reset to Q
      - 
      - 
      - 98
-     - 124.1 s
+     - 87.8 s
    * - Setup
      - 141
-     - 81.5 s
+     - 49.4 s
      - 136
-     - 93.9 s
+     - 52.5 s
    * - Hold
      - 133
-     - 75.2 s
+     - 45.7 s
      - 132
-     - 91.5 s
+     - 53.8 s
    * - Recovery
      - 
      - 
      - 72
-     - 47.8 s
+     - 27.0 s
    * - Removal
      - 
      - 
-     - 81
-     - 67.0 s
+     - 79
+     - 38.1 s
    * - Pulse widths (CLK, and RN for tdfr_1)
      - 129
-     - 94.9 s
+     - 54.0 s
      - 184
-     - 151.4 s
+     - 95.5 s
    * - States
      - 9
-     - 3.7 s
+     - 2.9 s
      - 13
-     - 6.2 s
+     - 4.3 s
 
 A flip-flop is characterised by the ngspice processes below at each corner.
 Every run starts from a stored value held by ``.nodeset`` on the masters and
