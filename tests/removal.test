@@ -12,20 +12,39 @@ set netlist [file join $root build extracted tumble_tdfr_1.spice]
 set corners [tumble::char::read_corners [file join $root signoff tumble.limits.toml]]
 
 # The Liberty's removal of RN against CLK on the extracted tumble_tdfr_1,
-# held from each reset state the cell can be in, with D = 1, 23.4 fF on
-# Q and straight ramps. The states:
-#   power_up  VDD rises from 0 in 50 ps with RN and CLK low, and CLK
-#             rises 20 ns later
-#   steady    the operating point with RN and CLK low, CLK rising at 3 ns
-#   clocked   one CLK pulse in reset (0.2 to 0.8 ns), CLK rising at 3 ns
+# held from each reset state the cell can be in, with 23.4 fF on Q and
+# straight ramps. D is 1 from the start except in data_rise. The states:
+#   power_up    VDD rises from 0 in 50 ps with RN and CLK low, and CLK
+#               rises 20 ns later
+#   steady      the operating point with RN and CLK low, CLK rising at
+#               3 ns
+#   clocked     one CLK pulse in reset (0.2 to 0.8 ns), CLK rising at
+#               3 ns
+#   running     RN falls at 0.5 ns from the operating point with RN high
+#               and CLK low, at the point's RN slew, and CLK rises 1.5 ns
+#               after RN is low
+#   clock_fall  a 1 clocked in with RN high (0.2 to 0.8 ns), RN's 50%
+#               point 0.1 ns after CLK's falling one, CLK rising at 3 ns
+#   data_rise   D low from the start, RN falls at 0.5 ns, D rises 0.5 ns
+#               after RN is low, and CLK rises 1.5 ns after D is high
+# Edges before the release are 0.0186 ns slews unless said otherwise.
 # RN rises with its 50% point the table's removal after CLK's 50% point.
 # By the rule of the datasheet's Characterisation section, a step holds
 # when Q stays within 10% of VDD of 0 from the CLK edge on and every
 # copy's master and slave hold the reset value 0.8 ns after the last
-# edge. The points: RN and CLK slew 0.0186 ns (first), and RN slew
-# 2.5074 ns with CLK slew 0.0186 ns (slow).
+# edge. The points {RN index, CLK index} of the kit's constraint slews:
+# first (both 0.0186 ns), slow (RN 2.5074 ns, CLK 0.0186 ns) and both
+# (both 2.5074 ns).
 
-set points {first {0 0} slow {2 0}}
+set points {first {0 0} slow {2 0} both {2 2}}
+set rows {
+    power_up   {first slow}
+    steady     {first slow}
+    clocked    {first slow}
+    running    {first slow both}
+    clock_fall {first slow both}
+    data_rise  {first}
+}
 set load   23.4f
 
 proc ramp {slew} {
@@ -50,23 +69,75 @@ proc slews {point} {
     return [list [lindex $index $i] [lindex $index $j]]
 }
 
+# PWL text of points {time level ...}, times in ns
+proc wave {points} {
+    set text {}
+    foreach {time level} $points {
+        lappend text [format %.5fn $time] $level
+    }
+    return "PWL([join $text])"
+}
+
+# Waves of a state before the release as {clock data reset middle}: the
+# points of CLK before its rising edge, of D, and of RN before it rises,
+# and the 50% point of the CLK edge
+proc history {state vdd point} {
+    lassign [slews $point] reset_slew clock_slew
+    set clock_ramp [ramp $clock_slew]
+    set reset_ramp [ramp $reset_slew]
+    set fast [ramp 0.0186]
+    set clock {0 0}
+    set data [list 0 $vdd]
+    set reset {0 0}
+    switch -- $state {
+        power_up {
+            set middle 20.05
+        }
+        steady {
+            set middle 3.0
+        }
+        clocked {
+            lappend clock 0.2 0 0.25 $vdd 0.8 $vdd 0.85 0
+            set middle 3.0
+        }
+        running {
+            set low [expr {0.5 + $reset_ramp}]
+            set reset [list 0 $vdd 0.5 $vdd $low 0]
+            set middle [expr {$low + 1.5 + $clock_ramp / 2.0}]
+        }
+        clock_fall {
+            lappend clock 0.2 0 [expr {0.2 + $fast}] $vdd 0.8 $vdd [expr {0.8 + $fast}] 0
+            set reset [list 0 $vdd 0.9 $vdd [expr {0.9 + $fast}] 0]
+            set middle 3.0
+        }
+        data_rise {
+            set low [expr {0.5 + $fast}]
+            set reset [list 0 $vdd 0.5 $vdd $low 0]
+            set high [expr {$low + 0.5 + $fast}]
+            set data [list 0 0 [expr {$low + 0.5}] 0 $high $vdd]
+            set middle [expr {$high + 1.5 + $clock_ramp / 2.0}]
+        }
+        default {
+            error "removal: unknown state '$state'"
+        }
+    }
+    return [list $clock $data $reset $middle]
+}
+
 # Deck of one step
 proc deck {state corner point offset} {
     set vdd [dict get $::corners $corner vdd]
     lassign [slews $point] reset_slew clock_slew
     set clock_ramp [ramp $clock_slew]
     set reset_ramp [ramp $reset_slew]
-    set middle [expr {$state eq "power_up" ? 20.05 : 3.0}]
+    lassign [history $state $vdd $point] clock data reset middle
     set edge [expr {$middle - $clock_ramp / 2.0}]
     set rise [expr {$middle + $offset - $reset_ramp / 2.0}]
     set read [expr {max($edge + $clock_ramp, $rise + $reset_ramp) + 0.8}]
-    set clock "0 0"
-    if {$state eq "clocked"} {
-        append clock " 0.2n 0 0.25n $vdd 0.8n $vdd 0.85n 0"
-    }
-    append clock [format " %.5fn 0 %.5fn %s" $edge [expr {$edge + $clock_ramp}] $vdd]
+    lappend clock $edge 0 [expr {$edge + $clock_ramp}] $vdd
+    lappend reset $rise 0 [expr {$rise + $reset_ramp}] $vdd
     set supply $vdd
-    set data $vdd
+    set data [wave $data]
     if {$state eq "power_up"} {
         set supply "PWL(0 0 50p $vdd)"
         set data $supply
@@ -74,8 +145,8 @@ proc deck {state corner point offset} {
     set lines [list "* removal of tumble_tdfr_1: $state, $corner, offset $offset ns" \
         ".lib cornerMOSlv.lib mos_[dict get $::corners $corner process]" \
         ".temp [dict get $::corners $corner temp]" ".include $::netlist" \
-        "VDD vdd 0 $supply" "VSS vss 0 0" "Vclk clk 0 PWL($clock)" "Vd d 0 $data" \
-        [format "Vrn rn 0 PWL(0 0 %.5fn 0 %.5fn %s)" $rise [expr {$rise + $reset_ramp}] $vdd] \
+        "VDD vdd 0 $supply" "VSS vss 0 0" "Vclk clk 0 [wave $clock]" "Vd d 0 $data" \
+        "Vrn rn 0 [wave $reset]" \
         "CLOAD q 0 $::load" "XDUT q clk d rn vdd vss tumble_tdfr_1" \
         ".control" "set num_threads=1" \
         [format "tran 10p %.5fn 0 10p" [expr {$read + 0.05}]] \
@@ -123,8 +194,9 @@ set ::env(OMP_NUM_THREADS) 1
 #-----------------------------------------------------------------------
 
 foreach corner {tt ss} {
-    foreach {name point} $points {
-        foreach state {power_up steady clocked} {
+    foreach {state names} $rows {
+        foreach name $names {
+            set point [dict get $points $name]
             test removal-$corner-$name-$state \
                 "the $name removal of tdfr_1 at $corner holds from $state" -body {
                 step $state $corner $point [table_removal $corner $point]
@@ -141,6 +213,10 @@ foreach corner {tt ss} {
 test removal-bench-1 {RN released with the CLK edge fails from the steady state} -body {
     step steady tt {0 0} 0.0
 } -result fail
+
+test removal-bench-3 {an unknown state is an error} -body {
+    history nostate 1.2 {0 0}
+} -returnCodes error -result {removal: unknown state 'nostate'}
 
 test removal-bench-2 {a netlist that prints no copy is an error} -setup {
     set saved $netlist
