@@ -27,6 +27,12 @@ namespace eval tumble::char {
 
     # A pushout within this share of the reference gives no figure
     variable flat_pushout       0.01
+
+    # Asserted start: RN's falling 50% point from CLK's falling one, over
+    # first to last by step (ns), and the levels read this long after RN
+    # is low
+    variable assert_window      {0.0 0.3 0.01}
+    variable assert_settle      1.0
 }
 
 #-----------------------------------------------------------------------
@@ -357,7 +363,7 @@ proc tumble::char::step_measure {channel commands edge nodes} {
 }
 
 #-----------------------------------------------------------------------
-# Clocked start
+# Session starts
 #-----------------------------------------------------------------------
 
 # Deck of a constraint session without its initial state. Gear
@@ -465,31 +471,106 @@ proc tumble::char::clocked_start {folder cell ports sequential corner netlist st
     return [start_levels $values $nets $out $cell "clocked start" $level($stored) $vdd]
 }
 
-# Levels of every inner net and Q at the operating point of the
-# session's start. A flip-flop held in reset with CLK low for long comes
-# to this state: the series nodes of the master keeper's n stack, between
-# its CLK and RN devices, have leaked down to where the keeper is
-# slowest to set m when CLK rises.
-proc tumble::char::steady_start {folder cell ports sequential corner netlist start} {
-    lassign $start stored clock_level data_level reset_level
+# Levels of every inner net and Q in reset, after a 1 clocked in with
+# RN high and D = 1 and RN falling at each offset of the window after
+# CLK falls, all edges at slew. The run that leaves the master keeper's
+# n stack lowest is kept, because the keeper sets m latest from there.
+proc tumble::char::asserted_start {folder cell ports sequential corner netlist slew} {
+    variable step_ps
+    variable lead
+    variable assert_window
+    variable assert_settle
     set vdd [dict get $corner vdd]
-    set out [string tolower [dict get $sequential output]]
-    set deck [constraint_deck "$cell steady start" $cell $ports $sequential $corner $netlist \
-                  $clock_level $data_level $reset_level]
-    lappend deck [nodeset $sequential $stored $clock_level $data_level $vdd $out] ".end" ""
+    set clock [string tolower [dict get $sequential clock]]
+    set reset [string tolower [dict get $sequential reset]]
+    set out   [string tolower [dict get $sequential output]]
+    set ramp [ramp $slew]
+    set high 0.5
+
+    set deck [constraint_deck "$cell asserted start" $cell $ports $sequential $corner $netlist \
+                  0 1 1]
+    lappend deck [nodeset $sequential 1 0 1 $vdd $out] ".end" ""
     set channel [session_open $folder [join $deck \n]]
     set nets [inner_nets $netlist $cell]
-    set commands [list "op"]
-    set index 0
-    foreach net [concat $nets [list $out]] {
-        set probe [expr {$net eq $out ? $out : "xdut.$net"}]
-        set name level_[incr index]
-        lappend commands "let $name = v($probe)" "print $name"
+
+    # One run for each offset
+    set fall [expr {$lead + $ramp + $high}]
+    set clock_points [list 0 0 $lead 0 [expr {$lead + $ramp}] $vdd $fall $vdd \
+                          [expr {$fall + $ramp}] 0]
+    set candidates {}
+    foreach offset [window_offsets $assert_window] {
+        set edge [expr {$fall + $offset}]
+        set read [expr {$edge + $ramp + $assert_settle}]
+        set commands [list \
+            "alter @v$clock\[pwl\] = \[ [pwl $clock_points] \]" \
+            "alter @v$reset\[pwl\] = \[ [pwl [list 0 $vdd $edge $vdd [expr {$edge + $ramp}] 0]] \]" \
+            "tran ${step_ps}p [number [expr {$read + 0.05}]]n 0 ${step_ps}p"]
+        set index 0
+        foreach net [concat $nets [list $out]] {
+            set probe [expr {$net eq $out ? $out : "xdut.$net"}]
+            lappend commands "meas tran level_[incr index] find v($probe) at=[number $read]n"
+        }
+        lappend commands "destroy all"
+        set values [session_run $channel $commands]
+        lappend candidates [list $offset \
+            [start_levels $values $nets $out $cell "asserted start" 0.0 $vdd]]
     }
-    lappend commands "destroy all"
-    set values [session_run $channel $commands]
     session_close $channel
-    return [start_levels $values $nets $out $cell "steady start" [expr {$stored ? $vdd : 0.0}] $vdd]
+    return [lindex [lowest_start $candidates [keeper_stack [dict get $sequential copies]]] 1]
+}
+
+# Offsets of a window {first last step}, counted in steps
+proc tumble::char::window_offsets {window} {
+    lassign $window first last step
+    set count [expr {int(round(($last - $first) / $step))}]
+    set offsets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend offsets [expr {$first + $k * $step}]
+    }
+    return $offsets
+}
+
+# Series nodes of each copy's master keeper n stack
+proc tumble::char::keeper_stack {copies} {
+    set nets {}
+    foreach copy $copies {
+        lappend nets master_keep_${copy}_n master_keep_${copy}_r
+    }
+    return $nets
+}
+
+# The candidate {offset levels} whose lowest stack net lies lowest, the
+# first of equals. One at either end of the window is an error, because
+# a lower one may lie past it.
+proc tumble::char::lowest_start {candidates nets} {
+    if {[llength $candidates] < 3} {
+        error "char: the asserted start has [llength $candidates] offsets, fewer than 3"
+    }
+    set best ""
+    set index 0
+    foreach candidate $candidates {
+        lassign $candidate offset levels
+        set lowest ""
+        foreach net $nets {
+            if {![dict exists $levels $net] || ![finite [dict get $levels $net]]} {
+                error "char: the asserted start at offset $offset ns has no level of $net"
+            }
+            set value [dict get $levels $net]
+            if {$lowest eq "" || $value < $lowest} {
+                set lowest $value
+            }
+        }
+        if {$best eq "" || $lowest < $best_level} {
+            set best $index
+            set best_level $lowest
+        }
+        incr index
+    }
+    if {$best == 0 || $best == [llength $candidates] - 1} {
+        error "char: the asserted start is lowest at the end of its window,\
+            offset [lindex $candidates $best 0] ns"
+    }
+    return [lindex $candidates $best]
 }
 
 # Levels by net from the printed level_N values, Q checked against the
@@ -536,6 +617,7 @@ proc tumble::char::constraint_job {job} {
     variable resolution
     variable step_limit
     variable constraint_load
+    variable assert_window
     foreach key {cell ports sequential copies corner netlist kind slews folder} {
         if {![dict exists $job $key]} {
             error "char: constraint job has no $key"
@@ -552,12 +634,19 @@ proc tumble::char::constraint_job {job} {
     foreach search $searches {
         foreach new [search_values $search] {
             lassign [session_start $search $new] stored clock_level data_level reset_level
-            # Removal from the steady reset state, every other search from
-            # a clocked start
-            set start [expr {$search eq "removal" ? "steady_start" : "clocked_start"}]
-            set levels [$start [file join $folder ${search}_${new}_start] $cell $ports \
-                            $sequential $corner $netlist [list $stored $clock_level $data_level $reset_level]]
-            incr ::tumble::char::runs
+            # Removal from the asserted start, every other search from a
+            # clocked start
+            set start [list $stored $clock_level $data_level $reset_level]
+            set start_folder [file join $folder ${search}_${new}_start]
+            if {$search eq "removal"} {
+                set levels [asserted_start $start_folder $cell $ports $sequential $corner \
+                                $netlist [lindex $slews 0]]
+            } else {
+                set levels [clocked_start $start_folder $cell $ports $sequential $corner \
+                                $netlist $start]
+            }
+            incr ::tumble::char::runs [expr {$search eq "removal" ?
+                [llength [window_offsets $assert_window]] : 1}]
             set deck [constraint_deck "$cell $search, D to $new" $cell $ports $sequential \
                           $corner $netlist $clock_level $data_level $reset_level]
             lappend deck [initial_conditions $levels $out] ".end" ""

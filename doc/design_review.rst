@@ -350,7 +350,8 @@ landed, its fix, and the test that covers it.
      - tdfr_1 removal was taken after a CLK pulse in reset; from power-up or
        the steady reset state every copy took D at it.
      - high
-     - The removal search starts from the steady reset state.
+     - The removal search started from the steady reset state (replaced
+       by DR-22).
      - tests/removal.test, three reset states.
    * - DR-20
      - CLK to Q transitions at 0.001 pF were up to 2.1 ps long: a 10 ps step
@@ -364,3 +365,9 @@ landed, its fix, and the test that covers it.
      - low
      - Datasheet 4.1, 4.4, 8, README 1 and the corners row say so.
      - Text only, no check.
+   * - DR-22
+     - tdfr_1 removal was up to 16% short after RN fell from a running
+       state, which leaves the keeper's n stack below VSS.
+     - high
+     - The removal search starts from the asserted start (datasheet 8).
+     - tests/removal.test, six reset histories; tests/sequential.test.

@@ -562,8 +562,7 @@ label with its schematic name.
 The figures below come from the same run as those of section 5.4, on the
 extracted netlist, at the points of that section, except removal, which
 comes from the characteriser's run of 2026-12-22 (``make views``, 6 jobs on
-8 cores) with the removal search starting from the steady reset state
-(section 8). Recovery and removal are given at the first point of their
+8 cores). Recovery and removal are given at the first point of their
 tables (RN and CLK slew 0.0186 ns). The kit's
 sg13g2_dfrbp_1 is given beside them as ``tumble::char::kit_flop`` reads it
 from the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, at the same
@@ -593,8 +592,8 @@ points, with RESET_B in the place of RN.
      - -106.9 / 60.0 ps
      - -56.2 / -31.8 ps
    * - Recovery / removal of RN
-     - -104.4 / 170.3 ps
-     - -150.0 / 279.7 ps
+     - -104.4 / 179.7 ps
+     - -150.0 / 304.7 ps
      - 119.8 / -102.7 ps
    * - Least pulse, CLK high / CLK low / RN low
      - 161.1 / 181.0 / 178.4 ps
@@ -617,17 +616,44 @@ RN to Q and the least RN pulse are set by CLK high, where the master keeper
 sets m and the open slave passes it; with CLK low the slave keeper clears s
 directly (377 ps and 96 ps at tt in an earlier run with CLK low only, which
 signoff's arcs check failed). Removal is positive: RN must stay low for about
-170 ps (tt) after the CLK edge, because a copy whose master keeper has not yet
-set m when RN rises captures D. The keeper sets m slowest from the steady
-reset state, where the inner nodes of its n stack have leaked down: at tt
-they stand at 0.086 V at the operating point with RN and CLK low, at
-0.567 V 0.95 ns after a CLK pulse in reset, which helps the keeper, and at
-0.400 V 20 ns after power-up into reset (the starts of tests/sequential.test
-and the power-up deck of tests/removal.test, runs of 2026-12-22). The
-removal table is taken from the steady state, and it holds from all three
-(tests/removal.test, at the first point and at RN slew 2.5074 ns, tt and
-ss). At RN slew 2.5074 ns and CLK slew 0.0186 ns the removal is 738.8 ps at
-tt and 936.6 ps at ss. The removal search counts a copy that leaves reset as
+180 ps (tt) after the CLK edge, because a copy whose master keeper has not yet
+set m when RN rises captures D. How soon the keeper sets m depends on the
+charge on the two series nodes of its n stack, which float while RN and CLK
+are low and then move only by leakage. RN's falling edge couples them below
+VSS, furthest when it falls as the clock inverters take clkp low after a
+falling CLK edge, and a CLK pulse in reset charges them. The table below
+gives the lowest of these nodes at tt after each reset history, from runs on
+the extracted cell of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Read
+     - Stack level
+   * - RN falls 0.11 ns after CLK falls
+     - 2.5 ns after RN is low
+     - -0.184 V
+   * - RN falls with CLK at rest
+     - 1.5 ns after RN is low
+     - -0.095 V
+   * - Operating point with RN and CLK low
+     - 3 ns into the run
+     - 0.086 V
+   * - Power-up into reset
+     - 20 ns after VDD rises
+     - 0.393 V
+   * - CLK pulse in reset
+     - 2.1 ns after CLK falls
+     - 0.604 V
+
+The lower the nodes start, the later the keeper sets m, so the removal table
+is taken from the lowest (the asserted start of section 8).
+tests/removal.test releases RN at the table's removal from six reset
+histories at tt and ss. It holds in all rows but one, listed as a miss in
+signoff/pending, where Q peaks at 10.08% of VDD against the rule's 10%. At
+RN slew 2.5074 ns and CLK slew 0.0186 ns the removal is 876.3 ps at tt and
+1098.7 ps at ss. The removal search counts a copy that leaves reset as
 failing even where the voter keeps Q at 0. The nearest construction of kit
 cells, three sg13g2_dfrbp_1 and the voter of section 5.4, covers 181.44 um2,
 so the cell meets the target of least area. In the ``make ci`` run of
@@ -857,8 +883,8 @@ table says otherwise.
    * - Recovery, removal
      - A search of the RN rising edge before (recovery) and after (removal)
        the CLK edge on the 3 by 3 grid of RN and CLK slew, from reset with
-       D = 1: recovery from a clocked start, removal from the steady reset
-       state
+       D = 1: recovery from a clocked start, removal from the asserted
+       start
    * - Reset pulse
      - A search of the RN low pulse at each RN slew, from a stored 1 with
        CLK and D both low and both high, and the greater kept
@@ -872,22 +898,25 @@ edge counts as the failing side. A removal step passes when Q stays within
 10% of VDD of 0 from the CLK edge on and every copy still holds the reset
 value when the step is read.
 
-With CLK low, some series nodes of the clocked stages float, so a
-session's start sets where they begin. Every session but removal starts
-from a clocked state: an operating point found from the stored value alone
-leaves them where no clocked cycle does (the pull-up node of the master
-keeper sat near VDD instead of about 0.58 V, helped the master take the new
-value, and the setup of a falling D came out 20 ps short, 80.1 ps against
-100.6 ps for tdfr_1 at ss at the first point, by a second deck that clocks
-the value in). A short run before each such session clocks the stored value
-in and brings CLK, D and RN to the session's start. Removal starts from the
-steady reset state instead, the operating point with RN and CLK low and
-D = 1, which a flip-flop held in reset comes to and from which its removal
-is longest (section 6.4). Recovery keeps the clocked start, the harder of
-the two for it: at the first point at tt a step 2 ps inside the table's
-recovery still passes from the steady state (a sweep run on 2026-12-22).
-Each session holds every inner net at the level of its start as its
-initial condition.
+With CLK low, some series nodes of the clocked stages float, so a session's
+start sets where they begin. Every session but removal starts from a clocked
+state: an operating point found from the stored value alone leaves them where
+no clocked cycle does (the pull-up node of the master keeper sat near VDD
+instead of about 0.58 V, helped the master take the new value, and the setup
+of a falling D came out 20 ps short, 80.1 ps against 100.6 ps for tdfr_1 at ss
+at the first point, by a second deck that clocks the value in). A short run
+before each such session clocks the stored value in and brings CLK, D and RN
+to the session's start. Removal starts after RN is asserted instead (the
+asserted start). A 1 is clocked in with RN high and D = 1, then RN falls with
+its 50% point at each of 31 offsets from 0 to 0.3 ns after CLK's falling one,
+every edge at the first constraint slew, and every net is read 1 ns after RN
+is low. The run that leaves the master keeper's n-stack nodes lowest gives the
+start, and a lowest run at either end of the window stops the characteriser.
+The removal is longest from there (section 6.4). Recovery keeps the clocked
+start, the harder for it: at the first point at tt, steps 2 and 4 ps past the
+table's recovery fail after a CLK pulse in reset and pass after RN has fallen
+0.11 ns after CLK (runs on 2026-12-22). Each session holds every inner net at
+the level of its start as its initial condition.
 
 A search steps on the measured pushout of Q instead of on pass or fail
 alone. Near a limit the pushout p against the reference grows roughly as

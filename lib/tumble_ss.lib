@@ -916,9 +916,9 @@ library (tumble_ss) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.279687, 0.51408, 1.08636", \
-            "0.433387, 0.663938, 1.20136", \
-            "0.936624, 1.10212, 1.57563" \
+            "0.304688, 0.53908, 1.11717", \
+            "0.46223, 0.69278, 1.24182", \
+            "1.09865, 1.26305, 1.70284" \
           );
         }
       }

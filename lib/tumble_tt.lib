@@ -916,9 +916,9 @@ library (tumble_tt) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.170313, 0.339383, 0.641502", \
-            "0.281745, 0.439288, 0.715262", \
-            "0.738803, 0.794807, 1.00198" \
+            "0.179688, 0.3526, 0.65472", \
+            "0.298805, 0.456348, 0.735228", \
+            "0.876283, 0.910268, 1.12911" \
           );
         }
       }

@@ -14,14 +14,14 @@ set tables  [file join $root build char tumble_tdfr_1 tt tables.dict]
 # Second simulation of the first grid point of each constraint table of
 # tumble_tdfr_1 at tt (D, RN and CLK slew 18.6 ps, load 23.4 fF). Each
 # deck is written here apart from the characteriser: the flip-flop is set
-# by clocking its value in with RN high, or by reset (removal: held in
-# reset with CLK low from the operating point on, the steady reset
-# state), and the edge under test lies at 3 ns. The offset is swept one
-# step of 2 ps either side of the table's value, and a run passes when
-# Q crosses 50% within 110% of the same deck's reference run and every
-# copy's master and slave has settled 1 ns after the last edge (removal:
-# Q stays within 10% of VDD of 0). The table agrees when the step below
-# fails and the step above passes.
+# by clocking its value in with RN high, or by reset (removal: a 1
+# clocked in with RN high, then RN's 50% point 0.11 ns after CLK's
+# falling one), and the edge under test lies at 3 ns. The offset is
+# swept one step of 2 ps either side of the table's value, and a run
+# passes when Q crosses 50% within 110% of the same deck's reference run
+# and every copy's master and slave has settled 1 ns after the last edge
+# (removal: Q stays within 10% of VDD of 0). The table agrees when the
+# step below fails and the step above passes.
 
 set vdd    1.2
 set ramp   [expr {0.0186 / 0.6}]
@@ -73,10 +73,9 @@ proc stimulus {kind new offset} {
             set read [expr {$t + 1.0}]
         }
         removal {
-            # From the steady reset state: no clock pulse before the edge
-            set clock [wave 0 [list [expr {$t - $half}] $::vdd]]
+            set clock [wave 0 [concat $clock_in [list [expr {$t - $half}] $::vdd]]]
             set data [wave $::vdd {}]
-            set reset [wave 0 [list [expr {$t + $offset - $half}] $::vdd]]
+            set reset [wave $::vdd [list [expr {0.91 - $half}] 0 [expr {$t + $offset - $half}] $::vdd]]
             set edge $t
             set read [expr {max($t, $t + $offset) + 1.0}]
         }

@@ -410,18 +410,18 @@ test sequential-session-4 {a garbled command fails} -body {
 # Levels printed as level_N for nets n1, n2 and Q, with Q stored at 0
 test sequential-start-1 {printed levels are kept by net} -body {
     tumble::char::start_levels {level_1 0.5 level_2 1.2 level_3 0.0} {n1 n2} q tumble_tdfr_1 \
-        "steady start" 0.0 1.2
+        "asserted start" 0.0 1.2
 } -result {n1 0.5 n2 1.2 q 0.0}
 
 test sequential-start-2 {Q just inside a tenth of VDD of the stored value passes} -body {
     dict get [tumble::char::start_levels {level_1 0.5 level_2 0.1199} {n1} q tumble_tdfr_1 \
-                  "steady start" 0.0 1.2] q
+                  "asserted start" 0.0 1.2] q
 } -result 0.1199
 
 test sequential-start-3 {Q just past a tenth of VDD of the stored value fails} -body {
     tumble::char::start_levels {level_1 0.5 level_2 0.1201} {n1} q tumble_tdfr_1 \
-        "steady start" 0.0 1.2
-} -returnCodes error -result {char: the steady start of tumble_tdfr_1 left Q at 0.120 V, not at 0.000 V}
+        "asserted start" 0.0 1.2
+} -returnCodes error -result {char: the asserted start of tumble_tdfr_1 left Q at 0.120 V, not at 0.000 V}
 
 test sequential-start-4 {Q off a stored 1 fails} -body {
     tumble::char::start_levels {level_1 0.5 level_2 1.0799} {n1} q tumble_tdfr_1 \
@@ -429,32 +429,85 @@ test sequential-start-4 {Q off a stored 1 fails} -body {
 } -returnCodes error -result {char: the clocked start of tumble_tdfr_1 left Q at 1.080 V, not at 1.200 V}
 
 test sequential-start-5 {a missing level fails} -body {
-    tumble::char::start_levels {level_1 0.5} {n1} q tumble_tdfr_1 "steady start" 0.0 1.2
-} -returnCodes error -result {char: the steady start of tumble_tdfr_1 printed no level of q}
+    tumble::char::start_levels {level_1 0.5} {n1} q tumble_tdfr_1 "asserted start" 0.0 1.2
+} -returnCodes error -result {char: the asserted start of tumble_tdfr_1 printed no level of q}
 
 test sequential-start-6 {a garbled level fails} -body {
-    tumble::char::start_levels {level_1 nan level_2 0.0} {n1} q tumble_tdfr_1 "steady start" 0.0 1.2
-} -returnCodes error -result {char: the steady start of tumble_tdfr_1 printed no level of n1}
+    tumble::char::start_levels {level_1 nan level_2 0.0} {n1} q tumble_tdfr_1 "asserted start" 0.0 1.2
+} -returnCodes error -result {char: the asserted start of tumble_tdfr_1 printed no level of n1}
 
-# The steady reset state of the extracted tdfr_1 at tt against a clocked
-# one: with CLK low the master keeper's n stack floats, and it stays
-# charged after a CLK pulse in reset but leaks down at the operating
-# point (about 0.6 V against about 0.1 V).
-test sequential-start-7 {the steady start leaves the keeper stack low, the clocked start high} -body {
+# Offsets of a window, counted in steps
+test sequential-start-7 {a window gives its offsets from first to last} -body {
+    tumble::char::window_offsets {0.0 0.03 0.01}
+} -result {0.0 0.01 0.02 0.03}
+
+# The lowest stack among candidates {offset levels} over nets n and r
+test sequential-start-8 {the lowest stack in the middle of the window is kept} -body {
+    tumble::char::lowest_start {{0.0 {n -0.10 r -0.10}} {0.1 {n -0.20 r -0.15}}
+        {0.2 {n -0.05 r -0.05}}} {n r}
+} -result {0.1 {n -0.20 r -0.15}}
+
+test sequential-start-9 {the lowest net decides, the lower candidate second} -body {
+    lindex [tumble::char::lowest_start {{0.0 {n 0.0 r 0.0}} {0.1 {n -0.15 r -0.10}}
+        {0.2 {n -0.12 r -0.16}} {0.3 {n 0.0 r 0.0}}} {n r}] 0
+} -result 0.2
+
+test sequential-start-10 {the lowest net decides, the lower candidate first} -body {
+    lindex [tumble::char::lowest_start {{0.0 {n 0.0 r 0.0}} {0.1 {n -0.12 r -0.16}}
+        {0.2 {n -0.15 r -0.10}} {0.3 {n 0.0 r 0.0}}} {n r}] 0
+} -result 0.1
+
+test sequential-start-11 {lowest just inside the window's start is kept} -body {
+    lindex [tumble::char::lowest_start {{0.0 {n -0.10}} {0.1 {n -0.11}} {0.2 {n 0.0}}} {n}] 0
+} -result 0.1
+
+test sequential-start-12 {lowest at the window's start fails} -body {
+    tumble::char::lowest_start {{0.0 {n -0.12}} {0.1 {n -0.11}} {0.2 {n 0.0}}} {n}
+} -returnCodes error -result {char: the asserted start is lowest at the end of its window, offset 0.0 ns}
+
+test sequential-start-13 {lowest at the window's end fails} -body {
+    tumble::char::lowest_start {{0.0 {n 0.0}} {0.1 {n -0.11}} {0.2 {n -0.12}}} {n}
+} -returnCodes error -result {char: the asserted start is lowest at the end of its window, offset 0.2 ns}
+
+test sequential-start-14 {a missing stack level fails} -body {
+    tumble::char::lowest_start {{0.0 {n 0.0}} {0.1 {r -0.11}} {0.2 {n 0.0}}} {n}
+} -returnCodes error -result {char: the asserted start at offset 0.1 ns has no level of n}
+
+test sequential-start-15 {a garbled stack level fails} -body {
+    tumble::char::lowest_start {{0.0 {n 0.0}} {0.1 {n -0.1x}} {0.2 {n 0.0}}} {n}
+} -returnCodes error -result {char: the asserted start at offset 0.1 ns has no level of n}
+
+test sequential-start-16 {a window of two offsets fails} -body {
+    tumble::char::lowest_start {{0.0 {n 0.0}} {0.1 {n -0.1}}} {n}
+} -returnCodes error -result {char: the asserted start has 2 offsets, fewer than 3}
+
+test sequential-start-17 {of equal lowest stacks the first is kept} -body {
+    lindex [tumble::char::lowest_start {{0.0 {n 0.0}} {0.1 {n -0.11}} {0.2 {n -0.11}}
+        {0.3 {n 0.0}}} {n}] 0
+} -result 0.1
+
+test sequential-start-18 {the stack nodes of each copy} -body {
+    tumble::char::keeper_stack {a b}
+} -result {master_keep_a_n master_keep_a_r master_keep_b_n master_keep_b_r}
+
+# The asserted start of the extracted tdfr_1 at tt against a clocked
+# one: RN's falling edge leaves the master keeper's n stack below VSS,
+# and a CLK pulse in reset charges it to about 0.6 V
+test sequential-start-19 {the asserted start leaves the keeper stack low, the clocked start high} -body {
     set netlist [file join $root build extracted tumble_tdfr_1.spice]
     set corner {process tt vdd 1.2 temp 25}
     set sequential {clock CLK data D reset RN output Q copies {a b c}}
     set ports {Q CLK D RN VDD VSS}
     set start {0 0 1 0}
-    set steady [tumble::char::steady_start [file join $folder steady] tumble_tdfr_1 $ports \
-                    $sequential $corner $netlist $start]
+    set asserted [tumble::char::asserted_start [file join $folder asserted] tumble_tdfr_1 $ports \
+                      $sequential $corner $netlist 0.0186]
     set clocked [tumble::char::clocked_start [file join $folder clocked] tumble_tdfr_1 $ports \
                      $sequential $corner $netlist $start]
     set result {}
-    foreach levels [list $steady $clocked] {
+    foreach levels [list $asserted $clocked] {
         set stack [dict get $levels master_keep_a_n]
-        lappend result [expr {$stack < 0.2 ? "low" : $stack > 0.45 ? "high" : "between"}] \
-            [expr {[dict get $levels m_a] < 0.12 && [dict get $levels s_a] < 0.12}]
+        lappend result [expr {$stack < -0.1 ? "low" : $stack > 0.45 ? "high" : "between"}] \
+            [expr {abs([dict get $levels m_a]) < 0.12 && abs([dict get $levels s_a]) < 0.12}]
     }
     set result
 } -result {low 1 high 1}

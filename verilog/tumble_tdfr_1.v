@@ -39,7 +39,7 @@ module tumble_tdfr_1 (Q, CLK, D, RN);
         $setuphold(posedge CLK, D, 0.104, 0.027);
         $width(posedge CLK, 0.161);
         $width(negedge CLK, 0.181);
-        $recrem(posedge RN, posedge CLK, -0.104, 0.170);
+        $recrem(posedge RN, posedge CLK, -0.104, 0.180);
         $width(negedge RN, 0.178);
     endspecify
 
