@@ -459,13 +459,8 @@ proc tumble::char::clocked_start {folder cell ports sequential corner netlist st
     set commands [list \
         "alter @v$clock\[pwl\] = \[ [pwl $clock_points] \]" \
         "alter @v$data\[pwl\] = \[ [pwl $data_points] \]" \
-        "tran ${step_ps}p [number [expr {$stop + 0.05}]]n 0 ${step_ps}p"]
-    set index 0
-    foreach net [concat $nets [list $out]] {
-        set probe [expr {$net eq $out ? $out : "xdut.$net"}]
-        lappend commands "meas tran level_[incr index] find v($probe) at=[number $stop]n"
-    }
-    lappend commands "destroy all"
+        "tran ${step_ps}p [number [expr {$stop + 0.05}]]n 0 ${step_ps}p" \
+        {*}[level_commands $nets $out $stop] "destroy all"]
     set values [session_run $channel $commands]
     session_close $channel
     return [start_levels $values $nets $out $cell "clocked start" $level($stored) $vdd]
@@ -504,13 +499,8 @@ proc tumble::char::asserted_start {folder cell ports sequential corner netlist s
         set commands [list \
             "alter @v$clock\[pwl\] = \[ [pwl $clock_points] \]" \
             "alter @v$reset\[pwl\] = \[ [pwl [list 0 $vdd $edge $vdd [expr {$edge + $ramp}] 0]] \]" \
-            "tran ${step_ps}p [number [expr {$read + 0.05}]]n 0 ${step_ps}p"]
-        set index 0
-        foreach net [concat $nets [list $out]] {
-            set probe [expr {$net eq $out ? $out : "xdut.$net"}]
-            lappend commands "meas tran level_[incr index] find v($probe) at=[number $read]n"
-        }
-        lappend commands "destroy all"
+            "tran ${step_ps}p [number [expr {$read + 0.05}]]n 0 ${step_ps}p" \
+            {*}[level_commands $nets $out $read] "destroy all"]
         set values [session_run $channel $commands]
         lappend candidates [list $offset \
             [start_levels $values $nets $out $cell "asserted start" 0.0 $vdd]]
@@ -571,6 +561,17 @@ proc tumble::char::lowest_start {candidates nets} {
             offset [lindex $candidates $best 0] ns"
     }
     return [lindex $candidates $best]
+}
+
+# Measurements level_N of every inner net and then Q at a time in ns
+proc tumble::char::level_commands {nets out at} {
+    set commands {}
+    set index 0
+    foreach net [concat $nets [list $out]] {
+        set probe [expr {$net eq $out ? $out : "xdut.$net"}]
+        lappend commands "meas tran level_[incr index] find v($probe) at=[number $at]n"
+    }
+    return $commands
 }
 
 # Levels by net from the printed level_N values, Q checked against the
