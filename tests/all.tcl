@@ -10,7 +10,24 @@ package require tumble
 # and run folder; their output is printed whole, in the order of names
 set suites [lsort [glob -directory $here *.test]]
 set count [tumble::job_count]
-set queue $suites
+
+# The heaviest suites start first, so that the last ones leave no core
+# idle
+set heavy {flow transition removal crosscheck filter sequential}
+set queue {}
+foreach name $heavy {
+    set suite [file join $here $name.test]
+    if {$suite ni $suites} {
+        puts "all: the heavy suite $name.test is missing"
+        exit 1
+    }
+    lappend queue $suite
+}
+foreach suite $suites {
+    if {$suite ni $queue} {
+        lappend queue $suite
+    }
+}
 set running 0
 set done 0
 

@@ -490,10 +490,13 @@ test sequential-start-18 {the stack nodes of each copy} -body {
     tumble::char::keeper_stack {a b}
 } -result {master_keep_a_n master_keep_a_r master_keep_b_n master_keep_b_r}
 
-# The asserted start of the extracted tdfr_1 at tt against a clocked
-# one: RN's falling edge leaves the master keeper's n stack below VSS,
-# and a CLK pulse in reset charges it to about 0.6 V
-test sequential-start-19 {the asserted start leaves the keeper stack low, the clocked start high} -body {
+# The asserted start of the extracted tdfr_1 at tt, over three offsets,
+# against a clocked one: RN's falling edge leaves the master keeper's n
+# stack below VSS, and a CLK pulse in reset charges it to about 0.6 V
+test sequential-start-19 {the asserted start leaves the keeper stack low, the clocked start high} -setup {
+    set window $tumble::char::assert_window
+    set tumble::char::assert_window {0.05 0.15 0.05}
+} -body {
     set netlist [file join $root build extracted tumble_tdfr_1.spice]
     set corner {process tt vdd 1.2 temp 25}
     set sequential {clock CLK data D reset RN output Q copies {a b c}}
@@ -510,6 +513,8 @@ test sequential-start-19 {the asserted start leaves the keeper stack low, the cl
             [expr {abs([dict get $levels m_a]) < 0.12 && abs([dict get $levels s_a]) < 0.12}]
     }
     set result
+} -cleanup {
+    set tumble::char::assert_window $window
 } -result {low 1 high 1}
 
 cleanupTests
