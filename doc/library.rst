@@ -758,8 +758,8 @@ A missing, failed or unparsed measurement, or an ngspice error, stops the
 cell and writes no table.
 
 The characterisation stage of the ``make ci`` run of 2026-12-22 on 2 cores
-(a fresh clone of the change that brought the present time step, ``taskset
--c 0,1``, 2 jobs) characterised the library in 695.8 s elapsed, with the
+(a fresh clone of the change that brought the asserted start, ``taskset
+-c 0,1``, 2 jobs) characterised the library in 768.4 s elapsed, with the
 runs and simulation time below.
 
 .. list-table::
@@ -773,33 +773,36 @@ runs and simulation time below.
    * - tumble_maj3_1
      - 302 / 302
      - 4
-     - 42.8 s
-     - 42.0 s
+     - 46.1 s
+     - 52.6 s
    * - tumble_tdff_1
      - 458 / 461
      - 5
-     - 219.4 s
-     - 224.1 s
+     - 235.3 s
+     - 248.5 s
    * - tumble_tdfr_1
-     - 743 / 763
+     - 773 / 798
      - 10
-     - 405.9 s
-     - 441.0 s
+     - 449.8 s
+     - 483.5 s
    * - tumble_tfilt_d1
      - 51 / 51
      - 2
-     - 7.0 s
-     - 6.8 s
+     - 10.4 s
+     - 8.7 s
 
-The simulation adds up to about 1389 s. The stage took 11.6 minutes of 2
+The simulation adds up to about 1535 s. The stage took 12.8 minutes of 2
 cores against 11 minutes for the four built cells in the plan's budget
 ("tumble: triple-redundant cells for IHP SG13G2", section 12), and tdfr_1
-takes 7.4 CPU-minutes a corner at most against 4.0 (tdff_1 3.7). The same
-stage took 1112.3 s in the run of 2026-12-21 and 718.7 s in that of the
-removal change of 2026-12-22, both with the characteriser as it stood before
-the present time step, so its time depends on the machine as much as on the
-characteriser. The stage is over its budget and stands in signoff/pending. The table below gives the flip-flops' time by
-kind at ss in the run of 2026-12-22.
+takes 8.1 CPU-minutes a corner at most against 4.0 (tdff_1 4.1). The
+asserted start adds 31 short runs to each corner of tdfr_1, about 11 s of
+simulation. The same stage took 695.8 s in the run of the present time step
+and 1112.3 s in the run of 2026-12-21 with the characteriser as it stood
+before it, and tdff_1, which neither change touches, took 224.1 s at ss in
+the first and 248.5 s here, so the stage's time depends on the machine as
+much as on the characteriser. The stage is over its budget and stands in
+signoff/pending. The table below gives the flip-flops' time by kind at ss in
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -811,44 +814,44 @@ kind at ss in the run of 2026-12-22.
      - tdfr_1 simulation
    * - Clock to Q
      - 49
-     - 72.2 s
+     - 73.9 s
      - 49
-     - 82.0 s
+     - 84.6 s
    * - Reset to Q
      - 
      - 
      - 98
-     - 87.8 s
+     - 80.0 s
    * - Setup
      - 141
-     - 49.4 s
+     - 54.2 s
      - 136
-     - 52.5 s
+     - 62.6 s
    * - Hold
      - 133
-     - 45.7 s
+     - 56.3 s
      - 132
-     - 53.8 s
+     - 69.5 s
    * - Recovery
      - 
      - 
      - 72
-     - 27.0 s
+     - 27.8 s
    * - Removal
      - 
      - 
-     - 79
-     - 38.1 s
+     - 114
+     - 54.7 s
    * - Pulse widths (CLK, and RN for tdfr_1)
      - 129
-     - 54.0 s
+     - 60.1 s
      - 184
-     - 95.5 s
+     - 99.3 s
    * - States
      - 9
-     - 2.9 s
+     - 4.0 s
      - 13
-     - 4.3 s
+     - 5.1 s
 
 A flip-flop is characterised by the ngspice processes below at each corner.
 Every run starts from a stored value held by ``.nodeset`` on the masters and
