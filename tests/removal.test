@@ -18,8 +18,8 @@ set corners [tumble::char::read_corners [file join $root signoff tumble.limits.t
 #               rises 20 ns later
 #   steady      the operating point with RN and CLK low, CLK rising at
 #               3 ns
-#   clocked     one CLK pulse in reset (0.2 to 0.8 ns), CLK rising at
-#               3 ns
+#   clocked     one CLK pulse in reset (0.2 to 0.85 ns, 50 ps ramps),
+#               CLK rising at 3 ns
 #   running     RN falls at 0.5 ns from the operating point with RN high
 #               and CLK low, at the point's RN slew, and CLK rises 1.5 ns
 #               after RN is low
